@@ -175,29 +175,35 @@ POLY_PAD = CONTACT + 2 * CONTACT_ENCLOSURE
 MIN_STUB_LENGTH = 0.62
 
 
-def column_positions(layout: str) -> list[float]:
+def column_positions(layout: str, lengths: dict[int, float] | None = None) -> list[float]:
     """Return the x of each column in a row description such as 'tgt|tgtgt'.
 
     Each letter is a column, t a terminal and g a gate; | is a diffusion break.
+    lengths gives the gate length of a long gate column by its index, which moves
+    the columns either side of it out by half the extra length.
     """
-    positions, x, previous = [], EDGE_MARGIN, None
+    lengths = lengths or {}
+    positions, x, previous, index = [], EDGE_MARGIN, None, 0
     for mark in layout:
         if mark == "|":
             previous = "|"
             continue
         if previous is not None:
             x += BREAK_PITCH if previous == "|" else COLUMN_PITCH
+            x += (lengths.get(index - 1, template.GATE_LENGTH) - template.GATE_LENGTH) / 2
+            x += (lengths.get(index, template.GATE_LENGTH) - template.GATE_LENGTH) / 2
         positions.append(round(x, 3))
         previous = mark
+        index += 1
     return positions
 
 
 class Strip:
     """Draw a strip cell's columns on a canvas."""
 
-    def __init__(self, canvas: Canvas, columns: str):
+    def __init__(self, canvas: Canvas, columns: str, lengths: dict[int, float] | None = None):
         self.canvas = canvas
-        self.xs = column_positions(columns)
+        self.xs = column_positions(columns, lengths)
         needed = self.xs[-1] + EDGE_MARGIN
         if needed > canvas.width + 1e-9:
             raise ValueError(f"{canvas.circuit.name}: columns need {needed:.2f} um, "
@@ -233,9 +239,14 @@ class Strip:
         self.canvas.box("Cont", net, x, y, CONTACT, CONTACT)
         self.canvas.box("Metal1", net, x, y, STUB, CONTACT + 2 * CONTACT_METAL)
 
-    def poly(self, net: str, column: int, bottom: float, top: float):
+    def joint(self, column: int, kind: str, height: float):
+        """Draw the uncontacted diffusion between two gates in series."""
+        x, y = self.xs[column], self.row_y(kind, height)
+        self.canvas.box("Activ", None, x, y, 2 * (CONTACT / 2 + CONTACT_ENCLOSURE), height)
+
+    def poly(self, net: str, column: int, bottom: float, top: float, length: float = template.GATE_LENGTH):
         x = self.xs[column]
-        half = template.GATE_LENGTH / 2
+        half = length / 2
         self.canvas.rect("GatPoly", net, x - half, bottom, x + half, top)
 
     def poly_bar(self, net: str, first: int, last: int, y: float):

@@ -4,9 +4,14 @@ import math
 
 from relay import template
 
-# mu_n over mu_p of sg13_lv devices at tt, from the mobility bench
-# (signoff sim signoff/relay.toml mobility --corner tt printed 4.1352)
-MOBILITY_RATIO = 4.1352
+# mu_n over mu_p of sg13_lv devices at tt, from the mobility bench, at the cells' own
+# length (L = 0.13 um) with both devices fully on and the drain at mid-rail, which is
+# where a keeper fights the pull-down network
+MOBILITY_RATIO = 2.0344
+
+# The same ratio in the linear region on W = L = 1 um devices, kept for the record; a
+# keeper sized from it is about twice too strong
+LONG_DEVICE_RATIO = 4.1352
 
 # Rules of the thesis, Methodology
 FOOTER_FACTOR = 2.6
@@ -22,7 +27,7 @@ ROUNDING = 0.01
 
 
 def round_up(width: float) -> float:
-    return math.ceil(round(width / ROUNDING, 6)) * ROUNDING
+    return round(math.ceil(round(width / ROUNDING, 6)) * ROUNDING, 4)
 
 
 def scaled(thesis_width: float) -> float:
@@ -46,7 +51,7 @@ def parallel(*widths: float) -> float:
 
 def footer(worst_pdn: float) -> float:
     """Evaluation transistor: 2.6 times the pull-down network's worst-case equivalent width."""
-    return round_up(FOOTER_FACTOR * worst_pdn)
+    return max(template.MIN_WIDTH, round_up(FOOTER_FACTOR * worst_pdn))
 
 
 def keeper(worst_pdn: float, footer_width: float, ratio: float = MOBILITY_RATIO) -> tuple[float, float]:
@@ -60,6 +65,15 @@ def keeper(worst_pdn: float, footer_width: float, ratio: float = MOBILITY_RATIO)
         return round_up(wanted), template.GATE_LENGTH
     length = round_up(template.GATE_LENGTH * template.MIN_WIDTH / wanted)
     return template.MIN_WIDTH, length
+
+
+def precharge(worst_pdn: float, footer_width: float, ratio: float = MOBILITY_RATIO) -> float:
+    """Precharge PMOS as strong as the pull-down network and footer in series.
+
+    The precharge path is then no slower than the evaluation path, which also has the
+    keeper to overcome; a bench checks the two delays at the slow corner.
+    """
+    return max(template.MIN_WIDTH, round_up(ratio * series(worst_pdn, footer_width)))
 
 
 def inverter_pmos(nmos: float) -> float:
@@ -79,6 +93,12 @@ def check_keeper(width: float, length: float, worst_pdn: float, footer_width: fl
     strength = width * template.GATE_LENGTH / length
     if abs(strength - wanted) > tolerance * wanted:
         raise ValueError(f"keeper of {strength:.3f} um at minimum length is off the 16% rule's {wanted:.3f} um")
+
+
+def check_precharge(width: float, worst_pdn: float, footer_width: float,
+                    ratio: float = MOBILITY_RATIO) -> None:
+    if width < ratio * series(worst_pdn, footer_width) - 1e-9:
+        raise ValueError(f"precharge {width} um is weaker than the pull-down network and footer in series")
 
 
 def check_inverter(nmos: float, pmos: float, rounding: float = ROUNDING) -> None:
