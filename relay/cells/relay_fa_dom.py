@@ -120,3 +120,140 @@ def circuit(evaluation: float = EVALUATION_WIDTH) -> Circuit:
         "S": "CLKS & ((A & B & CI) | (~(CLK & ((A & B) | (CI & (A | B)))) & (A | B | CI)))",
     }
     return Circuit(NAME, ports, devices, function)
+
+
+# Columns: the carry pull-down, the carry drivers, the sum pull-down and the sum drivers
+COLUMNS = "tgtgtgtgtg" + "tgtgtgtgt" + "tgtgtgtgtgtgtg" + "tgtgtgtgt"
+CARRY_KEEPER_COLUMN = 17
+SUM_KEEPER_COLUMN = 40
+
+# What each row holds in a column: a device at a gate, a net at a contacted terminal,
+# or None at an uncontacted joint between two gates in series
+NMOS_ROW = {
+    0: "carry_prop", 1: "N_PROP_B", 2: "foot", 3: "N_GEN_B", 4: None, 5: "N_GEN_A",
+    6: "CO_N", 7: "N_CI", 8: "carry_prop", 9: "N_PROP_A",
+    10: "foot", 11: "N_FOOT", 12: "VSS", 13: "N_INV_CO", 14: "CO",
+    19: "sum_foot", 20: "N_SUM_CI", 21: None, 22: "N_SUM_B", 23: None, 24: "N_SUM_A",
+    25: "sum_n", 26: "N_SUM_CON", 27: "sum_any", 28: "N_ANY_A", 29: "sum_foot",
+    30: "N_ANY_B", 31: "sum_any", 32: "N_ANY_CI",
+    33: "sum_foot", 34: "N_FOOT_S", 35: "VSS", 36: "N_INV_S", 37: "S",
+}
+PMOS_ROW = {
+    10: "CO_N", 11: "P_PRE", 12: "VDD", 13: "P_INV_CO_A", 14: "CO", 15: "P_INV_CO_B",
+    16: "VDD", 17: "P_KEEP", 18: "CO_N",
+    33: "sum_n", 34: "P_PRE_S", 35: "VDD", 36: "P_INV_S_A", 37: "S", 38: "P_INV_S_B",
+    39: "VDD", 40: "P_KEEP_S", 41: "sum_n",
+}
+
+# Metal2 track of each net; a net's N-row contacts stay two tracks below the P-row
+# contacts of another net in the same column, so that their Metal1 stubs keep apart
+TRACKS = {
+    "carry_prop": 0, "CLK": 0, "sum_foot": 0,
+    "foot": 1, "sum_any": 1, "CLKS": 1,
+    "B": 2,
+    "CI": 3,
+    "A": 4, "S": 4,
+    "CO_N": 5,
+    "CO": 6, "sum_n": 6,
+}
+PINS = ("A", "B", "CI", "CLK", "CLKS", "CO", "CO_N", "S")
+
+# A lone via's Metal2 pad holds too little area (rule M2.d), so a pin track is at least this long
+MIN_TRACK_LENGTH = 0.76
+
+
+def width() -> float:
+    """The cell's width: its columns and edge margins, rounded up to whole sites."""
+    from relay.layout import EDGE_MARGIN, column_positions
+
+    size = sizes()
+    lengths = {CARRY_KEEPER_COLUMN: size.keeper_length, SUM_KEEPER_COLUMN: size.sum_keeper_length}
+    needed = column_positions(COLUMNS, lengths)[-1] + EDGE_MARGIN
+    sites = -(-round(needed / template.SITE_WIDTH, 6) // 1)
+    return round(sites * template.SITE_WIDTH, 3)
+
+
+WIDTH = width()
+
+
+def layout(evaluation: float = EVALUATION_WIDTH) -> Canvas:
+    """Draw the adder as one strip of columns, wired by Metal1 stubs and Metal2 tracks."""
+    from relay.layout import VIA, VIA_METAL
+
+    cell = circuit(evaluation)
+    size = sizes(evaluation)
+    canvas = Canvas(cell, WIDTH)
+    canvas.frame()
+    lengths = {CARRY_KEEPER_COLUMN: size.keeper_length, SUM_KEEPER_COLUMN: size.sum_keeper_length}
+    strip = Strip(canvas, COLUMNS, lengths)
+    rows = {"nmos": NMOS_ROW, "pmos": PMOS_ROW}
+    devices = {device.name: device for device in cell.devices}
+
+    # Place the transistors at their gate columns
+    for kind, row in rows.items():
+        for column, item in row.items():
+            if COLUMNS[column] == "g":
+                if devices[item].kind != kind:
+                    raise ValueError(f"{item} is not a {kind}")
+                canvas.transistor(item, strip.xs[column])
+
+    # Contact the terminals at the height of the wider neighbour
+    anchors: dict[str, list[tuple[int, float]]] = {}
+    pads = {}
+    for kind, row in rows.items():
+        for column, item in row.items():
+            if COLUMNS[column] != "t":
+                continue
+            height = max(devices[row[side]].width for side in (column - 1, column + 1) if side in row)
+            if item is None:
+                strip.joint(column, kind, height)
+                continue
+            pads[(column, kind)] = strip.terminal(column, kind, item, height)
+            if item not in ("VSS", "VDD"):
+                anchors.setdefault(item, []).append((column, sum(pads[(column, kind)]) / 2))
+
+    # Join a terminal column whose two rows carry one net
+    for column in range(len(COLUMNS)):
+        if (column, "nmos") in pads and (column, "pmos") in pads:
+            net = NMOS_ROW[column]
+            if net == PMOS_ROW[column] and net not in ("VSS", "VDD"):
+                strip.stub(net, column, pads[(column, "nmos")][0], pads[(column, "pmos")][1])
+                anchors[net].remove((column, sum(pads[(column, "pmos")]) / 2))
+
+    # Draw each gate's poly and contact it: straight through the gap when both rows share
+    # the net, else below the gap for an NMOS and above it for a PMOS
+    for column, mark in enumerate(COLUMNS):
+        if mark != "g":
+            continue
+        nmos = devices.get(NMOS_ROW.get(column))
+        pmos = devices.get(PMOS_ROW.get(column))
+        length = (nmos or pmos).length
+        if nmos and pmos:
+            if nmos.gate != pmos.gate or nmos.length != pmos.length:
+                raise ValueError(f"column {column}: gates {nmos.name} and {pmos.name} differ")
+            strip.poly(nmos.gate, column, template.NMOS_TOP, template.PMOS_BOTTOM, length)
+            strip.gate_contact(column, nmos.gate, GATE_MIDDLE)
+            anchors.setdefault(nmos.gate, []).append((column, GATE_MIDDLE))
+        elif nmos:
+            strip.poly(nmos.gate, column, template.NMOS_TOP, GATE_LOWER, length)
+            strip.gate_contact(column, nmos.gate, GATE_LOWER)
+            anchors.setdefault(nmos.gate, []).append((column, GATE_LOWER))
+        else:
+            strip.poly(pmos.gate, column, GATE_UPPER, template.PMOS_BOTTOM, length)
+            strip.gate_contact(column, pmos.gate, GATE_UPPER)
+            anchors.setdefault(pmos.gate, []).append((column, GATE_UPPER))
+
+    # Route each net on its Metal2 track; a pin track is stretched to hold rule M2.d's area
+    for net, points in sorted(anchors.items()):
+        y = template.STRIP_TRACKS[TRACKS[net]]
+        for column, anchor in points:
+            strip.stub(net, column, anchor, strip.reach(anchor, y))
+        columns = sorted(column for column, _ in points)
+        strip.track(net, y, columns, pin=net in PINS)
+        left = strip.xs[columns[0]] - (VIA / 2 + VIA_METAL)
+        right = strip.xs[columns[-1]] + (VIA / 2 + VIA_METAL)
+        if right - left < MIN_TRACK_LENGTH:
+            grow = (MIN_TRACK_LENGTH - (right - left)) / 2
+            half = template.TRACK_WIDTH / 2
+            canvas.rect("Metal2", net, left - grow, y - half, right + grow, y + half)
+    return canvas
