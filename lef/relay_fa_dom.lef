@@ -15,7 +15,7 @@ MACRO relay_fa_dom
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.005 2.2 11.355 2.4 ;
+        RECT 5.145 2.2 12.095 2.4 ;
     END
   END A
   PIN B
@@ -23,7 +23,7 @@ MACRO relay_fa_dom
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.525 1.36 12.095 1.56 ;
+        RECT 3.665 1.36 12.835 1.56 ;
     END
   END B
   PIN CI
@@ -31,7 +31,7 @@ MACRO relay_fa_dom
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.745 1.78 12.835 1.98 ;
+        RECT 5.885 1.78 13.575 1.98 ;
     END
   END CI
   PIN CLK
@@ -39,7 +39,7 @@ MACRO relay_fa_dom
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.99 0.52 4.75 0.72 ;
+        RECT 7.13 0.52 7.89 0.72 ;
     END
   END CLK
   PIN CLKS
@@ -47,7 +47,7 @@ MACRO relay_fa_dom
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.05 0.94 13.81 1.14 ;
+        RECT 7.87 0.94 8.63 1.14 ;
     END
   END CLKS
   PIN CO
@@ -55,7 +55,7 @@ MACRO relay_fa_dom
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.335 3.04 7.01 3.24 ;
+        RECT 0.8 3.04 2.475 3.24 ;
     END
   END CO
   PIN CO_N
@@ -63,7 +63,7 @@ MACRO relay_fa_dom
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.375 2.62 10.615 2.82 ;
+        RECT 0.155 2.62 11.355 2.82 ;
     END
   END CO_N
   PIN S
@@ -71,7 +71,7 @@ MACRO relay_fa_dom
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 14.395 2.2 16.53 2.4 ;
+        RECT 14.765 2.2 16.9 2.4 ;
     END
   END S
   PIN VDD
@@ -81,10 +81,11 @@ MACRO relay_fa_dom
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 18.24 4 ;
-        RECT 4.66 2.595 4.82 3.56 ;
-        RECT 6.14 2.595 6.3 3.56 ;
-        RECT 13.72 2.595 13.88 3.56 ;
-        RECT 15.2 2.595 15.36 3.56 ;
+        RECT 1.51 2.595 1.67 3.56 ;
+        RECT 2.99 2.595 3.15 3.56 ;
+        RECT 7.8 2.495 7.96 3.56 ;
+        RECT 14.09 2.595 14.25 3.56 ;
+        RECT 15.57 2.595 15.73 3.56 ;
     END
   END VDD
   PIN VSS
@@ -94,106 +95,107 @@ MACRO relay_fa_dom
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 18.24 0.22 ;
-        RECT 4.66 0.22 4.82 0.97 ;
-        RECT 13.72 0.22 13.88 1.1 ;
+        RECT 1.51 0.22 1.67 1.1 ;
+        RECT 7.8 0.22 7.96 0.97 ;
+        RECT 15.57 0.22 15.73 1.1 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.195 0.475 0.405 0.765 ;
-      RECT 0.22 0.425 0.38 0.475 ;
-      RECT 0.22 0.765 0.38 1.045 ;
-      RECT 0.565 1.315 0.775 1.605 ;
-      RECT 0.59 1.27 0.75 1.315 ;
-      RECT 0.59 1.605 0.75 1.89 ;
-      RECT 0.935 0.895 1.145 1.185 ;
-      RECT 0.96 0.785 1.12 0.895 ;
-      RECT 0.96 1.185 1.12 1.405 ;
-      RECT 1.305 1.315 1.515 1.605 ;
-      RECT 1.33 1.27 1.49 1.315 ;
-      RECT 1.33 1.605 1.49 1.89 ;
-      RECT 2.045 2.155 2.255 2.445 ;
-      RECT 2.07 1.27 2.23 2.155 ;
-      RECT 2.415 2.575 2.625 2.865 ;
-      RECT 2.44 0.785 2.6 2.575 ;
-      RECT 2.785 1.735 2.995 2.025 ;
-      RECT 2.81 1.27 2.97 1.735 ;
-      RECT 3.155 0.475 3.365 0.765 ;
-      RECT 3.18 0.425 3.34 0.475 ;
-      RECT 3.18 0.765 3.34 1.045 ;
-      RECT 3.525 2.155 3.735 2.445 ;
-      RECT 3.55 1.27 3.71 2.155 ;
-      RECT 3.895 0.895 4.105 1.185 ;
-      RECT 3.895 2.575 4.105 2.865 ;
-      RECT 3.92 0.71 4.08 0.895 ;
-      RECT 3.92 1.185 4.08 1.33 ;
-      RECT 3.92 2.495 4.08 2.575 ;
-      RECT 3.92 2.865 4.08 3.115 ;
-      RECT 4.265 0.475 4.475 0.765 ;
-      RECT 4.29 0.765 4.45 1.93 ;
-      RECT 5.005 2.575 5.215 2.865 ;
-      RECT 5.03 1.67 5.19 2.575 ;
-      RECT 5.375 2.995 5.585 3.285 ;
-      RECT 5.4 0.84 5.56 2.995 ;
-      RECT 5.745 2.575 5.955 2.865 ;
-      RECT 5.77 2.07 5.93 2.575 ;
-      RECT 6.76 2.995 6.97 3.285 ;
-      RECT 6.785 2.07 6.945 2.995 ;
-      RECT 7.405 2.575 7.615 2.865 ;
-      RECT 7.43 2.46 7.59 2.575 ;
-      RECT 7.43 2.865 7.59 3.08 ;
-      RECT 7.775 0.475 7.985 0.765 ;
-      RECT 7.8 0.765 7.96 1.14 ;
-      RECT 8.145 1.735 8.355 2.025 ;
-      RECT 8.17 1.27 8.33 1.735 ;
-      RECT 8.885 1.315 9.095 1.605 ;
-      RECT 8.91 1.27 9.07 1.315 ;
-      RECT 8.91 1.605 9.07 1.89 ;
-      RECT 9.625 2.155 9.835 2.445 ;
-      RECT 9.65 1.27 9.81 2.155 ;
-      RECT 9.995 2.995 10.205 3.285 ;
-      RECT 10.02 0.88 10.18 2.995 ;
-      RECT 10.365 2.575 10.575 2.865 ;
-      RECT 10.39 1.27 10.55 2.575 ;
+      RECT 0.195 2.575 0.405 2.865 ;
+      RECT 0.22 2.46 0.38 2.575 ;
+      RECT 0.22 2.865 0.38 3.08 ;
+      RECT 0.84 2.995 1.05 3.285 ;
+      RECT 0.865 2.07 1.025 2.995 ;
+      RECT 1.855 2.575 2.065 2.865 ;
+      RECT 1.88 1.67 2.04 2.575 ;
+      RECT 2.225 2.995 2.435 3.285 ;
+      RECT 2.25 0.84 2.41 2.995 ;
+      RECT 2.595 2.575 2.805 2.865 ;
+      RECT 2.62 2.07 2.78 2.575 ;
+      RECT 3.335 0.475 3.545 0.765 ;
+      RECT 3.36 0.425 3.52 0.475 ;
+      RECT 3.36 0.765 3.52 1.045 ;
+      RECT 3.705 1.315 3.915 1.605 ;
+      RECT 3.73 1.27 3.89 1.315 ;
+      RECT 3.73 1.605 3.89 1.89 ;
+      RECT 4.075 0.895 4.285 1.185 ;
+      RECT 4.1 0.785 4.26 0.895 ;
+      RECT 4.1 1.185 4.26 1.405 ;
+      RECT 4.445 1.315 4.655 1.605 ;
+      RECT 4.47 1.27 4.63 1.315 ;
+      RECT 4.47 1.605 4.63 1.89 ;
+      RECT 5.185 2.155 5.395 2.445 ;
+      RECT 5.21 1.27 5.37 2.155 ;
+      RECT 5.555 2.575 5.765 2.865 ;
+      RECT 5.58 0.785 5.74 2.575 ;
+      RECT 5.925 1.735 6.135 2.025 ;
+      RECT 5.95 1.27 6.11 1.735 ;
+      RECT 6.295 0.475 6.505 0.765 ;
+      RECT 6.32 0.425 6.48 0.475 ;
+      RECT 6.32 0.765 6.48 1.045 ;
+      RECT 6.665 2.155 6.875 2.445 ;
+      RECT 6.69 1.27 6.85 2.155 ;
+      RECT 7.035 0.895 7.245 1.185 ;
+      RECT 7.035 2.575 7.245 2.865 ;
+      RECT 7.06 0.71 7.22 0.895 ;
+      RECT 7.06 1.185 7.22 1.33 ;
+      RECT 7.06 2.495 7.22 2.575 ;
+      RECT 7.06 2.865 7.22 3.115 ;
+      RECT 7.405 0.475 7.615 0.765 ;
+      RECT 7.43 0.765 7.59 1.93 ;
+      RECT 8.145 0.895 8.355 1.185 ;
+      RECT 8.17 1.185 8.33 1.93 ;
+      RECT 8.515 0.475 8.725 0.765 ;
+      RECT 8.515 2.995 8.725 3.285 ;
+      RECT 8.54 0.765 8.7 1.14 ;
+      RECT 8.54 2.46 8.7 2.995 ;
+      RECT 8.885 1.735 9.095 2.025 ;
+      RECT 8.91 1.27 9.07 1.735 ;
+      RECT 9.255 0.895 9.465 1.185 ;
+      RECT 9.28 0.88 9.44 0.895 ;
+      RECT 9.28 1.185 9.44 1.5 ;
+      RECT 9.625 1.315 9.835 1.605 ;
+      RECT 9.65 1.27 9.81 1.315 ;
+      RECT 9.65 1.605 9.81 1.89 ;
+      RECT 9.995 0.475 10.205 0.765 ;
+      RECT 10.02 0.765 10.18 1.14 ;
+      RECT 10.365 2.155 10.575 2.445 ;
+      RECT 10.39 1.27 10.55 2.155 ;
       RECT 10.735 0.895 10.945 1.185 ;
       RECT 10.76 0.88 10.92 0.895 ;
       RECT 10.76 1.185 10.92 1.5 ;
-      RECT 11.105 2.155 11.315 2.445 ;
-      RECT 11.13 1.27 11.29 2.155 ;
-      RECT 11.475 0.475 11.685 0.765 ;
-      RECT 11.5 0.765 11.66 1.14 ;
-      RECT 11.845 1.315 12.055 1.605 ;
-      RECT 11.87 1.27 12.03 1.315 ;
-      RECT 11.87 1.605 12.03 1.89 ;
-      RECT 12.215 0.895 12.425 1.185 ;
-      RECT 12.24 0.88 12.4 0.895 ;
-      RECT 12.24 1.185 12.4 1.5 ;
-      RECT 12.585 1.735 12.795 2.025 ;
-      RECT 12.61 1.27 12.77 1.735 ;
-      RECT 12.955 0.475 13.165 0.765 ;
-      RECT 12.955 2.995 13.165 3.285 ;
-      RECT 12.98 0.765 13.14 1.14 ;
-      RECT 12.98 2.46 13.14 2.995 ;
-      RECT 13.325 0.895 13.535 1.185 ;
-      RECT 13.35 1.185 13.51 1.93 ;
-      RECT 14.065 2.995 14.275 3.285 ;
-      RECT 14.09 1.67 14.25 2.995 ;
-      RECT 14.435 2.155 14.645 2.445 ;
-      RECT 14.46 0.84 14.62 2.155 ;
-      RECT 14.46 2.445 14.62 2.855 ;
-      RECT 14.805 2.995 15.015 3.285 ;
-      RECT 14.83 2.07 14.99 2.995 ;
-      RECT 16.28 2.155 16.49 2.445 ;
-      RECT 16.305 2.07 16.465 2.155 ;
-      RECT 16.305 2.445 16.465 2.69 ;
-      RECT 17.385 2.995 17.595 3.285 ;
-      RECT 17.41 2.46 17.57 2.995 ;
+      RECT 11.105 2.575 11.315 2.865 ;
+      RECT 11.13 1.27 11.29 2.575 ;
+      RECT 11.475 2.995 11.685 3.285 ;
+      RECT 11.5 0.88 11.66 2.995 ;
+      RECT 11.845 2.155 12.055 2.445 ;
+      RECT 11.87 1.27 12.03 2.155 ;
+      RECT 12.585 1.315 12.795 1.605 ;
+      RECT 12.61 1.27 12.77 1.315 ;
+      RECT 12.61 1.605 12.77 1.89 ;
+      RECT 13.325 1.735 13.535 2.025 ;
+      RECT 13.35 1.27 13.51 1.735 ;
+      RECT 13.695 0.475 13.905 0.765 ;
+      RECT 13.72 0.765 13.88 1.14 ;
+      RECT 14.435 2.995 14.645 3.285 ;
+      RECT 14.46 2.07 14.62 2.995 ;
+      RECT 14.805 2.155 15.015 2.445 ;
+      RECT 14.83 0.84 14.99 2.155 ;
+      RECT 14.83 2.445 14.99 2.855 ;
+      RECT 15.175 2.995 15.385 3.285 ;
+      RECT 15.2 1.67 15.36 2.995 ;
+      RECT 16.65 2.155 16.86 2.445 ;
+      RECT 16.675 2.07 16.835 2.155 ;
+      RECT 16.675 2.445 16.835 2.69 ;
+      RECT 17.755 2.995 17.965 3.285 ;
+      RECT 17.78 2.46 17.94 2.995 ;
     LAYER Metal2 ;
-      RECT 0.155 0.52 3.405 0.72 ;
-      RECT 0.895 0.94 4.145 1.14 ;
-      RECT 7.735 0.52 13.205 0.72 ;
-      RECT 9.955 3.04 17.635 3.24 ;
-      RECT 10.695 0.94 12.465 1.14 ;
+      RECT 3.295 0.52 6.545 0.72 ;
+      RECT 4.035 0.94 7.285 1.14 ;
+      RECT 8.475 0.52 13.945 0.72 ;
+      RECT 8.475 3.04 18.005 3.24 ;
+      RECT 9.215 0.94 10.985 1.14 ;
   END
 END relay_fa_dom
 

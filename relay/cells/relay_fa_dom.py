@@ -122,34 +122,36 @@ def circuit(evaluation: float = EVALUATION_WIDTH) -> Circuit:
     return Circuit(NAME, ports, devices, function)
 
 
-# Columns: the carry pull-down, the carry drivers, the sum pull-down and the sum drivers
-COLUMNS = "tgtgtgtgtg" + "tgtgtgtgt" + "tgtgtgtgtgtgtg" + "tgtgtgtgt"
-CARRY_KEEPER_COLUMN = 17
-SUM_KEEPER_COLUMN = 40
+# Columns: the carry drivers and keeper, the carry pull-down, the two clocked columns with
+# their footers and precharges about a shared rail column, the sum pull-down, and the sum
+# drivers and keeper; the clocks sit side by side so that each footer meets its network
+COLUMNS = "tgtgtgt" + "tgtgtgtgtg" + "tgtgt" + "gtgtgtgtgtgtgt" + "tgtgtgt"
+CARRY_KEEPER_COLUMN = 1
+SUM_KEEPER_COLUMN = 41
 
 # What each row holds in a column: a device at a gate, a net at a contacted terminal,
 # or None at an uncontacted joint between two gates in series
 NMOS_ROW = {
-    0: "carry_prop", 1: "N_PROP_B", 2: "foot", 3: "N_GEN_B", 4: None, 5: "N_GEN_A",
-    6: "CO_N", 7: "N_CI", 8: "carry_prop", 9: "N_PROP_A",
-    10: "foot", 11: "N_FOOT", 12: "VSS", 13: "N_INV_CO", 14: "CO",
-    19: "sum_foot", 20: "N_SUM_CI", 21: None, 22: "N_SUM_B", 23: None, 24: "N_SUM_A",
-    25: "sum_n", 26: "N_SUM_CON", 27: "sum_any", 28: "N_ANY_A", 29: "sum_foot",
-    30: "N_ANY_B", 31: "sum_any", 32: "N_ANY_CI",
-    33: "sum_foot", 34: "N_FOOT_S", 35: "VSS", 36: "N_INV_S", 37: "S",
+    2: "VSS", 3: "N_INV_CO", 4: "CO",
+    7: "carry_prop", 8: "N_PROP_B", 9: "foot", 10: "N_GEN_B", 11: None, 12: "N_GEN_A",
+    13: "CO_N", 14: "N_CI", 15: "carry_prop", 16: "N_PROP_A",
+    17: "foot", 18: "N_FOOT", 19: "VSS", 20: "N_FOOT_S", 21: "sum_foot",
+    22: "N_ANY_CI", 23: "sum_any", 24: "N_ANY_B", 25: "sum_foot", 26: "N_ANY_A", 27: "sum_any",
+    28: "N_SUM_CON", 29: "sum_n", 30: "N_SUM_A", 31: None, 32: "N_SUM_B", 33: None,
+    34: "N_SUM_CI", 35: "sum_foot",
+    38: "S", 39: "N_INV_S", 40: "VSS",
 }
 PMOS_ROW = {
-    10: "CO_N", 11: "P_PRE", 12: "VDD", 13: "P_INV_CO_A", 14: "CO", 15: "P_INV_CO_B",
-    16: "VDD", 17: "P_KEEP", 18: "CO_N",
-    33: "sum_n", 34: "P_PRE_S", 35: "VDD", 36: "P_INV_S_A", 37: "S", 38: "P_INV_S_B",
-    39: "VDD", 40: "P_KEEP_S", 41: "sum_n",
+    0: "CO_N", 1: "P_KEEP", 2: "VDD", 3: "P_INV_CO_A", 4: "CO", 5: "P_INV_CO_B", 6: "VDD",
+    17: "CO_N", 18: "P_PRE", 19: "VDD", 20: "P_PRE_S", 21: "sum_n",
+    36: "VDD", 37: "P_INV_S_B", 38: "S", 39: "P_INV_S_A", 40: "VDD", 41: "P_KEEP_S", 42: "sum_n",
 }
 
-# Metal2 track of each net; a net's N-row contacts stay two tracks below the P-row
-# contacts of another net in the same column, so that their Metal1 stubs keep apart
+# Metal2 track of each net; a net's NMOS-row contact stays two tracks below another net's
+# PMOS-row contact in the same column, so that their Metal1 stubs keep apart
 TRACKS = {
     "carry_prop": 0, "CLK": 0, "sum_foot": 0,
-    "foot": 1, "sum_any": 1, "CLKS": 1,
+    "foot": 1, "CLKS": 1, "sum_any": 1,
     "B": 2,
     "CI": 3,
     "A": 4, "S": 4,
