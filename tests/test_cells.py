@@ -258,3 +258,79 @@ def test_swap2_y_pin_reaches_its_straps(built):
     tallest = max(top - bottom for _, bottom, _, top in pins)
     print(f"Y pin rectangles: {pins}")
     assert tallest > 1.0
+
+
+def test_fa_dom_sizes_follow_the_thesis_rules():
+    """Footer 1.3 W1, keepers on the 16% rule, precharge and inverters by their rules."""
+    from relay import sizing
+
+    module = cells.generator("relay_fa_dom")
+    size = module.sizes()
+    print(size)
+    assert size.footer == pytest.approx(sizing.round_up(1.3 * size.evaluation))
+    sizing.check_footer(size.footer, size.carry_pdn)
+    sizing.check_footer(size.sum_footer, size.sum_pdn)
+    sizing.check_keeper(size.keeper_width, size.keeper_length, size.carry_pdn, size.footer, tolerance=0.05)
+    sizing.check_keeper(size.sum_keeper_width, size.sum_keeper_length, size.sum_pdn, size.sum_footer)
+    sizing.check_precharge(size.precharge, size.carry_pdn, size.footer)
+    sizing.check_precharge(size.sum_precharge, size.sum_pdn, size.sum_footer)
+    sizing.check_inverter(size.inverter_n, size.inverter_p)
+    circuit = module.circuit()
+    assert circuit.device("P_KEEP").length == size.keeper_length
+    assert circuit.device("N_FOOT").width == size.footer
+
+
+def test_fa_dom_evaluation_width_is_a_parameter():
+    module = cells.generator("relay_fa_dom")
+    narrow, wide = module.circuit(0.30), module.circuit(0.52)
+    assert wide.device("N_CI").width == 0.52 and narrow.device("N_CI").width == 0.30
+    assert wide.device("N_FOOT").width > narrow.device("N_FOOT").width
+    for evaluation in (0.30, 0.52):
+        canvas = module.layout(evaluation)
+        assert template.on_site_grid(canvas.width)
+
+
+@pytest.mark.parametrize("evaluation", [0.29, 0.53])
+def test_fa_dom_refuses_an_evaluation_width_just_out_of_range(evaluation):
+    with pytest.raises(ValueError, match="evaluation width"):
+        cells.generator("relay_fa_dom").sizes(evaluation)
+
+
+def test_fa_dom_behaviour_is_a_full_adder_once_both_clocks_are_high():
+    module = cells.generator("relay_fa_dom")
+    for a in (0, 1):
+        for b in (0, 1):
+            for ci in (0, 1):
+                out = module.behaviour(A=a, B=b, CI=ci, CLK=1, CLKS=1)
+                assert out["CO"] == (a + b + ci) // 2 and out["S"] == (a + b + ci) % 2
+                assert out["CO_N"] == 1 - out["CO"]
+                precharged = module.behaviour(A=a, B=b, CI=ci, CLK=0, CLKS=0)
+                assert precharged == {"CO_N": 1, "CO": 0, "S": 0}
+
+
+def test_fa_dom_carry_pins_sit_on_the_carry_tracks(built):
+    layout = kdb.Layout()
+    layout.read(str(built["relay_fa_dom"]["gds"]))
+    top = layout.top_cell()
+    pins = kdb.Region(top.begin_shapes_rec(layout.layer(10, 2))).merged()
+    texts = kdb.Texts(top.begin_shapes_rec(layout.layer(10, 25)))
+    for label, track in (("CI", template.CARRY_IN_TRACK), ("CO", template.CARRY_OUT_TRACK)):
+        chosen = kdb.Texts([text for text in texts.each() if text.string == label])
+        boxes = [piece.bbox().to_dtype(layout.dbu) for piece in pins.each()
+                 if kdb.Region(piece).interacting(chosen).count()]
+        print(label, boxes)
+        assert len(boxes) == 1
+        assert boxes[0].center().y == pytest.approx(track)
+
+
+def test_fa_dom_stubs_keep_apart_where_both_rows_hold_a_net():
+    """In a column whose NMOS and PMOS terminals carry two nets, the NMOS net's track lies
+    at least two tracks below the PMOS net's, so that their Metal1 stubs cannot meet."""
+    module = cells.generator("relay_fa_dom")
+    rails = ("VSS", "VDD")
+    for column, mark in enumerate(module.COLUMNS):
+        lower, upper = module.NMOS_ROW.get(column), module.PMOS_ROW.get(column)
+        if mark != "t" or lower in (None, *rails) or upper in (None, *rails) or lower == upper:
+            continue
+        print(f"column {column}: {lower} on {module.TRACKS[lower]}, {upper} on {module.TRACKS[upper]}")
+        assert module.TRACKS[upper] - module.TRACKS[lower] >= 2

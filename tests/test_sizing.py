@@ -76,3 +76,37 @@ def test_inverter_ratio_and_a_case_just_past_it():
 def test_scaling_keeps_the_contacted_minimum():
     assert sizing.scaled(0.2) == template.MIN_WIDTH
     assert sizing.scaled(0.7) == pytest.approx(0.53)
+
+
+def test_sizing_ratio_is_taken_at_the_cells_own_length():
+    """The keeper rule uses the ratio at L = 0.13 um, well below the 1 um device's."""
+    assert sizing.MOBILITY_RATIO < 0.6 * sizing.LONG_DEVICE_RATIO
+
+
+def test_footer_keeps_the_contacted_minimum():
+    assert sizing.footer(0.05) == template.MIN_WIDTH
+    assert sizing.footer(0.2) == pytest.approx(0.52)
+
+
+def test_widths_carry_no_rounding_noise():
+    assert sizing.inverter_pmos(0.38) == 1.14
+    assert sizing.round_up(0.3605) == 0.37
+
+
+def test_precharge_matches_the_network_and_footer_in_series():
+    worst, footer = 0.245, 0.64
+    width = sizing.precharge(worst, footer)
+    print(f"precharge W = {width} um")
+    sizing.check_precharge(width, worst, footer)
+    needed = sizing.MOBILITY_RATIO * sizing.series(worst, footer)
+    sizing.check_precharge(needed + 0.005, worst, footer)
+    with pytest.raises(ValueError, match="precharge"):
+        sizing.check_precharge(needed - 0.005, worst, footer)
+
+
+def test_precharge_of_a_weak_network_keeps_the_contacted_minimum():
+    assert sizing.precharge(0.1, 0.3) == template.MIN_WIDTH
+
+
+def test_precharge_grows_with_the_mobility_ratio():
+    assert sizing.precharge(0.245, 0.64, ratio=4.0) > sizing.precharge(0.245, 0.64, ratio=2.0)

@@ -48,10 +48,20 @@ class Sizes:
     inverter_p: float
 
 
+# The widest NMOS that keeps rule pSD.j's 0.30 um from the substrate tie's pSD under VSS;
+# a wider footer would need a second finger
+MAX_NMOS_WIDTH = round(template.NMOS_TOP - template.PSD_TIE_TOP - 0.30, 3)
+
+
 def sizes(evaluation: float = EVALUATION_WIDTH) -> Sizes:
     """Apply the rules of the thesis (Methodology) to an evaluation width W1."""
+    if evaluation < template.MIN_WIDTH:
+        raise ValueError(f"evaluation width {evaluation} um is below the contacted minimum {template.MIN_WIDTH} um")
     carry_pdn = sizing.series(evaluation, evaluation)
     footer = sizing.footer(carry_pdn)
+    if footer > MAX_NMOS_WIDTH:
+        raise ValueError(f"evaluation width {evaluation} um needs a {footer} um footer, wider than the "
+                         f"{MAX_NMOS_WIDTH} um that one finger may take")
     keeper_width, keeper_length = sizing.keeper(carry_pdn, footer)
     sum_pdn = sizing.series(SUM_WIDTH, SUM_WIDTH, SUM_WIDTH)
     sum_footer = sizing.footer(sum_pdn)
@@ -164,11 +174,11 @@ PINS = ("A", "B", "CI", "CLK", "CLKS", "CO", "CO_N", "S")
 MIN_TRACK_LENGTH = 0.76
 
 
-def width() -> float:
+def width(evaluation: float = EVALUATION_WIDTH) -> float:
     """The cell's width: its columns and edge margins, rounded up to whole sites."""
     from relay.layout import EDGE_MARGIN, column_positions
 
-    size = sizes()
+    size = sizes(evaluation)
     lengths = {CARRY_KEEPER_COLUMN: size.keeper_length, SUM_KEEPER_COLUMN: size.sum_keeper_length}
     needed = column_positions(COLUMNS, lengths)[-1] + EDGE_MARGIN
     sites = -(-round(needed / template.SITE_WIDTH, 6) // 1)
@@ -184,7 +194,7 @@ def layout(evaluation: float = EVALUATION_WIDTH) -> Canvas:
 
     cell = circuit(evaluation)
     size = sizes(evaluation)
-    canvas = Canvas(cell, WIDTH)
+    canvas = Canvas(cell, width(evaluation))
     canvas.frame()
     lengths = {CARRY_KEEPER_COLUMN: size.keeper_length, SUM_KEEPER_COLUMN: size.sum_keeper_length}
     strip = Strip(canvas, COLUMNS, lengths)
