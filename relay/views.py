@@ -269,7 +269,7 @@ def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str) -> None:
 
 # Datasheet
 
-def _table(header: list[str], rows: list[list[str]]) -> list[str]:
+def rst_table(header: list[str], rows: list[list[str]]) -> list[str]:
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
@@ -288,7 +288,7 @@ def function_table(module, circuit: Circuit) -> list[str]:
         vector = {name: (index >> (len(inputs) - 1 - bit)) & 1 for bit, name in enumerate(inputs)}
         result = module.behaviour(**vector)
         rows.append([str(vector[name]) for name in inputs] + [str(result[name]) for name in outputs])
-    return _table(inputs + outputs, rows)
+    return rst_table(inputs + outputs, rows)
 
 
 def figures_section(figures: dict[str, dict], source: str) -> list[str]:
@@ -307,12 +307,12 @@ def figures_section(figures: dict[str, dict], source: str) -> list[str]:
                 row += [f"{rise * 1000:.1f}", f"{fall * 1000:.1f}"]
             rows.append(row)
         header = ["arc"] + [f"{corner} {edge} (ps)" for corner in corners for edge in ("rise", "fall")]
-        lines += _table(header, rows) + [""]
+        lines += rst_table(header, rows) + [""]
         rows = [[pin] + [f"{figures[corner]['inputs'][pin] * 1000:.2f}" for corner in corners]
                 for pin in first["inputs"]]
-        lines += _table(["input"] + [f"{corner} capacitance (fF)" for corner in corners], rows) + [""]
+        lines += rst_table(["input"] + [f"{corner} capacitance (fF)" for corner in corners], rows) + [""]
     rows = [[corner, f"{figures[corner]['leakage']:.4g}"] for corner in corners]
-    lines += _table(["corner", "mean leakage (pW)"], rows)
+    lines += rst_table(["corner", "mean leakage (pW)"], rows)
     return lines
 
 
@@ -332,7 +332,7 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         "Ports",
         "-----",
         "",
-        *_table(["port", "direction", "layer"],
+        *rst_table(["port", "direction", "layer"],
                 [[port.name, port.direction, getattr(module, "PIN_LAYERS", {}).get(port.name, "Metal1")]
                  for port in circuit.ports]),
         "",
@@ -341,7 +341,7 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         "",
     ]
     if circuit.function:
-        lines += _table(["output", "function"], [[name, expression] for name, expression in circuit.function.items()])
+        lines += rst_table(["output", "function"], [[name, expression] for name, expression in circuit.function.items()])
         lines += ["", *function_table(module, circuit)]
     else:
         lines.append("The cell has no logic.")
@@ -358,7 +358,7 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         "",
     ]
     if circuit.devices:
-        lines += _table(["device", "model", "drain", "gate", "source", "W (um)", "L (um)"],
+        lines += rst_table(["device", "model", "drain", "gate", "source", "W (um)", "L (um)"],
                         [[d.name, d.model, d.drain, d.gate, d.source, f"{d.width:.2f}", f"{d.length:.2f}"]
                          for d in circuit.devices])
     else:
@@ -371,6 +371,8 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         f"Drawn with {module.LAYOUT_PATH} on the slice template. {getattr(module, 'LAYOUT_NOTE', '')}".rstrip(),
         "",
     ]
+    if hasattr(module, "datasheet_sections"):
+        lines += module.datasheet_sections() + [""]
     if figures:
         lines += figures_section(figures, source) + [""]
     path.write_text("\n".join(lines))

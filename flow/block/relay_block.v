@@ -3,7 +3,8 @@
 // Four bits of relay_fa_tg and relay_swap2 between kit registers. Each
 // crossover passes its adder's carry, or with its challenge bit set the carry
 // into the bit, and a kit inverter feeds the complement to the next adder.
-// OpenROAD's tapcell adds relay_tap.
+// A relay_fa_dom stage takes the last carry, with its carry and sum clocks
+// from registered ports. OpenROAD's tapcell adds relay_tap.
 module relay_block (
   input  wire       clk,
   input  wire       rst_n,
@@ -11,32 +12,44 @@ module relay_block (
   input  wire [3:0] b,
   input  wire [3:0] challenge,
   input  wire       carry_in,
+  input  wire       evaluate,
+  input  wire       evaluate_sum,
   output reg  [3:0] sum,
-  output reg        carry_out
+  output reg        carry_out,
+  output reg  [2:0] domino
 );
 
   reg  [3:0] a_q;
   reg  [3:0] b_q;
   reg  [3:0] challenge_q;
   reg        carry_in_q;
+  reg        evaluate_q;
+  reg        evaluate_sum_q;
 
   wire [4:0] carry;
   wire [3:0] carry_n;
   wire [3:0] adder_carry;
   wire [3:0] adder_sum;
+  wire       domino_carry;
+  wire       domino_carry_n;
+  wire       domino_sum;
 
   // Input registers
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       a_q         <= 4'b0;
       b_q         <= 4'b0;
-      challenge_q <= 4'b0;
-      carry_in_q  <= 1'b0;
+      challenge_q    <= 4'b0;
+      carry_in_q     <= 1'b0;
+      evaluate_q     <= 1'b0;
+      evaluate_sum_q <= 1'b0;
     end else begin
-      a_q         <= a;
-      b_q         <= b;
-      challenge_q <= challenge;
-      carry_in_q  <= carry_in;
+      a_q            <= a;
+      b_q            <= b;
+      challenge_q    <= challenge;
+      carry_in_q     <= carry_in;
+      evaluate_q     <= evaluate;
+      evaluate_sum_q <= evaluate_sum;
     end
   end
 
@@ -78,14 +91,22 @@ module relay_block (
     .A(adder_carry[3]), .X(carry[3]), .C(challenge_q[3]), .Y(carry[4])
   );
 
+  // Domino stage on the last carry
+  relay_fa_dom adder4 (
+    .A(a_q[0]), .B(b_q[0]), .CI(carry[4]), .CLK(evaluate_q), .CLKS(evaluate_sum_q),
+    .CO(domino_carry), .CO_N(domino_carry_n), .S(domino_sum)
+  );
+
   // Output registers
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sum       <= 4'b0;
       carry_out <= 1'b0;
+      domino    <= 3'b0;
     end else begin
       sum       <= adder_sum;
       carry_out <= carry[4];
+      domino    <= {domino_sum, domino_carry_n, domino_carry};
     end
   end
 

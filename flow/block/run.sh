@@ -9,7 +9,8 @@ results=$block/results/ihp-sg13g2/relay_block/base
 
 # Check the views the flow reads
 for view in "${RELAY_TYP_LIB:-lib/relay_typ_1p20V_25C.lib}" "${RELAY_SLOW_LIB:-lib/relay_slow_1p08V_125C.lib}" \
-    build/relay_fa_tg/relay_fa_tg.gds build/relay_swap2/relay_swap2.gds build/relay_tap/relay_tap.gds; do
+    build/relay_fa_dom/relay_fa_dom.gds build/relay_fa_tg/relay_fa_tg.gds build/relay_swap2/relay_swap2.gds \
+    build/relay_tap/relay_tap.gds; do
   [ -f "$view" ] || { echo "relay_block: missing $view"; exit 1; }
 done
 

@@ -269,3 +269,44 @@ def layout(evaluation: float = EVALUATION_WIDTH) -> Canvas:
             half = template.TRACK_WIDTH / 2
             canvas.rect("Metal2", net, left - grow, y - half, right + grow, y + half)
     return canvas
+
+
+def datasheet_sections() -> list[str]:
+    """The sizing rules and their widths, and the rules of use, for the datasheet."""
+    from relay.views import rst_table
+
+    size = sizes()
+    rows = [
+        ["N_CI, N_PROP_A, N_PROP_B", "W1, the thesis's cw1 scaled to the kit's minimum", f"{size.evaluation:.2f}", "0.13"],
+        ["N_GEN_A, N_GEN_B", "the minimum", f"{GENERATE_WIDTH:.2f}", "0.13"],
+        ["N_FOOT", "2.6 times the worst pull-down path, 1.3 W1", f"{size.footer:.2f}", "0.13"],
+        ["P_KEEP", "mu_p W/L = 0.16 mu_n W(pull-down and footer), at the minimum width",
+         f"{size.keeper_width:.2f}", f"{size.keeper_length:.2f}"],
+        ["P_PRE", "mu_p W = mu_n W(pull-down and footer)", f"{size.precharge:.2f}", "0.13"],
+        ["N_INV_CO, P_INV_CO_A/B", "W_p = 3 W_n, the PMOS in two fingers",
+         f"{size.inverter_n:.2f} / {size.inverter_p:.2f}", "0.13"],
+        ["sum pull-down", "the minimum", f"{SUM_WIDTH:.2f}", "0.13"],
+        ["N_FOOT_S", "2.6 times the three-stack A.B.CI, at least the minimum", f"{size.sum_footer:.2f}", "0.13"],
+        ["P_KEEP_S", "the 16% rule on the three-stack and its footer",
+         f"{size.sum_keeper_width:.2f}", f"{size.sum_keeper_length:.2f}"],
+        ["P_PRE_S", "the precharge rule, at least the minimum", f"{size.sum_precharge:.2f}", "0.13"],
+        ["N_INV_S, P_INV_S_A/B", "W_p = 3 W_n, the PMOS in two fingers",
+         f"{size.inverter_n:.2f} / {size.inverter_p:.2f}", "0.13"],
+    ]
+    return [
+        "Sizing",
+        "------",
+        "",
+        "The widths follow the sizing rules of the thesis (Methodology), applied with the kit's own "
+        f"mobility ratio. The keeper and precharge rules take mu_n over mu_p as {sizing.MOBILITY_RATIO}, "
+        "the ratio of the NMOS and PMOS drain currents at L = 0.13 um with the gate fully on and the "
+        "drain at mid-rail, where a keeper fights the pull-down network. The mobility bench "
+        "(``benches/mobility.sp``, run by ``signoff sim signoff/relay.toml mobility --corner tt``) "
+        f"printed it. The linear ratio of W = L = 1 um devices, {sizing.LONG_DEVICE_RATIO}, would make "
+        "each keeper about twice too strong.",
+        "",
+        *rst_table(["devices", "rule", "W (um)", "L (um)"], rows),
+        "",
+        f"The generator takes W1 as a parameter from {template.MIN_WIDTH:.2f} um to the widest whose footer "
+        f"fits one finger, a {MAX_NMOS_WIDTH:.2f} um footer. The cell is drawn at W1 = {EVALUATION_WIDTH:.2f} um.",
+    ]
