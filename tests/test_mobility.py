@@ -1,27 +1,36 @@
-"""Mobility bench and its hand calculation."""
+"""Mobility bench, its hand calculation and a second simulation."""
 
 import ast
 import math
 import operator
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, ROOT
+from relay import spice
 
 DECK = ROOT / "benches" / "mobility.sp"
 TAP_SCHEMATIC = ROOT / "cdl" / "relay_tap.cdl"
 
-# Bench point at tt
+# Hand calculation point at tt, the bench's W = L = 1 um pair
 CORNER = "mos_tt"
 TEMPERATURE = 25.0
 VDD = 1.2
 WIDTH = 1e-6
 LENGTH = 1e-6
 TOLERANCE = 0.30
+
+# The second simulation times a 1 pF capacitor through 50 mV either side of mid-rail, which
+# agrees with the bench's currents at mid-rail to well under 1%
+SECOND_TOLERANCE = 0.02
+WINDOW = 0.05
+SECOND_LOAD = "1p"
+
+# relay/sizing.py must hold the bench's figure at tt to this share
+SIZING_TOLERANCE = 0.001
 
 # Physical constants, SI
 CHARGE = 1.602176634e-19
@@ -36,7 +45,7 @@ REFERENCE_WIDTH = 1e-6
 QM_ELECTRONS = 5.951993
 QM_HOLES = 7.448711
 
-FIGURE = re.compile(r"^mobility_ratio = (.*)$", re.M)
+FIGURES = ("mobility_ratio", "short_linear_ratio", "short_saturated_ratio", "long_linear_ratio")
 ERROR = re.compile(r"\berror\b", re.I)
 
 OPERATORS = {
@@ -47,23 +56,23 @@ OPERATORS = {
 
 # Reading and judging a log
 
-def read_ratio(log):
-    """Return the one mobility_ratio that an ngspice log prints, or raise if the run failed."""
+def read_figure(log, name="mobility_ratio"):
+    """Return the one value of a figure that an ngspice log prints, or raise if the run failed."""
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if errors:
         raise ValueError(f"ngspice reported an error: {errors[0]}")
-    values = FIGURE.findall(log)
+    values = re.findall(rf"^{name} = (.*)$", log, re.M)
     if len(values) != 1:
-        raise ValueError(f"expected one mobility_ratio line, found {len(values)}")
+        raise ValueError(f"expected one {name} line, found {len(values)}")
     try:
         return float(values[0])
     except ValueError:
-        raise ValueError(f"mobility_ratio is no number: {values[0]!r}") from None
+        raise ValueError(f"{name} is no number: {values[0]!r}") from None
 
 
-def judge(log, hand, tolerance=TOLERANCE):
-    """Return the simulated ratio of a log and whether it lies within tolerance of the hand value."""
-    simulated = read_ratio(log)
+def judge(log, hand, name="long_linear_ratio", tolerance=TOLERANCE):
+    """Return the simulated figure of a log and whether it lies within tolerance of the hand value."""
+    simulated = read_figure(log, name)
     return simulated, abs(simulated / hand - 1.0) <= tolerance
 
 
@@ -203,36 +212,54 @@ def hand_ratio():
     return nmos["drive"] / pmos["drive"], nmos, pmos
 
 
-# Running the deck
+# Running the decks
 
-def run_deck(folder):
-    """Run benches/mobility.sp at tt with ngspice in folder and return its log."""
-    ngspice = kit_ngspice()
-    osdi = sorted((ngspice / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise FileNotFoundError(f"no .osdi models in {ngspice / 'osdi'}")
-
+def run_deck(folder, corner="tt"):
+    """Run benches/mobility.sp at one corner in folder and return its log."""
     # Put the corner header after the title line, where signoff puts its own. The committed
     # relay_tap schematic stands in for the cell that signoff would supply.
-    title, *body = DECK.read_text().splitlines()
-    header = [
-        f".lib {ngspice / 'models' / 'cornerMOSlv.lib'} {CORNER}",
-        f".temp {TEMPERATURE:g}",
-        f".param vdd={VDD:g}",
-        f".include {TAP_SCHEMATIC}",
-    ]
-    (folder / "run.sp").write_text("\n".join([title, *header, *body]) + "\n")
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {path}" for path in osdi)]) + "\n")
+    title, body = DECK.read_text().split("\n", 1)
+    header = spice.header(spice.corner(corner)) + f".include {TAP_SCHEMATIC}\n"
+    return spice.run("\n".join([title, header, body]), folder).log
 
-    # Run single-threaded from the folder
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with status {result.returncode}; log in {folder / 'run.log'}")
-    return log
+
+def second_deck(corner="tt"):
+    """A transient apart from the bench: each device alone drives 1 pF through mid-rail."""
+    return "\n".join([
+        "mid-rail drive of sg13_lv devices from the time each takes to move a capacitor",
+        spice.header(spice.corner(corner)),
+        "Vsupply supply 0 {vdd}",
+        "* nmos discharges its capacitor from the supply, pmos charges its own from ground",
+        "Xpull falling supply 0 0 sg13_lv_nmos w=1u l=0.13u",
+        f"Cfalling falling 0 {SECOND_LOAD}",
+        "Xpush rising 0 supply supply sg13_lv_pmos w=1u l=0.13u",
+        f"Crising rising 0 {SECOND_LOAD}",
+        ".ic v(falling)={vdd} v(rising)=0",
+        ".tran 1p 10n",
+        f".meas tran fall_window trig v(falling) val={{vdd/2+{WINDOW}}} fall=1 "
+        f"targ v(falling) val={{vdd/2-{WINDOW}}} fall=1",
+        f".meas tran rise_window trig v(rising) val={{vdd/2-{WINDOW}}} rise=1 "
+        f"targ v(rising) val={{vdd/2+{WINDOW}}} rise=1",
+        ".end",
+    ]) + "\n"
+
+
+def second_ratio(values):
+    """Current ratio from the two window times; equal swings on equal capacitors make it t_p / t_n."""
+    fall, rise = values.get("fall_window"), values.get("rise_window")
+    if fall is None or rise is None:
+        raise ValueError("the second simulation printed no fall_window or rise_window")
+    if fall <= 0 or rise <= 0:
+        raise ValueError(f"window times must be positive: fall {fall}, rise {rise}")
+    return rise / fall
+
+
+def agrees(bench, second, tolerance=SECOND_TOLERANCE):
+    return abs(bench / second - 1.0) <= tolerance
+
+
+def sizing_agrees(bench, sizing_ratio, tolerance=SIZING_TOLERANCE):
+    return abs(sizing_ratio / bench - 1.0) <= tolerance
 
 
 @pytest.fixture(scope="module")
@@ -244,20 +271,55 @@ def tt_log(tmp_path_factory):
 
 # Tests
 
-def test_deck_prints_the_ratio_at_tt(tt_log):
-    ratio = read_ratio(tt_log)
-    print(f"simulated mobility_ratio at tt: {ratio:.4f}")
-    assert ratio > 0
+def test_deck_prints_every_ratio_at_tt(tt_log):
+    ratios = {name: read_figure(tt_log, name) for name in FIGURES}
+    print("at tt: " + ", ".join(f"{name} {value:.4f}" for name, value in ratios.items()))
+    assert all(value > 0 for value in ratios.values())
 
 
-def test_simulated_ratio_matches_the_hand_calculation(tt_log):
+def test_ratio_falls_from_linear_through_mid_rail_to_saturation(tt_log):
+    """Velocity saturation takes more from the nmos, so the ratio falls as the drain moves out."""
+    linear, middle, saturated = (read_figure(tt_log, name) for name in
+                                 ("short_linear_ratio", "mobility_ratio", "short_saturated_ratio"))
+    print(f"L = 0.13 um at tt: linear {linear:.3f}, mid-rail {middle:.3f}, saturated {saturated:.3f}")
+    assert linear > middle > saturated
+
+
+def test_long_device_ratio_matches_the_hand_calculation(tt_log):
     hand, nmos, pmos = hand_ratio()
     for name, terms in (("nmos", nmos), ("pmos", pmos)):
         print(name, " ".join(f"{key}={value:.4g}" for key, value in terms.items()))
-    simulated, agrees = judge(tt_log, hand)
-    print(f"mobility_ratio at tt: simulated {simulated:.3f}, hand {hand:.3f}, "
+    simulated, close = judge(tt_log, hand)
+    print(f"long_linear_ratio at tt: simulated {simulated:.3f}, hand {hand:.3f}, "
           f"deviation {100 * (simulated / hand - 1):+.1f}% (limit {100 * TOLERANCE:.0f}%)")
-    assert agrees
+    assert close
+
+
+def test_mid_rail_ratio_matches_a_second_simulation(tt_log, tmp_path):
+    bench = read_figure(tt_log)
+    print(f"running the capacitor transient at tt in {tmp_path}")
+    second = second_ratio(spice.run(second_deck(), tmp_path).values)
+    print(f"mobility_ratio at tt: bench {bench:.4f}, second simulation {second:.4f}, "
+          f"deviation {100 * (bench / second - 1):+.2f}% (limit {100 * SECOND_TOLERANCE:.0f}%)")
+    assert agrees(bench, second)
+
+
+def test_sizing_uses_the_benchs_ratio(tt_log):
+    """The keeper rule's mobility ratio is the one that this bench prints at tt."""
+    from relay import sizing
+
+    ratio = read_figure(tt_log)
+    print(f"bench {ratio:.4f}, sizing {sizing.MOBILITY_RATIO:.4f}")
+    assert sizing_agrees(ratio, sizing.MOBILITY_RATIO)
+
+
+@pytest.mark.parametrize("bench, sizing_ratio, expected", [
+    (2.0, 2.0 * 1.0011, False), (2.0 * 1.0011, 2.0, False), (2.0, 2.0 * 1.0009, True),
+    (2.0 * 1.0009, 2.0, True), (2.0344, 4.1352, False),
+])
+def test_sizing_tolerance_edges(bench, sizing_ratio, expected):
+    print(f"bench {bench:.5f}, sizing {sizing_ratio:.5f}, expected {expected}")
+    assert sizing_agrees(bench, sizing_ratio) is expected
 
 
 def test_hand_calculation_reads_the_tt_section():
@@ -272,36 +334,49 @@ def test_missing_corner_section_fails():
         corner_factors(kit_ngspice() / "models", "mos_none")
 
 
-@pytest.mark.parametrize("case", ["mobility_garbled.txt", "mobility_no_vector.txt"])
-def test_failed_log_raises(case):
+@pytest.mark.parametrize("case, name", [
+    ("mobility_garbled.txt", "mobility_ratio"),
+    ("mobility_no_vector.txt", "mobility_ratio"),
+    ("mobility_long_garbled.txt", "long_linear_ratio"),
+    ("mobility_long_garbled.txt", "mobility_ratio"),
+])
+def test_failed_log_raises(case, name):
     log = (CASES / case).read_text()
-    print(f"judging {case}")
+    print(f"judging {name} in {case}")
     with pytest.raises(ValueError):
-        judge(log, 4.0)
+        judge(log, 4.0, name)
 
 
-def test_twice_the_hand_value_is_a_mismatch():
-    hand, _, _ = hand_ratio()
-    simulated, agrees = judge(f"mobility_ratio = {2 * hand:.4f}\n", hand)
-    print(f"hand {hand:.3f}, planted {simulated:.3f}, agrees {agrees}")
-    assert not agrees
+@pytest.mark.parametrize("factor, expected", [(2.0, False), (0.5, False), (1.31, False), (0.69, False),
+                                              (1.29, True), (0.71, True)])
+def test_hand_tolerance_edges(factor, expected):
+    simulated, close = judge(f"long_linear_ratio = {4.0 * factor:.6f}\n", 4.0)
+    print(f"hand 4.0, planted {simulated:.4f}, agrees {close}, expected {expected}")
+    assert close is expected
 
 
-def test_half_the_hand_value_is_a_mismatch():
-    simulated, agrees = judge("mobility_ratio = 2.0\n", 4.0)
-    print(f"planted {simulated}, agrees {agrees}")
-    assert not agrees
+@pytest.mark.parametrize("bench, second, expected", [
+    (2.0, 2.0 * 1.021, False), (2.0 * 1.021, 2.0, False), (2.0, 2.0 * 1.019, True), (2.0 * 1.019, 2.0, True),
+    (2.0, 1.0, False), (2.0, 0.5, False),
+])
+def test_second_simulation_tolerance_edges(bench, second, expected):
+    print(f"bench {bench:.4f}, second {second:.4f}, expected {expected}")
+    assert agrees(bench, second) is expected
+
+
+@pytest.mark.parametrize("values", [{}, {"fall_window": 3e-10}, {"rise_window": 6e-10},
+                                    {"fall_window": 0.0, "rise_window": 6e-10},
+                                    {"fall_window": -3e-10, "rise_window": 6e-10}])
+def test_second_simulation_needs_both_windows(values):
+    with pytest.raises(ValueError):
+        second_ratio(values)
+
+
+def test_second_ratio_takes_the_pmos_time_over_the_nmos_time():
+    assert second_ratio({"fall_window": 3e-10, "rise_window": 6e-10}) == pytest.approx(2.0)
+    assert second_ratio({"fall_window": 6e-10, "rise_window": 3e-10}) == pytest.approx(0.5)
 
 
 def test_two_figures_in_one_log_raise():
     with pytest.raises(ValueError, match="found 2"):
-        read_ratio("mobility_ratio = 4.1\nmobility_ratio = 4.2\n")
-
-
-def test_sizing_uses_the_benchs_ratio(tt_log):
-    """The keeper rule's mobility ratio is the one that this bench prints at tt."""
-    from relay import sizing
-
-    ratio = read_ratio(tt_log)
-    print(f"bench {ratio:.4f}, sizing {sizing.MOBILITY_RATIO:.4f}")
-    assert sizing.MOBILITY_RATIO == pytest.approx(ratio, rel=0.001)
+        read_figure("mobility_ratio = 4.1\nmobility_ratio = 4.2\n")
