@@ -5,10 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT
 from relay import sizing, spice, views
 from relay.cells import relay_fa_dom, relay_fa_tg
 
+# Found from this file, since the models tests import it under their own conftest
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
 GENERATOR = "tests/test_fa_dom_benches.py"
@@ -21,6 +23,11 @@ FAST_HOT = spice.Corner("ff", "ff", 1.32, 125.0, "")
 OUTPUT_SWING = 0.10
 KEEPER_TOLERANCE = 0.05
 CURRENT_FLOOR = 1e-9
+
+# A lone keeper gives the cell's keeper current to well under 1%. Two lone off devices give the
+# carry leakage a few percent high, since the conducting devices in series with them drop a little.
+LONE_KEEPER_TOLERANCE = 0.05
+LONE_LEAKAGE_TOLERANCE = 0.25
 
 
 # Netlists
@@ -125,6 +132,45 @@ def share_faults(values: dict[str, float]) -> list[str]:
     if figure(values, "settled_co_n") < (1 - OUTPUT_SWING) * supply:
         faults.append(f"CO_N settled at {values['settled_co_n']:.3f} V, under {(1 - OUTPUT_SWING) * supply:.3f} V")
     return faults
+
+
+def within(value: float, reference: float, tolerance: float) -> bool:
+    return abs(value / reference - 1.0) <= tolerance
+
+
+# Second simulation
+
+def lone_devices_deck(corner: spice.Corner) -> str:
+    """The carry keeper alone at a 10% droop, and the two off devices of the held carry state alone.
+
+    With A = 1, B = 0 and CI = 0, N_CI and N_GEN_B are off with nearly the whole supply across
+    them, while N_PROP_A, N_GEN_A and the footer conduct.
+    """
+    circuit = relay_fa_dom.circuit()
+    keeper, carry_in, generate = (circuit.device(name) for name in ("P_KEEP", "N_CI", "N_GEN_B"))
+    return "\n".join([
+        "carry keeper and off devices of relay_fa_dom, each alone",
+        spice.header(corner),
+        "Vsupply supply 0 {vdd}",
+        "Vgate gate 0 0",
+        "Vkeeper keeper_drain 0 {0.9*vdd}",
+        f"Xkeeper keeper_drain gate supply supply sg13_lv_pmos w={views.micron(keeper.width)} "
+        f"l={views.micron(keeper.length)}",
+        "Vcarry_in carry_in_drain 0 {vdd}",
+        f"Xcarry_in carry_in_drain gate 0 0 sg13_lv_nmos w={views.micron(carry_in.width)} "
+        f"l={views.micron(carry_in.length)}",
+        "Vgenerate generate_drain 0 {vdd}",
+        f"Xgenerate generate_drain gate 0 0 sg13_lv_nmos w={views.micron(generate.width)} "
+        f"l={views.micron(generate.length)}",
+        ".control",
+        "op",
+        "let keeper = i(Vkeeper)",
+        "let leakage = -i(Vcarry_in) - i(Vgenerate)",
+        'echo "keeper = $&keeper"',
+        'echo "leakage = $&leakage"',
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
 # Fixtures
@@ -303,6 +349,23 @@ def test_node_not_recovering_fails():
 def test_missing_share_figure_raises(name):
     with pytest.raises(ValueError, match=name):
         share_faults({key: value for key, value in SHARE.items() if key != name})
+
+
+@pytest.mark.parametrize("value, reference, tolerance, expected", [
+    (1.049, 1.0, 0.05, True), (1.0, 1.049, 0.05, True), (1.051, 1.0, 0.05, False), (1.0, 1.053, 0.05, False),
+    (1.24, 1.0, 0.25, True), (0.76, 1.0, 0.25, True), (1.26, 1.0, 0.25, False), (0.74, 1.0, 0.25, False),
+    (2.0, 1.0, 0.25, False), (0.5, 1.0, 0.25, False),
+])
+def test_within_edges(value, reference, tolerance, expected):
+    assert within(value, reference, tolerance) is expected
+
+
+def test_lone_devices_take_the_circuits_sizes():
+    text = lone_devices_deck(spice.corner("tt"))
+    size = relay_fa_dom.sizes()
+    print(text)
+    assert f"w={views.micron(size.keeper_width)} l={views.micron(size.keeper_length)}" in text
+    assert f"w={views.micron(size.evaluation)} l=0.13u" in text
 
 
 @pytest.mark.parametrize("case", ["fa_dom_fight_no_sum.txt", "fa_dom_hold_aborted.txt"])

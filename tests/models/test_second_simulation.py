@@ -25,3 +25,25 @@ def test_fa_tg_carry_rise_matches_a_separate_deck(tmp_path):
     rise, _ = table[("CI_N", "CO")]
     print(f"CI_N to CO rise at 96.6 ps and 23.4 fF: Liberty {rise * 1e3:.1f} ps, separate deck {separate * 1e3:.1f} ps")
     assert separate == pytest.approx(rise, rel=0.05)
+
+
+def test_fa_dom_carry_rise_matches_a_separate_deck(tmp_path):
+    """cell_rise of CI to CO with A = 1 and B = 0 at slew 96.6 ps and load 23.4 fF, against a deck of its own.
+
+    The deck loads CO_N with the mixed slice's 20 fF, which must be the side load that the Liberty states.
+    """
+    netlist = ROOT / "build" / "extracted" / "relay_fa_dom.spice"
+    assert netlist.is_file(), "run make extract first"
+    body = (CASES / "fa_dom_carry_rise.sp").read_text()
+    title, rest = body.split("\n", 1)
+    deck = "\n".join([title, spice.header(spice.corner("tt")).rstrip(), f".include {netlist}", rest])
+    result = spice.run(deck, tmp_path)
+    separate = result.values["carry_rise"] * 1e9
+    print(f"CI to CO rise at 96.6 ps and 23.4 fF, CO_N at 20 fF: separate deck {separate * 1e3:.1f} ps")
+
+    typical = ROOT / "lib" / "relay_typ_1p20V_25C.lib"
+    assert "cell (relay_fa_dom)" in typical.read_text(), f"{typical.name} has no relay_fa_dom yet; run make liberty"
+    table = liberty.read_delays(typical, "relay_fa_dom", row=1, column=1)
+    rise, _ = table[("CI", "CO")]
+    print(f"CI to CO rise at 96.6 ps and 23.4 fF: Liberty {rise * 1e3:.1f} ps, separate deck {separate * 1e3:.1f} ps")
+    assert separate == pytest.approx(rise, rel=0.05)
