@@ -1,9 +1,10 @@
 keeper hold of relay_fa_dom through a long evaluation with the pull-down networks off
 
-* Evaluation lasts 20 ns. The longest that the chain sees is a race: the sum clock rises about
-* 4.5 ns after CLK (relay_clk2's slow-corner estimate for 32 bits) and relay race runs 3 ns past
-* the later edge; a ring oscillator's half period is one chain's carry delay, under that. The
-* bench holds for more than twice the 7.5 ns, and the currents below show the hold for any length.
+* CLK stays high for 20 ns. The longest evaluation that the chain sees is a race: the sum clock
+* rises about 4.5 ns after CLK (relay_clk2's slow-corner estimate for 32 bits) and relay race runs
+* 3 ns past the later edge; a ring oscillator's half period is one chain's carry delay, shorter
+* still. The bench holds for more than twice those 7.5 ns, and the static currents below show
+* whether the keeper holds for any length.
 
 Vsupply VDD 0 {vdd}
 Vground VSS 0 0
@@ -15,13 +16,13 @@ Vclock clk 0 PWL(0 0 1n 0 {1n+161p} {vdd})
 Vsum_clock clks 0 PWL(0 0 5.5n 0 {5.5n+161p} {vdd})
 
 * carry node: A = 1, B = 0, CI = 0 leaves N_CI and N_GEN_B off, each with the footer path on
-* below, which leaks most; CO_N carries only itself, as in an all-Domino chain
+* below, which leaks most. CO_N and CO carry nothing outside the cell, so that a droop turns the
+* keeper off soonest. With A = 1 this copy's sum node falls when CLKS rises, and the gate of
+* N_SUM_CON, which is CO_N, then takes its own dip.
 Xcarry high low low clk clks co_carry co_n_carry s_carry VDD VSS relay_fa_dom
-Cco_carry co_carry 0 2f
 
 * sum node: every input low leaves the three N_ANY devices off under the conducting N_SUM_CON
 Xsum low low low clk clks co_sum co_n_sum s_sum VDD VSS relay_fa_dom
-Cs_sum s_sum 0 2f
 
 * Static currents: each held node's source takes the current. The leakage copies hold the node at
 * the supply with the keeper off, and the keeper copies hold it 10% below with the keeper on.

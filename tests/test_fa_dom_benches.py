@@ -94,7 +94,7 @@ def meets_keeper_rule(share: float, rule: float = sizing.KEEPER_SHARE,
 
 
 def hold_faults(values: dict[str, float]) -> list[str]:
-    """Droops beyond 10% of the supply, and keepers no stronger than the leakage they hold off."""
+    """Droops or outputs beyond 10% of the supply, and keepers no stronger than the leakage they hold off."""
     supply = figure(values, "supply")
     faults = []
     for section in ("carry", "sum"):
@@ -107,6 +107,10 @@ def hold_faults(values: dict[str, float]) -> list[str]:
             faults.append(f"{section}: keeper {keeper:.3g} A does not exceed leakage {leakage:.3g} A")
         if droop > OUTPUT_SWING * supply:
             faults.append(f"{section}: droop {droop:.3f} V exceeds {OUTPUT_SWING * supply:.3f} V")
+    for output in ("co", "s"):
+        highest = figure(values, f"highest_{output}")
+        if highest > OUTPUT_SWING * supply:
+            faults.append(f"{output}: rose to {highest:.3f} V, over {OUTPUT_SWING * supply:.3f} V")
     return faults
 
 
@@ -266,7 +270,7 @@ def test_keeper_rule_edges(share, expected):
 
 
 HOLD = {"supply": 1.32, "droop_carry": 0.05, "droop_sum": 0.001, "leakage_carry": 5e-9, "keeper_carry": 4.5e-6,
-        "leakage_sum": 6e-9, "keeper_sum": 1.9e-6}
+        "leakage_sum": 6e-9, "keeper_sum": 1.9e-6, "highest_co": 0.001, "highest_s": 0.0015}
 
 
 def test_hold_judge_passes_a_sound_hold():
@@ -278,6 +282,13 @@ def test_hold_droop_just_past_ten_percent_fails(section):
     assert hold_faults(dict(HOLD, **{f"droop_{section}": 0.1 * 1.32 * 0.999})) == []
     faults = hold_faults(dict(HOLD, **{f"droop_{section}": 0.1 * 1.32 * 1.001}))
     assert len(faults) == 1 and faults[0].startswith(section)
+
+
+@pytest.mark.parametrize("output", ["co", "s"])
+def test_hold_output_just_past_ten_percent_fails(output):
+    assert hold_faults(dict(HOLD, **{f"highest_{output}": 0.1 * 1.32 * 0.999})) == []
+    faults = hold_faults(dict(HOLD, **{f"highest_{output}": 0.1 * 1.32 * 1.001}))
+    assert len(faults) == 1 and faults[0].startswith(f"{output}:")
 
 
 @pytest.mark.parametrize("section", ["carry", "sum"])
