@@ -9,9 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT
 from relay import spice
 
+# Found from this file, so that a run beside tests/models, whose conftest holds no CASES, still reads them
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "mobility.sp"
 TAP_SCHEMATIC = ROOT / "cdl" / "relay_tap.cdl"
 
