@@ -14,10 +14,12 @@ Vground VSS 0 0
 Vhigh high 0 {vdd}
 Vlow low 0 0
 Vclock clk 0 PWL(0 0 1n 0 {1n+161p} {vdd})
-Vpropagate b_tg 0 PWL(0 {vdd} 2n {vdd} {2n+161p} 0)
+Vtg_b b_tg 0 PWL(0 {vdd} 2n {vdd} {2n+161p} 0)
 
 Xdomino high low low clk low co co_n s VDD VSS relay_fa_dom
 Xtransmission high b_tg co_n co_tg s_tg VDD VSS relay_fa_tg
+
+* TG outputs at the Liberty's second load index
 Cco_tg co_tg 0 23.4f
 Cs_tg s_tg 0 23.4f
 
