@@ -33,6 +33,11 @@ Vs_pdn s_sum_pdn 0 {vdd}
 Vcon_sum_pdn co_n_sum_pdn 0 0
 Vnode_sum_pdn xsum_pdn.sum_n 0 {vdd/2}
 
+* reference nmos, 1 um wide at L = 0.13 um and mid-rail, the device behind the mobility ratio,
+* against which the sizing rule reads each pull-down path's current
+Vreference reference 0 {vdd/2}
+Xreference reference high VSS VSS sg13_lv_nmos w=1u l=0.13u
+
 .control
 op
 
@@ -51,6 +56,8 @@ echo "keeper_current_sum = $&keeper_current_sum"
 echo "pdn_current_sum = $&pdn_current_sum"
 echo "keeper_share_sum = $&keeper_share_sum"
 echo "keeper_share_rule = $&keeper_share_rule"
+let reference_current = -i(Vreference)
+echo "reference_current = $&reference_current"
 .endc
 
 .end

@@ -8,7 +8,7 @@ MN_PROP_A carry_prop A foot VSS sg13_lv_nmos w=0.49u l=0.13u ng=1 m=1
 MN_PROP_B carry_prop B foot VSS sg13_lv_nmos w=0.49u l=0.13u ng=1 m=1
 MN_FOOT foot CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 MP_PRE CO_N CLK VDD VDD sg13_lv_pmos w=0.37u l=0.13u ng=1 m=1
-MP_KEEP CO_N CO VDD VDD sg13_lv_pmos w=0.3u l=0.68u ng=1 m=1
+MP_KEEP CO_N CO VDD VDD sg13_lv_pmos w=0.3u l=0.9u ng=1 m=1
 MN_INV_CO CO CO_N VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
 MP_INV_CO_A CO CO_N VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
 MP_INV_CO_B CO CO_N VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
@@ -21,7 +21,7 @@ MN_ANY_B sum_any B sum_foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MN_ANY_CI sum_any CI sum_foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MN_FOOT_S sum_foot CLKS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 MP_PRE_S sum_n CLKS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-MP_KEEP_S sum_n S VDD VDD sg13_lv_pmos w=0.3u l=1.6u ng=1 m=1
+MP_KEEP_S sum_n S VDD VDD sg13_lv_pmos w=0.3u l=2.2u ng=1 m=1
 MN_INV_S S sum_n VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
 MP_INV_S_A S sum_n VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
 MP_INV_S_B S sum_n VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1

@@ -270,8 +270,10 @@ def test_fa_dom_sizes_follow_the_thesis_rules():
     assert size.footer == pytest.approx(sizing.round_up(1.3 * size.evaluation))
     sizing.check_footer(size.footer, size.carry_pdn)
     sizing.check_footer(size.sum_footer, size.sum_pdn)
-    sizing.check_keeper(size.keeper_width, size.keeper_length, size.carry_pdn, size.footer, tolerance=0.05)
-    sizing.check_keeper(size.sum_keeper_width, size.sum_keeper_length, size.sum_pdn, size.sum_footer)
+    sizing.check_keeper(size.keeper_width, size.keeper_length, size.carry_pdn, size.footer,
+                        stack_gain=sizing.STACK_GAIN["carry"])
+    sizing.check_keeper(size.sum_keeper_width, size.sum_keeper_length, size.sum_pdn, size.sum_footer,
+                        stack_gain=sizing.STACK_GAIN["sum"])
     sizing.check_precharge(size.precharge, size.carry_pdn, size.footer)
     sizing.check_precharge(size.sum_precharge, size.sum_pdn, size.sum_footer)
     sizing.check_inverter(size.inverter_n, size.inverter_p)

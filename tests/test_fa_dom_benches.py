@@ -205,6 +205,40 @@ def test_keeper_fight_prints_both_sections_on_the_standin(schematics, tmp_path):
     assert shares["sum"] == pytest.approx(values["keeper_share_sum"], rel=1e-3)
 
 
+def stack_gains(values: dict[str, float], size) -> dict[str, float]:
+    """Each worst pull-down path's current over its series width times the evaluation-width
+    current per um, the figure that relay.sizing holds as STACK_GAIN."""
+    reference = figure(values, "reference_current") * sizing.NMOS_WIDTH_GAIN
+    if reference <= CURRENT_FLOOR:
+        raise ValueError(f"reference current {reference:.3g} A does not exceed {CURRENT_FLOOR:.0e} A")
+    widths = {"carry": sizing.series(size.carry_pdn, size.footer), "sum": sizing.series(size.sum_pdn, size.sum_footer)}
+    return {section: figure(values, f"pdn_current_{section}") / (widths[section] * reference) for section in widths}
+
+
+def test_sizing_stack_gains_are_the_fight_benchs(schematics, tmp_path):
+    """relay.sizing's STACK_GAIN agrees within 0.5% with what the fight bench gives at tt."""
+    values = run_bench("keeper_fight", spice.corner("tt"), [schematics["relay_fa_dom"]], tmp_path)
+    gains = stack_gains(values, relay_fa_dom.sizes())
+    for section, gain in gains.items():
+        print(f"{section}: bench {gain:.4f}, sizing {sizing.STACK_GAIN[section]:.4f}")
+        assert within(sizing.STACK_GAIN[section], gain, 0.005)
+
+
+def test_stack_gain_without_a_reference_fails():
+    with pytest.raises(ValueError, match="reference_current"):
+        stack_gains(FIGHT, relay_fa_dom.sizes())
+    with pytest.raises(ValueError, match="does not exceed"):
+        stack_gains(dict(FIGHT, reference_current=0.0), relay_fa_dom.sizes())
+
+
+def test_stack_gain_reads_each_section_apart():
+    values = dict(FIGHT, reference_current=1e-4 / sizing.NMOS_WIDTH_GAIN)
+    size = relay_fa_dom.sizes()
+    gains = stack_gains(values, size)
+    assert gains["carry"] == pytest.approx(1.0 / sizing.series(size.carry_pdn, size.footer))
+    assert gains["sum"] == pytest.approx(0.5 / sizing.series(size.sum_pdn, size.sum_footer))
+
+
 def test_keeper_fight_on_a_netlist_without_the_sum_node_fails(schematics, tmp_path):
     renamed = tmp_path / "relay_fa_dom.spice"
     renamed.write_text(schematics["relay_fa_dom"].read_text().replace("sum_n", "sum_node"))

@@ -315,6 +315,24 @@ def test_sizing_uses_the_benchs_ratio(tt_log):
     assert sizing_agrees(ratio, sizing.MOBILITY_RATIO)
 
 
+def test_sizing_uses_the_benchs_gains(tt_log):
+    """The keeper rule's width and length gains are the ones that this bench prints at tt."""
+    from relay import sizing
+
+    pairs = [("nmos_width_gain", sizing.NMOS_WIDTH_GAIN)]
+    pairs += [(f"pmos_gain_l{length:g}".replace(".", "p"), gain) for length, gain in sizing.PMOS_GAIN]
+    for name, held in pairs:
+        printed = read_figure(tt_log, name)
+        print(f"{name}: bench {printed:.5f}, sizing {held:.5f}")
+        assert sizing_agrees(printed, held)
+
+
+def test_long_keeper_carries_more_than_its_length_suggests(tt_log):
+    gains = [read_figure(tt_log, name) for name in ("pmos_gain_l0p13", "pmos_gain_l0p68", "pmos_gain_l3")]
+    print(f"pmos gains at 0.13, 0.68 and 3.0 um: {gains}")
+    assert gains[0] < gains[1] < gains[2]
+
+
 @pytest.mark.parametrize("bench, sizing_ratio, expected", [
     (2.0, 2.0 * 1.0011, False), (2.0 * 1.0011, 2.0, False), (2.0, 2.0 * 1.0009, True),
     (2.0 * 1.0009, 2.0, True), (2.0344, 4.1352, False),

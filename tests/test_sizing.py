@@ -41,10 +41,10 @@ def test_keeper_meets_the_sixteen_percent_rule():
 
 def test_keeper_just_past_five_percent_either_way_fails():
     worst, footer = 0.245, 0.64
-    wanted = sizing.KEEPER_SHARE * sizing.MOBILITY_RATIO * sizing.series(worst, footer)
+    wanted = sizing.keeper_target(worst, footer)
     length = 0.34
     for factor, fails in ((0.949, True), (0.951, False), (1.049, False), (1.051, True)):
-        width = factor * wanted * length / template.GATE_LENGTH
+        width = factor * wanted * length / template.GATE_LENGTH / sizing.pmos_gain(length)
         if fails:
             with pytest.raises(ValueError, match="16% rule"):
                 sizing.check_keeper(width, length, worst, footer)
@@ -110,3 +110,39 @@ def test_precharge_of_a_weak_network_keeps_the_contacted_minimum():
 
 def test_precharge_grows_with_the_mobility_ratio():
     assert sizing.precharge(0.245, 0.64, ratio=4.0) > sizing.precharge(0.245, 0.64, ratio=2.0)
+
+
+def test_pmos_gain_interpolates_between_measured_lengths():
+    low, high = sizing.PMOS_GAIN[2], sizing.PMOS_GAIN[3]
+    middle = (low[0] + high[0]) / 2
+    assert sizing.pmos_gain(middle) == pytest.approx((low[1] + high[1]) / 2)
+    assert sizing.pmos_gain(low[0]) == pytest.approx(low[1])
+
+
+@pytest.mark.parametrize("length", [0.12, 3.01])
+def test_pmos_gain_refuses_a_length_just_outside_the_table(length):
+    with pytest.raises(ValueError, match="outside the measured"):
+        sizing.pmos_gain(length)
+
+
+def test_long_keeper_meets_the_rule_with_its_gain_and_would_miss_without():
+    """A keeper sized by W/L alone, as before the gain table, is a quarter too strong."""
+    worst, footer = 0.245, 0.64
+    width, length = sizing.keeper(worst, footer)
+    sizing.check_keeper(width, length, worst, footer)
+    wanted = sizing.keeper_target(worst, footer)
+    plain = round(template.GATE_LENGTH * width / wanted, 2)
+    print(f"keeper L = {length} um with its gain, {plain} um by W/L alone")
+    with pytest.raises(ValueError, match="16% rule"):
+        sizing.check_keeper(width, plain, worst, footer)
+
+
+def test_stack_gain_makes_the_keeper_stronger():
+    plain = sizing.keeper(0.245, 0.64)[1]
+    stacked = sizing.keeper(0.245, 0.64, stack_gain=sizing.STACK_GAIN["carry"])[1]
+    assert stacked < plain
+
+
+def test_keeper_too_weak_for_the_table_fails():
+    with pytest.raises(ValueError, match="longer than"):
+        sizing.keeper(0.01, 0.3)

@@ -62,10 +62,10 @@ def sizes(evaluation: float = EVALUATION_WIDTH) -> Sizes:
     if footer > MAX_NMOS_WIDTH:
         raise ValueError(f"evaluation width {evaluation} um needs a {footer} um footer, wider than the "
                          f"{MAX_NMOS_WIDTH} um that one finger may take")
-    keeper_width, keeper_length = sizing.keeper(carry_pdn, footer)
+    keeper_width, keeper_length = sizing.keeper(carry_pdn, footer, stack_gain=sizing.STACK_GAIN["carry"])
     sum_pdn = sizing.series(SUM_WIDTH, SUM_WIDTH, SUM_WIDTH)
     sum_footer = sizing.footer(sum_pdn)
-    sum_keeper_width, sum_keeper_length = sizing.keeper(sum_pdn, sum_footer)
+    sum_keeper_width, sum_keeper_length = sizing.keeper(sum_pdn, sum_footer, stack_gain=sizing.STACK_GAIN["sum"])
     return Sizes(
         evaluation=evaluation, carry_pdn=carry_pdn, footer=footer,
         precharge=sizing.precharge(carry_pdn, footer),
@@ -301,9 +301,15 @@ def datasheet_sections() -> list[str]:
         f"mobility ratio. The keeper and precharge rules take mu_n over mu_p as {sizing.MOBILITY_RATIO}, "
         "the ratio of the NMOS and PMOS drain currents at L = 0.13 um with the gate fully on and the "
         "drain at mid-rail, where a keeper fights the pull-down network. The mobility bench "
-        "(``benches/mobility.sp``, run by ``signoff sim signoff/relay.toml mobility --corner tt``) "
-        f"printed it. The linear ratio of W = L = 1 um devices, {sizing.LONG_DEVICE_RATIO}, would make "
-        "each keeper about twice too strong.",
+        "(``benches/mobility.sp``) prints it. The linear ratio of W = L = 1 um devices, "
+        f"{sizing.LONG_DEVICE_RATIO}, would make each keeper about twice too strong.",
+        "",
+        "The keeper rule asks for 16% of the pull-down network's current. Each keeper is therefore "
+        "sized with the current per square that the devices have at their own widths and lengths, which "
+        "the mobility bench also prints, and with the current that each series path really carries, "
+        "which the keeper fight bench (``benches/keeper_fight.sp``) gives. A long keeper carries up to "
+        "half as much again as W/L scaling predicts, and a series path about 15% more than its series "
+        "width suggests.",
         "",
         *rst_table(["devices", "rule", "W (um)", "L (um)"], rows),
         "",
