@@ -7,11 +7,11 @@ import pytest
 from liberty.parser import LibertyParserError, parse_liberty
 
 import relay.characterise as characterise
-from conftest import CASES
-from relay import spice
-from relay.characterise import deck, liberty
-from relay.characterise.arcs import Arc, Case, find_arcs
-from relay.cells import relay_swap2
+from conftest import CASES, ROOT
+from relay import cells, spice, views
+from relay.characterise import deck, liberty, setup
+from relay.characterise.arcs import Arc, Case, find_arcs, late_cases, sequenced_arcs
+from relay.cells import relay_fa_dom, relay_swap2
 
 STAGES = CASES / "characterise_rc.spice"
 
@@ -384,3 +384,341 @@ def test_garbled_liberty_fails(indices, tmp_path):
     status, output = run_sta(tmp_path, garbled)
     print(f"sta on it exited {status}: {output.strip()}")
     assert status != 0 or "Error" in output
+
+
+# Domino arcs of relay_fa_dom
+
+DOMINO_INPUTS = ["A", "B", "CI", "CLK", "CLKS"]
+DOMINO_OUTPUTS = ["CO", "CO_N", "S"]
+
+
+def domino_netlist(folder):
+    """Write relay_fa_dom's schematic as an ngspice netlist, the kit's devices being subcircuits."""
+    cdl = folder / "relay_fa_dom.cdl"
+    views.write_cdl(relay_fa_dom.circuit(), cdl, "tests/test_characterise.py")
+    lines = []
+    for line in cdl.read_text().splitlines():
+        if line.startswith("*.PININFO"):
+            continue
+        lines.append("X" + line[1:] if line.startswith("M") else line)
+    path = folder / "relay_fa_dom.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def domino_arcs():
+    return {arc.name: arc for arc in sequenced_arcs(relay_fa_dom.behaviour, DOMINO_INPUTS, DOMINO_OUTPUTS,
+                                                     relay_fa_dom.CHARACTERISATION_ARCS)}
+
+
+def test_domino_arcs(domino_arcs):
+    print(f"relay_fa_dom arcs: {sorted(domino_arcs)}")
+    assert sorted(domino_arcs) == sorted([f"{related}_{pin}" for related in ("CLK", "CI", "A", "B")
+                                          for pin in ("CO", "CO_N")] + ["CLKS_S"])
+
+    # Check that S is timed from CLKS alone, in evaluation
+    assert [arc.related for arc in domino_arcs.values() if arc.pin == "S"] == ["CLKS"]
+    assert domino_arcs["CLKS_S"].raised == ("CLK",)
+    assert domino_arcs["CLKS_S"].output_edges() == {"rise", "fall"}
+
+    # Check evaluation and precharge on CLK, with a true carry in every side state
+    for pin, sense in (("CO_N", "negative_unate"), ("CO", "positive_unate")):
+        arc = domino_arcs[f"CLK_{pin}"]
+        print(f"  CLK to {pin}: {arc.sense}, {len(arc.cases)} side states")
+        assert arc.sense == sense and arc.edges == ("rise", "fall") and arc.raised == ()
+        assert len(arc.cases) == 4
+        for case in arc.cases:
+            side = dict(case.side)
+            assert side["CLKS"] == 0
+            assert relay_fa_dom.behaviour(**side, CLK=1)["CO"] == 1
+
+    # Check that the carry inputs rise once in evaluation and move each output one way
+    for related in ("CI", "A", "B"):
+        for pin, edge in (("CO_N", "fall"), ("CO", "rise")):
+            arc = domino_arcs[f"{related}_{pin}"]
+            print(f"  {related} to {pin}: {arc.sense}, output {arc.output_edges()}")
+            assert arc.edges == ("rise",) and arc.raised == ("CLK",)
+            assert arc.output_edges() == {edge}
+            assert all(dict(case.side)["CLK"] == 1 for case in arc.cases)
+
+
+def test_domino_run_with_unknown_input():
+    runs = {"CI": {"held": {"CLKZ": 0}, "raised": ("CLK",), "edges": ("rise",), "outputs": ("CO",)}}
+    print("a run that holds CLKZ: expect ValueError")
+    with pytest.raises(ValueError, match="CLKZ"):
+        sequenced_arcs(relay_fa_dom.behaviour, DOMINO_INPUTS, DOMINO_OUTPUTS, runs)
+
+
+def test_domino_run_that_moves_nothing():
+    runs = {"CI": {"held": {"CLKS": 0, "CLK": 0}, "raised": (), "edges": ("rise",), "outputs": ("CO",)}}
+    print("CI with CLK held low, in precharge: expect ValueError")
+    with pytest.raises(ValueError, match="never moves"):
+        sequenced_arcs(relay_fa_dom.behaviour, DOMINO_INPUTS, DOMINO_OUTPUTS, runs)
+
+
+def test_late_cases():
+    cases = late_cases(relay_fa_dom.behaviour, DOMINO_INPUTS, "CI", "CLKS", {"CLK": 1}, "S")
+    print(f"states where a late CI leaves S wrong: {[dict(case.side) for case in cases]}")
+    assert [dict(case.side) for case in cases] == [{"A": 0, "B": 1, "CLK": 1}, {"A": 1, "B": 0, "CLK": 1}]
+
+    print("a late CI with CLK held low: expect ValueError")
+    with pytest.raises(ValueError, match="never leaves"):
+        late_cases(relay_fa_dom.behaviour, DOMINO_INPUTS, "CI", "CLKS", {"CLK": 0}, "S")
+
+
+def test_domino_run_count(monkeypatch):
+    needed = characterise.needed_runs(relay_fa_dom)
+    slews, _ = liberty.kit_indices()
+    print(f"relay_fa_dom needs {needed} runs a corner, states {relay_fa_dom.CHARACTERISATION_RUNS}")
+    assert needed == 1 + 9 * len(slews) + 16
+    assert needed <= relay_fa_dom.CHARACTERISATION_RUNS
+
+    monkeypatch.setattr(cells, "BUILT", (*cells.BUILT, "relay_fa_dom"))
+    monkeypatch.setattr(relay_fa_dom, "CHARACTERISATION_RUNS", needed - 1)
+    print(f"relay_fa_dom stating {needed - 1} runs: expect refusal")
+    with pytest.raises(RuntimeError, match=f"needs {needed}"):
+        characterise.plan(["relay_fa_dom"], ["tt"])
+
+
+# Side loads
+
+def test_side_loads_reach_the_deck(domino_arcs, indices, tmp_path):
+    slews, _ = indices
+    netlist = domino_netlist(tmp_path)
+    sides = characterise.side_loads(relay_fa_dom)
+    print(f"side loads: { {pin: f'{farads * 1e15:.2f} fF' for pin, farads in sides.items()} }")
+    assert sides["CO_N"] == pytest.approx(19.65e-15)
+    for pin, arc_name in (("CO", "CI_CO"), ("CO_N", "CI_CO_N"), ("S", "CLKS_S")):
+        text, _ = deck.arc_deck("relay_fa_dom", netlist, spice.corner("tt"), domino_arcs[arc_name],
+                                DOMINO_INPUTS, DOMINO_OUTPUTS, slews[0] * liberty.TIME, [1e-15],
+                                sides, slews[0] * liberty.TIME)
+        capacitors = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("C")}
+        print(f"  {arc_name}: {capacitors}")
+        assert capacitors[pin] == "{cload}"
+        for other in DOMINO_OUTPUTS:
+            if other != pin:
+                assert float(capacitors[other]) == pytest.approx(sides[other])
+
+    # Check that a cell without side loads loads every output alike
+    text, _ = deck.arc_deck("relay_fa_dom", netlist, spice.corner("tt"), domino_arcs["CI_CO"],
+                            DOMINO_INPUTS, DOMINO_OUTPUTS, slews[0] * liberty.TIME, [1e-15])
+    assert {line.split()[3] for line in text.splitlines() if line.startswith("C")} == {"{cload}"}
+
+
+def test_side_loads_follow_the_committed_liberty():
+    """Each side load named after a cell's pin equals that pin's capacitance in the typical Liberty."""
+    path = ROOT / "lib" / "relay_typ_1p20V_25C.lib"
+    for pin, parts in relay_fa_dom.SIDE_LOADS.items():
+        for what, farads in parts:
+            words = what.split()
+            if words[-1] != "pin":
+                continue
+            cell, input_pin = words[0], words[1]
+            if f"cell ({cell})" not in path.read_text():
+                pytest.fail(f"{path.name} has no {cell} yet, so its {input_pin} pin can't be compared")
+            found = liberty.read_summary(path, cell)["inputs"][input_pin] * liberty.CAPACITANCE
+            print(f"  {pin}: {what} stated {farads * 1e15:.2f} fF, Liberty {found * 1e15:.2f} fF")
+            assert farads == pytest.approx(found, rel=0.05)
+
+
+def test_raised_clock_precedes_the_related_edge(domino_arcs, indices, tmp_path):
+    slews, _ = indices
+    text, windows = deck.arc_deck("relay_fa_dom", domino_netlist(tmp_path), spice.corner("tt"),
+                                  domino_arcs["CI_CO_N"], DOMINO_INPUTS, DOMINO_OUTPUTS, slews[0] * liberty.TIME,
+                                  [1e-15], characterise.side_loads(relay_fa_dom), slews[0] * liberty.TIME)
+    clock = next(line for line in text.splitlines() if line.startswith("VCLK "))
+    print(f"{clock}\n  windows {windows}")
+    assert "PWL" in clock
+    assert {window.edge for window in windows} == {"rise"}
+    clock_high = float(clock.split()[-2])
+    assert all(window.start > clock_high for window in windows)
+
+
+# Folding a one-edge arc
+
+def test_one_edge_arc_tables(domino_arcs):
+    arc = domino_arcs["CI_CO_N"]
+    sides = characterise.side_loads(relay_fa_dom)
+    figures = {("rise", state, load): {"delay": (100 + 10 * load + 3 * state) * 1e-12, "slew": 50e-12,
+                                        "supply": 20e-15, "sides": 0.0, "charge": -2e-15, "rest": 0.0,
+                                        "restsides": 0.0, "window": 1e-9}
+               for state in range(len(arc.cases)) for load in range(len(SYNTHETIC_LOADS))}
+    print("CI to CO_N times the CI rise only: expect fall tables alone, and no feed through a pass gate")
+    assert not characterise.feeds(figures, arc, SYNTHETIC_LOADS, VDD)
+    tables = characterise.arc_tables(relay_fa_dom.behaviour, {0: (arc, figures)}, SYNTHETIC_LOADS, VDD, sides)
+    print(f"  tables {sorted(tables)}, cell_fall {tables['cell_fall']}")
+    assert sorted(tables) == ["cell_fall", "fall_power", "fall_transition"]
+    assert tables["cell_fall"][0] == [pytest.approx((103 + 10 * load) * 1e-12) for load in range(3)]
+
+    # Check the energy: CO rises into its side load, CO_N falls, and both switch
+    expected = (20e-15 - sides["CO"] * VDD ** 2) / 2
+    assert tables["fall_power"][0] == [pytest.approx(expected)] * 3
+
+
+def test_switching_lists_rising_outputs(domino_arcs):
+    arc = domino_arcs["CLK_CO_N"]
+    rising, moved = characterise.switching(relay_fa_dom.behaviour, arc, arc.cases[0], "rise")
+    print(f"CLK rises: {rising} rise, {moved} switch")
+    assert (rising, moved) == (["CO"], 2)
+    rising, moved = characterise.switching(relay_fa_dom.behaviour, arc, arc.cases[0], "fall")
+    print(f"CLK falls: {rising} rise, {moved} switch")
+    assert (rising, moved) == (["CO_N"], 2)
+
+
+# Setup of a late carry before the sum clock
+
+def test_bracket_with_agreeing_ends():
+    cases = (Case((("A", 0),), False), Case((("A", 1),), False))
+    for early, late in ((1, 1), (0, 0)):
+        values = {"early_right_0": 1.0, "late_right_0": 0.0, "setup_0": 10e-12, "width_0": 2e-12,
+                  "early_right_1": float(early), "late_right_1": float(late), "setup_1": 20e-12, "width_1": 2e-12}
+        print(f"second state's bracket right at the early end {early}, at the late end {late}: expect BracketError")
+        with pytest.raises(setup.BracketError, match="side state 1"):
+            setup.read_setup(values, cases)
+
+
+@pytest.mark.parametrize("first, second", [(10e-12, 30e-12), (30e-12, 10e-12)])
+def test_setup_takes_latest_safe_arrival(first, second):
+    cases = (Case((("A", 0),), False), Case((("A", 1),), False))
+    values = {"early_right_0": 1.0, "late_right_0": 0.0, "setup_0": first, "width_0": 2e-12,
+              "early_right_1": 1.0, "late_right_1": 0.0, "setup_1": second, "width_1": 2e-12}
+    found = setup.read_setup(values, cases)
+    print(f"setups {first * 1e12:.0f} and {second * 1e12:.0f} ps: took {found['setup'] * 1e12:.0f} ps")
+    assert found["setup"] == max(first, second)
+    assert found["state"] == (0 if first > second else 1)
+
+
+def test_setup_with_a_figure_missing():
+    cases = (Case((("A", 0),), False),)
+    print("a setup run without width_0: expect ValueError")
+    with pytest.raises(ValueError, match="width_0"):
+        setup.read_setup({"early_right_0": 1.0, "late_right_0": 0.0, "setup_0": 1e-11}, cases)
+
+
+def test_neighbour_bracket():
+    low, high = setup.neighbour_bracket(100e-12, -2e-9)
+    print(f"neighbour at 100 ps, ramps 2 ns apart: bracket {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    assert (low, high) == (pytest.approx(-440e-12), pytest.approx(640e-12))
+
+
+def sum_probe(netlist, folder, corner, point, arrival, loads):
+    """Run one plain transient with CI's 50% point at an arrival before CLKS's, A = 1, B = 0,
+    and return S at the setup search's sample time."""
+    pin_ramp, related_ramp, clock_ramp = (deck.ramp_time(slew) for slew in
+                                          (point.pin_slew, point.related_slew, point.pin_slew))
+    related_mid = (deck.START + clock_ramp + setup.CLOCK_PAUSE + pin_ramp / 2 + max(max(point.bracket), 0.0)
+                   + related_ramp / 2)
+    related_at = related_mid - related_ramp / 2
+    sample = related_at + related_ramp + deck.SETTLE
+    pin_at = related_mid - arrival - pin_ramp / 2
+    lines = ["* late carry before the sum clock", spice.header(corner).rstrip(), f".include {netlist}",
+             "X1 A B CI CLK CLKS CO CO_N S VDD VSS relay_fa_dom", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+             "VA A 0 {vdd}", "VB B 0 0",
+             f"VCLK CLK 0 PWL(0 0 {deck.START:.6e} 0 {deck.START + clock_ramp:.6e} {{vdd}})",
+             f"VCLKS CLKS 0 PWL(0 0 {related_at:.6e} 0 {related_at + related_ramp:.6e} {{vdd}})",
+             f"VCI CI 0 PWL(0 0 {pin_at:.6e} 0 {pin_at + pin_ramp:.6e} {{vdd}})",
+             *[f"C{pin} {pin} 0 {farads:.6e}" for pin, farads in loads.items()],
+             ".control", f"tran 2e-12 {sample + 10e-12:.6e}", f"meas tran sum find v(S) at={sample:.6e}",
+             ".endc", ".end"]
+    return spice.run("\n".join(lines) + "\n", folder).values["sum"]
+
+
+def test_late_carry_gives_wrong_sum(indices, tmp_path):
+    slews, _ = indices
+    corner = spice.corner("tt")
+    netlist = domino_netlist(tmp_path)
+    fastest = liberty.kit_constraint_indices()[0] * liberty.TIME
+    point = setup.Point(fastest, fastest, (-0.3e-9, 0.5e-9))
+    loads = characterise.side_loads(relay_fa_dom)
+    cases = late_cases(relay_fa_dom.behaviour, DOMINO_INPUTS, "CI", "CLKS", {"CLK": 1}, "S")
+
+    # Search the limit on the schematic netlist
+    text = setup.setup_deck("relay_fa_dom", netlist, corner, "CI", "CLKS", "S", cases, DOMINO_INPUTS,
+                            DOMINO_OUTPUTS, ("CLK",), slews[0] * liberty.TIME, point, loads)
+    result = spice.run(text, tmp_path / "search")
+    found = setup.read_setup(result.values, cases)
+    print(f"latest CI before CLKS at tt, fastest slews: {found['setup'] * 1e12:.1f} ps "
+          f"(bracket {found['width'] * 1e12:.1f} ps), ngspice {result.seconds:.1f} s")
+    assert found["width"] <= (point.bracket[1] - point.bracket[0]) / 2 ** setup.STEPS + 1e-15
+
+    # Check the sum at the limit and just past it, in plain transients
+    limit = setup.RIGHT_SHARE * corner.vdd
+    right = sum_probe(netlist, tmp_path / "right", corner, point, found["setup"], loads)
+    wrong = sum_probe(netlist, tmp_path / "wrong", corner, point, found["setup"] - found["width"] - 2e-12, loads)
+    print(f"  S at the sample time: {right:.3f} V with CI at the limit, {wrong:.3f} V just past it "
+          f"(right below {limit:.2f} V)")
+    assert right < limit
+    assert wrong > limit
+
+
+# Liberty of a Domino cell read back
+
+def write_domino_library(path, indices):
+    slews, loads = indices
+    constraint_slews = liberty.kit_constraint_indices()
+    both = {kind: [[value * liberty.TIME for value in row] for row in synthetic_table(offset, indices)]
+            for kind, offset in TABLE_OFFSETS.items()}
+    both |= {kind: [[1e-15] * len(loads) for _ in slews] for kind in ("rise_power", "fall_power")}
+    falling = {kind: both[kind] for kind in ("cell_fall", "fall_transition", "fall_power")}
+    setup_rows = [[(row * 0.1 - column * 0.05) * liberty.TIME for column in range(4)] for row in range(4)]
+    cell = {"name": "relay_case_dom", "area": 9.0, "leakage": {"!CLK": 1e-12, "CLK": 2e-12},
+            "inputs": {"CI": 2e-15, "CLK": 3e-15}, "dont_use": True,
+            "side_loads": {"Y": (("a stated pin", 2e-15), ("wiring allowance", 1e-15))},
+            "constraints": {"CI": [{"related": "CLK", "type": "setup_rising",
+                                    "tables": {"rise_constraint": setup_rows}}]},
+            "outputs": {"Y_N": {"function": "!(CLK&CI)",
+                                "arcs": [{"related": "CLK", "sense": "negative_unate", "tables": both},
+                                         {"related": "CI", "sense": "negative_unate", "tables": falling}]}}}
+    liberty.write(path, spice.corner("tt"), [cell], slews, loads, characterise.GENERATOR, constraint_slews)
+    return setup_rows
+
+
+def test_domino_liberty_reads_back(indices, tmp_path):
+    path = tmp_path / "relay_case_dom.lib"
+    setup_rows = write_domino_library(path, indices)
+    text = path.read_text()
+    print(f"wrote {path.name}; header: {text.splitlines()[1:3]}")
+    assert "Y 3.00 fF (a stated pin 2.00 fF, wiring allowance 1.00 fF) */" in text
+
+    library = parse_liberty(text)
+    cell = library.get_groups("cell")[0]
+    assert str(cell["dont_use"]) == "true"
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+
+    # Check the one-edge arc and the setup arc
+    timings = {str(timing["related_pin"]).strip('"'): timing for timing in pins["Y_N"].get_groups("timing")}
+    assert str(timings["CLK"]["timing_type"]) == "combinational"
+    assert str(timings["CI"]["timing_type"]) == "combinational_fall"
+    assert timings["CI"].get_groups("cell_rise") == [] and timings["CI"].get_groups("cell_fall")
+    constraint = pins["CI"].get_groups("timing")[0]
+    assert str(constraint["timing_type"]) == "setup_rising"
+    values = constraint.get_group("rise_constraint").get_array("values")
+    print(f"  setup table {values.tolist()}")
+    assert values.shape == (4, 4)
+    assert values[3][1] == pytest.approx(setup_rows[3][1] / liberty.TIME)
+
+    # Check that the Verilog reader takes the combinational arcs only
+    delays = liberty.read_delays(path, "relay_case_dom")
+    print(f"  read_delays: {delays}")
+    assert sorted(delays) == [("CI", "Y_N"), ("CLK", "Y_N")]
+    assert delays[("CI", "Y_N")][0] is None and delays[("CI", "Y_N")][1] is not None
+
+
+def test_sta_reads_domino_liberty(indices, tmp_path):
+    path = tmp_path / "relay_case_dom.lib"
+    write_domino_library(path, indices)
+    status, output = run_sta(tmp_path, path)
+    print(f"sta exited {status}:\n{output}")
+    assert status == 0
+    assert "Error" not in output and "Warning" not in output
+    assert f"cell {spice.corner('tt').library}/relay_case_dom" in output
+
+
+def test_constraints_need_an_index(indices, tmp_path):
+    slews, loads = indices
+    cell = {"name": "relay_case", "area": 1.0, "leakage": {"1": 1e-12}, "inputs": {}, "outputs": {},
+            "constraints": {"D": [{"related": "CLK", "type": "setup_rising", "tables": {}}]}}
+    print("a cell with constraints and no constraint index: expect ValueError")
+    with pytest.raises(ValueError, match="constraint index"):
+        liberty.write(tmp_path / "x.lib", spice.corner("tt"), [cell], slews, loads, characterise.GENERATOR)

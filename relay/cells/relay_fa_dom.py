@@ -22,6 +22,30 @@ LIBERTY_FUNCTION = {
 }
 PIN_LAYERS = {name: "Metal2" for name in ("A", "B", "CI", "CLK", "CLKS", "CO", "CO_N", "S")}
 
+# Characterisation runs: each related input, the levels held, the inputs raised after
+# precharge and before the related edge, the related edges timed and the outputs swept.
+# The carry inputs only rise in evaluation, and S is timed from CLKS only
+CHARACTERISATION_ARCS = {
+    "CLK": {"held": {"CLKS": 0}, "raised": (), "edges": ("rise", "fall"), "outputs": ("CO", "CO_N")},
+    "CI": {"held": {"CLKS": 0}, "raised": ("CLK",), "edges": ("rise",), "outputs": ("CO", "CO_N")},
+    "A": {"held": {"CLKS": 0}, "raised": ("CLK",), "edges": ("rise",), "outputs": ("CO", "CO_N")},
+    "B": {"held": {"CLKS": 0}, "raised": ("CLK",), "edges": ("rise",), "outputs": ("CO", "CO_N")},
+    "CLKS": {"held": {}, "raised": ("CLK",), "edges": ("rise", "fall"), "outputs": ("S",)},
+}
+# Side loads (F) of the outputs not swept, as in the race slice: CO_N drives a relay_swap2 A
+# pin and a relay_fa_tg CI_N pin (the committed typical Liberty) and their wiring, CO drives
+# the next relay_fa_dom's CI, and S a small register input
+SIDE_LOADS = {
+    "CO_N": (("relay_swap2 A pin", 5.32e-15), ("relay_fa_tg CI_N pin", 10.33e-15), ("wiring allowance", 4.0e-15)),
+    "CO": (("relay_fa_dom CI pin", 1.75e-15),),
+    "S": (("the kit's lightest index load", 1.0e-15),),
+}
+# The latest CI before CLKS at which S is still right, as a setup arc of CI on CLKS
+CHARACTERISATION_SETUP = {"pin": "CI", "related": "CLKS", "held": {"CLK": 1}, "raised": ("CLK",), "output": "S"}
+DONT_USE = True
+# Runs a corner: leakage, one an arc and slew, and one a point of the 4 by 4 setup table
+CHARACTERISATION_RUNS = 80
+
 # Widths of the thesis's Table 1 (Results), scaled to the kit's minimum; W1 is the
 # evaluation path of the carry, which relay sweep varies
 EVALUATION_WIDTH = sizing.scaled(0.65)

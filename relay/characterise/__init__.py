@@ -2,13 +2,13 @@
 
 import os
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from relay import cells, spice
-from relay.characterise import liberty
-from relay.characterise.arcs import Arc, find_arcs
-from relay.characterise.deck import arc_deck, ports_of, read_arc
+from relay.characterise import liberty, setup
+from relay.characterise.arcs import Arc, find_arcs, late_cases, sequenced_arcs
+from relay.characterise.deck import arc_deck, ports_of, read_arc, ramp_time
 from relay.template import ROW_HEIGHT
 from relay.views import Circuit
 
@@ -29,15 +29,19 @@ class Job:
     arc: Arc | None = None
     slew: int = 0
     cases: tuple[int, ...] = ()
+    point: tuple[int, int] = (0, 0)
+    bracket: tuple[float, float] = (0.0, 0.0)
 
     def chosen(self) -> Arc:
         """The arc with only the side states that this run simulates."""
-        return Arc(self.arc.pin, self.arc.related, tuple(self.arc.cases[index] for index in self.cases))
+        return replace(self.arc, cases=tuple(self.arc.cases[index] for index in self.cases))
 
     @property
     def name(self) -> str:
         if self.kind == "leakage":
             return "leakage"
+        if self.kind == "setup":
+            return f"setup_{self.point[0]}_{self.point[1]}"
         return f"{self.arc.name}_slew{self.slew}"
 
 
@@ -48,9 +52,41 @@ def interface(circuit: Circuit) -> tuple[list[str], list[str]]:
 
 
 def cell_arcs(name: str) -> list[Arc]:
-    module = cells.generator(name)
+    return module_arcs(cells.generator(name))
+
+
+def module_arcs(module) -> list[Arc]:
+    """Arcs from the cell's stated runs if it is clocked, else from its behaviour."""
     inputs, outputs = interface(module.circuit())
-    return find_arcs(module.behaviour, inputs, outputs) if outputs else []
+    if not outputs:
+        return []
+    if hasattr(module, "CHARACTERISATION_ARCS"):
+        return sequenced_arcs(module.behaviour, inputs, outputs, module.CHARACTERISATION_ARCS)
+    return find_arcs(module.behaviour, inputs, outputs)
+
+
+def side_loads(module) -> dict[str, float] | None:
+    """Each output's own load while another is swept (F), or None where outputs are loaded alike."""
+    stated = getattr(module, "SIDE_LOADS", None)
+    if stated is None:
+        return None
+    return {pin: sum(farads for _, farads in parts) for pin, parts in stated.items()}
+
+
+def setup_cases(module):
+    """The side states of a cell's setup search, or none if it states no setup."""
+    stated = getattr(module, "CHARACTERISATION_SETUP", None)
+    if stated is None:
+        return ()
+    inputs, _ = interface(module.circuit())
+    return late_cases(module.behaviour, inputs, stated["pin"], stated["related"], stated["held"], stated["output"])
+
+
+def needed_runs(module) -> int:
+    """Runs a corner: leakage, one an arc and slew, and one a point of the setup table."""
+    slews, _ = liberty.kit_indices()
+    constraint_slews = liberty.kit_constraint_indices() if setup_cases(module) else []
+    return 1 + len(module_arcs(module)) * len(slews) + len(constraint_slews) ** 2
 
 
 def plan(names: list[str], corners: list[str]) -> list[Job]:
@@ -64,7 +100,8 @@ def plan(names: list[str], corners: list[str]) -> list[Job]:
     jobs = []
     for name in names:
         arcs = cell_arcs(name)
-        check_runs(name, 1 + len(arcs) * len(slews), cells.generator(name).CHARACTERISATION_RUNS)
+        module = cells.generator(name)
+        check_runs(name, needed_runs(module), module.CHARACTERISATION_RUNS)
         for corner in corners:
             jobs.append(Job(name, corner, "leakage"))
             jobs += [Job(name, corner, "arc", arc, slew, tuple(range(len(arc.cases)))) for arc in arcs for slew in ends]
@@ -146,10 +183,52 @@ def run_job(job: Job) -> dict:
             leakage[when] = result.values[key]
         return {"job": job, "seconds": result.seconds, "leakage": leakage}
     slews, loads = liberty.kit_indices()
+    if job.kind == "setup":
+        stated = module.CHARACTERISATION_SETUP
+        constraint_slews = liberty.kit_constraint_indices()
+        point = setup.Point(constraint_slews[job.point[0]] * liberty.TIME,
+                            constraint_slews[job.point[1]] * liberty.TIME, job.bracket)
+        cases = setup_cases(module)
+        deck = setup.setup_deck(job.cell, netlist(job.cell), corner, stated["pin"], stated["related"],
+                                stated["output"], cases, inputs, outputs, tuple(stated["raised"]),
+                                slews[0] * liberty.TIME, point, side_loads(module))
+        result = spice.run(deck, folder)
+        return {"job": job, "seconds": result.seconds, "setup": setup.read_setup(result.values, cases)}
     deck, windows = arc_deck(job.cell, netlist(job.cell), corner, job.chosen(), inputs, outputs,
-                             slews[job.slew] * liberty.TIME, [load * liberty.CAPACITANCE for load in loads])
+                             slews[job.slew] * liberty.TIME, [load * liberty.CAPACITANCE for load in loads],
+                             side_loads(module), slews[0] * liberty.TIME)
     result = spice.run(deck, folder)
     return {"job": job, "seconds": result.seconds, "figures": read_arc(result.values, windows)}
+
+
+def setup_wave(names: list[str], corners: list[str], wave: int, done: list[dict]) -> list[Job]:
+    """List the setup points of one wave, each bracketed from a neighbour of the wave before.
+
+    Point (i, j) takes the pin's slew i and the clock's slew j. The first point has a fixed
+    bracket, the first column grows from the point above and every other point from the
+    point to its left.
+    """
+    constraint_slews = liberty.kit_constraint_indices()
+    found = {(item["job"].cell, item["job"].corner, item["job"].point): item["setup"]["setup"]
+             for item in done if item["job"].kind == "setup"}
+    jobs = []
+    for name in names:
+        if not setup_cases(cells.generator(name)):
+            continue
+        for corner in corners:
+            for row in range(len(constraint_slews)):
+                column = wave - row
+                if not 0 <= column < len(constraint_slews):
+                    continue
+                if (row, column) == (0, 0):
+                    bracket = setup.FIRST_BRACKET
+                else:
+                    neighbour, changed = ((row - 1, 0), row) if column == 0 else ((row, column - 1), column)
+                    change = (ramp_time(constraint_slews[changed] * liberty.TIME)
+                              - ramp_time(constraint_slews[changed - 1] * liberty.TIME))
+                    bracket = setup.neighbour_bracket(found[(name, corner, neighbour)], change)
+                jobs.append(Job(name, corner, "setup", point=(row, column), bracket=bracket))
+    return jobs
 
 
 def passed(found: dict, edge: str, vdd: float) -> float:
@@ -163,41 +242,53 @@ def feeds(figures: dict, arc: Arc, loads: list[float], vdd: float) -> bool:
     heavy, light = len(loads) - 1, 0
     growth = []
     for state in range(len(arc.cases)):
-        for edge in ("rise", "fall"):
+        for edge in arc.edges:
             if arc.cases[state].output_edge(edge) != "rise":
                 continue
             energy = {load: passed(figures[(edge, state, load)], edge, vdd) for load in (light, heavy)}
             growth.append(energy[heavy] - energy[light])
+    if not growth:
+        return False
     extra = (loads[heavy] - loads[light]) * vdd ** 2
     return max(growth) > FEED_SHARE * extra
 
 
-def switching(behaviour, arc: Arc, case, edge: str) -> tuple[int, int]:
-    """Count the outputs that rise, and all that switch, when the related input takes this edge."""
+def switching(behaviour, arc: Arc, case, edge: str) -> tuple[list[str], int]:
+    """List the outputs that rise, and count all that switch, when the related input takes this edge."""
     side = dict(case.side)
     before = behaviour(**side, **{arc.related: 0 if edge == "rise" else 1})
     after = behaviour(**side, **{arc.related: 1 if edge == "rise" else 0})
     moved = [pin for pin in before if before[pin] != after[pin]]
-    return sum(after[pin] for pin in moved), len(moved)
+    return [pin for pin in moved if after[pin]], len(moved)
 
 
-def arc_tables(behaviour, runs: dict[int, tuple[Arc, dict]], loads: list[float], vdd: float) -> dict:
+TABLE_KINDS = {"rise": ("cell_rise", "rise_transition", "rise_power"),
+               "fall": ("cell_fall", "fall_transition", "fall_power")}
+
+
+def arc_tables(behaviour, runs: dict[int, tuple[Arc, dict]], loads: list[float], vdd: float,
+               sides: dict[str, float] | None = None) -> dict:
     """Fold the runs of one arc into Liberty tables, taking the slowest side state at each point.
 
     Internal energy is what the supplies (and, through a pass gate, the inputs) deliver beyond
     leakage and the C V^2 of each output that rises, shared among the outputs that switch.
+    The swept output's load is the table's; every other output carries its side load, or the
+    table's where outputs are loaded alike. An arc that times one related edge has the tables
+    of its output's one edge only.
     """
-    tables = {kind: [] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
-                                    "rise_power", "fall_power")}
+    first = runs[min(runs)][0]
+    tables = {kind: [] for out_edge in ("rise", "fall") if out_edge in first.output_edges()
+              for kind in TABLE_KINDS[out_edge]}
     for slew in sorted(runs):
         arc, figures = runs[slew]
         fed = feeds(figures, arc, loads, vdd)
         rows = {kind: [] for kind in tables}
         for load_index, load in enumerate(loads):
-            for out_edge, delay_kind, slew_kind, power_kind in (("rise", "cell_rise", "rise_transition", "rise_power"),
-                                                                 ("fall", "cell_fall", "fall_transition", "fall_power")):
+            for out_edge, (delay_kind, slew_kind, power_kind) in TABLE_KINDS.items():
+                if delay_kind not in tables:
+                    continue
                 cases = [(figures[(edge, state, load_index)], state, edge) for state in range(len(arc.cases))
-                         for edge in ("rise", "fall") if arc.cases[state].output_edge(edge) == out_edge]
+                         for edge in arc.edges if arc.cases[state].output_edge(edge) == out_edge]
                 if not cases:
                     raise ValueError(f"arc {arc.name} has no case with the output's {out_edge}")
                 slowest = max(cases, key=lambda case: case[0]["delay"])[0]
@@ -209,7 +300,8 @@ def arc_tables(behaviour, runs: dict[int, tuple[Arc, dict]], loads: list[float],
                     if fed:
                         drawn += passed(found, edge, vdd) - found["restsides"] * found["window"]
                     rising, moved = switching(behaviour, arc, arc.cases[state], edge)
-                    energies.append((drawn - rising * load * vdd ** 2) / moved)
+                    charged = sum(load if sides is None or pin == arc.pin else sides[pin] for pin in rising)
+                    energies.append((drawn - charged * vdd ** 2) / moved)
                 rows[power_kind].append(sum(energies) / len(energies))
         for kind in tables:
             tables[kind].append(rows[kind])
@@ -224,7 +316,7 @@ def input_capacitance(pin: str, arcs: list[Arc], results: dict, vdd: float) -> f
             continue
         arc, figures = results[full.name][0]
         for state in range(len(arc.cases)):
-            for edge in ("rise", "fall"):
+            for edge in arc.edges:
                 charges.append(abs(figures[(edge, state, 0)]["charge"]) / vdd)
     if not charges:
         raise ValueError(f"input {pin} drives no arc, so its capacitance was not measured")
@@ -242,17 +334,26 @@ def build_cell(name: str, corner: spice.Corner, done: list[dict], loads: list[fl
         job = item["job"]
         if job.kind == "arc":
             results.setdefault(job.arc.name, {})[job.slew] = (job.chosen(), item["figures"])
+    sides = side_loads(module)
     cell = {"name": name, "area": module.WIDTH * ROW_HEIGHT, "leakage": leakage,
-            "inputs": {}, "outputs": {}}
+            "inputs": {}, "outputs": {}, "dont_use": getattr(module, "DONT_USE", False),
+            "side_loads": getattr(module, "SIDE_LOADS", None), "constraints": {}}
     if outputs:
         cell["inputs"] = {pin: input_capacitance(pin, arcs, results, corner.vdd) for pin in inputs}
         for pin in outputs:
             cell["outputs"][pin] = {
                 "function": module.LIBERTY_FUNCTION[pin],
                 "arcs": [{"related": arc.related, "sense": arc.sense,
-                          "tables": arc_tables(module.behaviour, results[arc.name], loads, corner.vdd)}
+                          "tables": arc_tables(module.behaviour, results[arc.name], loads, corner.vdd, sides)}
                          for arc in arcs if arc.pin == pin],
             }
+    found = {item["job"].point: item["setup"]["setup"] for item in done if item["job"].kind == "setup"}
+    if found:
+        stated = module.CHARACTERISATION_SETUP
+        size = len(liberty.kit_constraint_indices())
+        rows = [[found[(row, column)] for column in range(size)] for row in range(size)]
+        cell["constraints"][stated["pin"]] = [{"related": stated["related"], "type": "setup_rising",
+                                               "tables": {"rise_constraint": rows}}]
     return cell
 
 
@@ -270,10 +371,26 @@ def characterise(names: list[str], corners: list[str], workers: int, out: Path) 
                 print(f"  [{count}/{len(jobs)}] {job.corner} {job.cell} {job.name} "
                       f"({len(job.cases)} side states): {item['seconds']:.1f} s", flush=True)
 
+        # Search the setup tables in waves, each point bracketed from one found before
+        wave = 0
+        while jobs := setup_wave(names, corners, wave, done):
+            print(f"relay characterise: setup wave {wave}, {len(jobs)} ngspice runs", flush=True)
+            for item in pool.map(run_job, jobs):
+                done.append(item)
+                job, found = item["job"], item["setup"]
+                print(f"  {job.corner} {job.cell} {job.name}: {found['setup'] * 1e12:.1f} ps "
+                      f"(bracket {found['width'] * 1e12:.1f} ps, side state {found['state']}): "
+                      f"{item['seconds']:.1f} s", flush=True)
+            wave += 1
+
     # Report runs and core-seconds of every cell
     for name in names:
         mine = [item for item in done if item["job"].cell == name]
-        print(f"relay characterise: {name}: {len(mine)} runs, {sum(item['seconds'] for item in mine):.0f} core-seconds")
+        each = ", ".join(f"{corner} {len([item for item in mine if item['job'].corner == corner])} runs "
+                         f"{sum(item['seconds'] for item in mine if item['job'].corner == corner):.0f} s"
+                         for corner in corners)
+        print(f"relay characterise: {name}: {len(mine)} runs, {sum(item['seconds'] for item in mine):.0f} "
+              f"core-seconds ({each})")
 
     slews, loads = liberty.kit_indices()
     written = {}
@@ -284,7 +401,7 @@ def characterise(names: list[str], corners: list[str], workers: int, out: Path) 
                             [load * liberty.CAPACITANCE for load in loads])
                  for name in names]
         path = out / f"{corner.library}.lib"
-        liberty.write(path, corner, built, slews, loads, GENERATOR)
+        liberty.write(path, corner, built, slews, loads, GENERATOR, liberty.kit_constraint_indices())
         print(f"relay characterise: wrote {path}")
         written[corner_name] = path
     return written

@@ -60,37 +60,52 @@ class Window:
 
 
 def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[str],
-             outputs: list[str], slew: float, loads: list[float]) -> tuple[str, list[Window]]:
+             outputs: list[str], slew: float, loads: list[float],
+             side_loads: dict[str, float] | None = None, raised_slew: float = 0.0) -> tuple[str, list[Window]]:
     """Write a deck that runs one arc at one slew over every load and side state.
 
-    The related input rises and then falls once in each transient; every output carries
-    the same load, as in a cell whose other outputs are loaded alike.
+    The related input rises and, if the arc times both edges, then falls once in each
+    transient. Without side loads every output carries the swept load, as in a cell whose
+    other outputs are loaded alike; with them, each other output carries its own. The arc's
+    raised inputs rise at raised_slew after precharge, and the related edge follows once
+    they have settled.
     """
     ports = ports_of(netlist, cell)
     ramp = ramp_time(slew)
+    raised_ramp = ramp_time(raised_slew)
+    rise_at = START + raised_ramp + SETTLE if arc.raised else START
     lines = [f"* {cell} {arc.related} to {arc.pin} at slew {slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
-             ".param cload=1e-15", f".param t_rise={START:.6e}", f".param ramp={ramp:.6e}", ".param t_fall=1e-8",
-             *[f".param level_{name}=0" for name in inputs if name != arc.related],
+             ".param cload=1e-15", f".param t_rise={rise_at:.6e}", f".param ramp={ramp:.6e}", ".param t_fall=1e-8",
+             *[f".param level_{name}=0" for name in inputs if name != arc.related and name not in arc.raised],
              f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     for name in inputs:
-        if name != arc.related:
+        if name in arc.raised:
+            lines.append(f"V{name} {name} 0 PWL(0 0 {START:.6e} 0 {START + raised_ramp:.6e} {{vdd}})")
+        elif name != arc.related:
             lines.append(f"V{name} {name} 0 {{level_{name}*vdd}}")
     for name in outputs:
-        lines.append(f"C{name} {name} 0 {{cload}}")
+        if side_loads is None or name == arc.pin:
+            lines.append(f"C{name} {name} 0 {{cload}}")
+        else:
+            lines.append(f"C{name} {name} 0 {side_loads[name]:.6e}")
     lines.append(f"V{arc.related} {arc.related} 0 PWL(0 0 {{t_rise}} 0 {{t_rise+ramp}} {{vdd}} "
                  f"{{t_fall}} {{vdd}} {{t_fall+ramp}} 0)")
 
     windows, controls = [], []
     for load_index, load in enumerate(loads):
         hold = hold_time(load)
-        rise_at = START
-        fall_at = rise_at + ramp + hold
-        stop = fall_at + ramp + hold
+        rise_end = rise_at + ramp + hold
+        if "fall" in arc.edges:
+            fall_at, stop = rise_end, rise_end + ramp + hold
+        else:
+            # Hold the related input high past the end of a run that times its rise only
+            fall_at, stop = rise_end + 1e-9, rise_end
         for state_index, case in enumerate(arc.cases):
             tag = f"{state_index}_{load_index}"
             controls += [f"alterparam cload={load:.6e}", f"alterparam t_fall={fall_at:.6e}",
-                         *[f"alterparam level_{name}={level}" for name, level in case.side],
+                         *[f"alterparam level_{name}={level}" for name, level in case.side
+                           if name not in arc.raised],
                          "reset", f"tran {STEP:.3e} {stop:.6e} 0 {max_step(slew, load):.3e}",
                          f"let vdd_level = {corner.vdd}",
                          "let supply = -vdd_level*i(VVDD)",
@@ -99,6 +114,8 @@ def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[st
                 if level:
                     controls.append(f"let sides = sides - vdd_level*i(V{name})")
             for edge, start in (("rise", rise_at), ("fall", fall_at)):
+                if edge not in arc.edges:
+                    continue
                 out_edge = case.output_edge(edge)
                 prefix = f"{edge}_{tag}"
                 end = start + ramp + hold

@@ -7,6 +7,7 @@ from relay.spice import Corner, pdk_root
 
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
+KIT_CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 
 # Units, as in the kit's Liberty
 TIME = 1e-9
@@ -15,20 +16,33 @@ ENERGY = 1e-12
 LEAKAGE = 1e-12
 
 
-def kit_indices() -> tuple[list[float], list[float]]:
-    """Read the slew and load indices (ns, pF) of the kit's 7 by 7 delay template."""
+def _kit_template(name: str, size: int) -> tuple[list[float], list[float]]:
+    """Read both indices of a square template of the kit's typical Liberty."""
     path = pdk_root() / KIT_LIBERTY
     text = path.read_text()
-    match = re.search(rf"lu_table_template\s*\(\s*{KIT_TEMPLATE}\s*\)\s*{{(.*?)}}", text, re.S)
+    match = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*{{(.*?)}}", text, re.S)
     if not match:
-        raise ValueError(f"{path}: no template {KIT_TEMPLATE}")
+        raise ValueError(f"{path}: no template {name}")
     indices = re.findall(r'index_\d\s*\(\s*"([^"]+)"\s*\)', match[1])
     if len(indices) != 2:
-        raise ValueError(f"{path}: template {KIT_TEMPLATE} has {len(indices)} indices, not 2")
-    slews, loads = ([float(value) for value in index.split(",")] for index in indices)
-    if len(slews) != 7 or len(loads) != 7:
-        raise ValueError(f"{path}: template {KIT_TEMPLATE} is not 7 by 7")
-    return slews, loads
+        raise ValueError(f"{path}: template {name} has {len(indices)} indices, not 2")
+    first, second = ([float(value) for value in index.split(",")] for index in indices)
+    if len(first) != size or len(second) != size:
+        raise ValueError(f"{path}: template {name} is not {size} by {size}")
+    return first, second
+
+
+def kit_indices() -> tuple[list[float], list[float]]:
+    """Read the slew and load indices (ns, pF) of the kit's 7 by 7 delay template."""
+    return _kit_template(KIT_TEMPLATE, 7)
+
+
+def kit_constraint_indices() -> list[float]:
+    """Read the slew index (ns) of the kit's 4 by 4 constraint template, the same on both axes."""
+    constrained, related = _kit_template(KIT_CONSTRAINT_TEMPLATE, 4)
+    if constrained != related:
+        raise ValueError(f"template {KIT_CONSTRAINT_TEMPLATE} has unequal indices")
+    return constrained
 
 
 def _numbers(values: list[float]) -> str:
@@ -48,17 +62,50 @@ def _table(kind: str, template: str, slews: list[float], loads: list[float], row
     return lines
 
 
+def _side_loads_comment(cells: list[dict]) -> list[str]:
+    lines = []
+    for cell in cells:
+        if not cell.get("side_loads"):
+            continue
+        lines.append(f"/* {cell['name']}: while one output is swept, each other output carries its side load:")
+        for pin, parts in cell["side_loads"].items():
+            total = sum(farads for _, farads in parts)
+            listed = ", ".join(f"{what} {farads * 1e15:.2f} fF" for what, farads in parts)
+            lines.append(f"   {pin} {total * 1e15:.2f} fF ({listed})")
+        lines[-1] += " */"
+    return lines
+
+
+def _timing_type(tables: dict) -> str:
+    """combinational, or combinational_rise or _fall for an arc that moves its output one way only."""
+    rise, fall = "cell_rise" in tables, "cell_fall" in tables
+    if rise and fall:
+        return "combinational"
+    if rise:
+        return "combinational_rise"
+    if fall:
+        return "combinational_fall"
+    raise ValueError("an arc with neither cell_rise nor cell_fall")
+
+
 def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loads: list[float],
-          generator: str) -> None:
+          generator: str, constraint_slews: list[float] | None = None) -> None:
     """Write one corner's library.
 
     Each cell is a dict with name, area, leakage {when: watts}, inputs {pin: farads} and
     outputs {pin: {function, arcs: [{related, sense, tables}]}}; tables hold cell_rise,
-    rise_transition, cell_fall, fall_transition (seconds) and rise_power, fall_power (joules).
+    rise_transition, cell_fall, fall_transition (seconds) and rise_power, fall_power (joules),
+    or the tables of one output edge only. A cell may also give dont_use, side_loads
+    {pin: ((what, farads), ...)} and constraints {pin: [{related, type, tables}]}, whose
+    tables (seconds) run over constraint_slews for the pin (rows) and the related clock.
     """
     name = corner.library
+    constrained = any(cell.get("constraints") for cell in cells)
+    if constrained and constraint_slews is None:
+        raise ValueError("a cell has constraints but no constraint index was given")
     lines = [
         f"/* {name}: written by {generator} from ngspice runs on the netlists of signoff extract */",
+        *_side_loads_comment(cells),
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
         "  capacitive_load_unit (1,pf);",
@@ -104,11 +151,20 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
         f'    index_2 ("{_numbers(loads)}");',
         "  }",
     ]
+    if constrained:
+        lines += ["  lu_table_template (constraint_4x4) {",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{_numbers(constraint_slews)}");',
+                  f'    index_2 ("{_numbers(constraint_slews)}");',
+                  "  }"]
     for cell in cells:
         lines += [f"  cell ({cell['name']}) {{", f"    area : {cell['area']:.4f};"]
         leakage = cell["leakage"]
         if not cell["outputs"]:
             lines += ['    cell_footprint : "tap";', "    dont_touch : true;", "    dont_use : true;"]
+        elif cell.get("dont_use"):
+            lines.append("    dont_use : true;")
         mean = sum(leakage.values()) / len(leakage)
         lines.append(f"    cell_leakage_power : {mean / LEAKAGE:.6g};")
         for when, watts in leakage.items():
@@ -118,7 +174,15 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
         for pin, farads in cell["inputs"].items():
             lines += [f"    pin ({pin}) {{", '      direction : "input";',
                       f"      capacitance : {farads / CAPACITANCE:.6g};",
-                      f"      max_transition : {slews[-1]:.6g};", "    }"]
+                      f"      max_transition : {slews[-1]:.6g};"]
+            for constraint in cell.get("constraints", {}).get(pin, []):
+                lines += ["      timing () {", f'        related_pin : "{constraint["related"]}";',
+                          f"        timing_type : {constraint['type']};"]
+                for kind, rows in constraint["tables"].items():
+                    lines += _table(kind, "constraint_4x4", constraint_slews, constraint_slews,
+                                    [[value / TIME for value in row] for row in rows], "        ")
+                lines.append("      }")
+            lines.append("    }")
         for pin, output in cell["outputs"].items():
             lines += [f"    pin ({pin}) {{", '      direction : "output";',
                       f'      function : "{output["function"]}";',
@@ -126,8 +190,10 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
             for arc in output["arcs"]:
                 tables = arc["tables"]
                 lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
-                          f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+                          f"        timing_sense : {arc['sense']};", f"        timing_type : {_timing_type(tables)};"]
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    if kind not in tables:
+                        continue
                     rows = [[value / TIME for value in row] for row in tables[kind]]
                     lines += _table(kind, "delay_7x7", slews, loads, rows, "        ")
                 lines.append("      }")
@@ -135,6 +201,8 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
                 tables = arc["tables"]
                 lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
                 for kind in ("rise_power", "fall_power"):
+                    if kind not in tables:
+                        continue
                     rows = [[value / ENERGY for value in row] for row in tables[kind]]
                     lines += _table(kind, "energy_7x7", slews, loads, rows, "        ")
                 lines.append("      }")
@@ -152,19 +220,27 @@ def _cell(library, path: Path, cell: str):
     return groups[0]
 
 
-def _delays(found, row: int, column: int) -> dict[tuple[str, str], tuple[float, float]]:
+def _delays(found, row: int, column: int) -> dict[tuple[str, str], tuple[float | None, float | None]]:
     delays = {}
     for pin in found.get_groups("pin"):
         for timing in pin.get_groups("timing"):
+            if not str(timing["timing_type"]).startswith("combinational"):
+                continue
             related = str(timing["related_pin"]).strip('"')
-            rise = timing.get_group("cell_rise").get_array("values")[row][column]
-            fall = timing.get_group("cell_fall").get_array("values")[row][column]
-            delays[(related, str(pin.args[0]).strip('"'))] = (float(rise), float(fall))
+            edges = []
+            for kind in ("cell_rise", "cell_fall"):
+                groups = timing.get_groups(kind)
+                edges.append(float(groups[0].get_array("values")[row][column]) if groups else None)
+            delays[(related, str(pin.args[0]).strip('"'))] = tuple(edges)
     return delays
 
 
-def read_delays(path: Path, cell: str, row: int = 1, column: int = 1) -> dict[tuple[str, str], tuple[float, float]]:
-    """Return {(related, pin): (rise, fall)} in ns at one table entry of a cell's arcs."""
+def read_delays(path: Path, cell: str, row: int = 1,
+                column: int = 1) -> dict[tuple[str, str], tuple[float | None, float | None]]:
+    """Return {(related, pin): (rise, fall)} in ns at one table entry of a cell's arcs.
+
+    An arc that moves its output one way only gives None for the other edge.
+    """
     from liberty.parser import parse_liberty
 
     return _delays(_cell(parse_liberty(path.read_text()), path, cell), row, column)
