@@ -71,13 +71,102 @@ The indices are read from the kit's 7 by 7 delay template. The Verilog models
 then take one path delay an arc from the committed typical Liberty, at the
 second slew and the second load.
 
+Domino cells
+------------
+
+A Domino cell only works when its inputs are low as evaluation starts and can
+only rise during it, so its arcs can't be found from ``behaviour`` alone. Such
+a cell states its runs in ``CHARACTERISATION_ARCS``: for each related input,
+the levels held through the run, the inputs raised after precharge and before
+the related edge, the related edges timed and the outputs swept. Every
+transient settles in precharge with the side inputs set, raises the stated
+inputs, waits 1.5 ns, and then moves the related input. The side states are the
+levels of the remaining inputs in which the related input moves the output.
+
+relay_fa_dom has these arcs.
+
+===========  ============  =========================  =========================
+related      outputs       edges timed                Liberty timing_type
+===========  ============  =========================  =========================
+CLK          CO, CO_N      rise (evaluation with a    combinational
+                           true carry) and fall
+                           (precharge)
+CI, A, B     CO, CO_N      rise in evaluation, after  combinational_rise (CO),
+                           CLK                        combinational_fall (CO_N)
+CLKS         S             rise in evaluation, after  combinational
+                           CLK, and fall (precharge
+                           of the sum)
+===========  ============  =========================  =========================
+
+An input that can only rise gives its output one edge, so those arcs carry the
+tables of that edge alone. S is timed from CLKS only, as the design review's
+finding R3 asks. The cell is ``dont_use`` in the Liberty, because only the
+tiler places it.
+
+Side loads
+~~~~~~~~~~
+
+A cell that states ``SIDE_LOADS`` gives each output that is not being swept its
+own load, the one it sees in the race slice, instead of the swept load. The
+loads are listed in the header comment of each library. The energy tables then
+take off the C V\ :sup:`2` of each rising output at its own load.
+
+======  ===================================================  ========
+output  side load                                            total
+======  ===================================================  ========
+CO_N    one relay_swap2 A pin (5.32 fF), one relay_fa_tg     19.65 fF
+        CI_N pin (10.33 fF) and a wiring allowance (4 fF)
+CO      one relay_fa_dom CI pin (5.39 fF)                    5.39 fF
+S       the kit's lightest index load                        1.00 fF
+======  ===================================================  ========
+
+The pin capacitances are those of the committed typical Liberty, and a unit
+test compares the stated loads with it. Sign-off's arcs check loads every
+output alike, so it does not see these loads.
+
+Late carry before the sum clock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sum section reads CO_N when CLKS rises. A CI that arrives too late leaves
+the sum node discharged, and a Domino node can't recover. The characteriser
+finds the latest CI rise before the CLKS rise at which S is still right, and
+writes it as a ``setup_rising`` arc of CI related to CLKS, over the kit's 4 by
+4 constraint index of CI slew (rows) and CLKS slew (columns).
+
+The search covers the side states in which a late CI leaves S high where it
+must stay low (A = 1 and B = 0, or A = 0 and B = 1). Each probe is one
+transient whose S level is read 1.5 ns after the CLKS ramp ends, and the probe
+is right when S lies within 10% of the supply of ground. A measure that did
+not trigger never decides a probe. The search first probes both ends of its
+bracket and then halves it six times, or until it is 2 ps wide. The Liberty
+takes the safe end of the last bracket. A bracket whose two ends agree stops
+the characteriser with an error.
+
+All the probes of one table point run in one ngspice process, as a loop in its
+control block. The first point's bracket runs from 0.3 ns after CLKS to 0.5 ns
+before it. The first column then grows from the point above, and every other
+point from the point to its left, with a bracket of 40 ps plus a quarter of the
+difference in ramp time on each side. The points run in waves, one diagonal of
+the table at a time.
+
 Limits and failures
 -------------------
 
 Each cell states how many ngspice runs it may take at one corner, as
-``CHARACTERISATION_RUNS`` in its generator. The characteriser refuses a cell
+``CHARACTERISATION_RUNS`` in its generator. A run is the leakage deck, one arc
+at one slew, or one point of a setup table. The characteriser refuses a cell
 that needs more. It prints the runs and the core-seconds of every cell when it
-ends.
+ends, in all and at each corner.
+
+============  ================================================  ======
+cell          runs a corner                                     stated
+============  ================================================  ======
+relay_tap     leakage                                           1
+relay_swap2   leakage and 3 arcs at 7 slews                     22
+relay_fa_tg   leakage and 6 arcs at 7 slews                     43
+relay_fa_dom  leakage, 9 arcs at 7 slews and a 4 by 4 setup     80
+              table
+============  ================================================  ======
 
 A run fails loudly. An ngspice error line, a non-zero exit, a measure that did
 not trigger, a missing extracted netlist or a figure missing from the output
@@ -87,5 +176,5 @@ Not in the Liberty yet
 ----------------------
 
 The libraries hold no internal power on input pins, so the energy of an input
-that switches no output is not modelled. Constraint tables wait for the first
-sequential cell, relay_srbit.
+that switches no output is not modelled. Hold tables and the setup of
+relay_srbit wait for the first sequential cell.

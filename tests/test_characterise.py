@@ -471,7 +471,7 @@ def test_domino_run_count(monkeypatch):
     needed = characterise.needed_runs(relay_fa_dom)
     slews, _ = liberty.kit_indices()
     print(f"relay_fa_dom needs {needed} runs a corner, states {relay_fa_dom.CHARACTERISATION_RUNS}")
-    assert needed == 1 + 9 * len(slews) + 16
+    assert needed == 1 + 9 * len(slews) + 1 + 16
     assert needed <= relay_fa_dom.CHARACTERISATION_RUNS
 
     monkeypatch.setattr(cells, "BUILT", (*cells.BUILT, "relay_fa_dom"))
@@ -722,3 +722,42 @@ def test_constraints_need_an_index(indices, tmp_path):
     print("a cell with constraints and no constraint index: expect ValueError")
     with pytest.raises(ValueError, match="constraint index"):
         liberty.write(tmp_path / "x.lib", spice.corner("tt"), [cell], slews, loads, characterise.GENERATOR)
+
+
+# Capacitance of the inputs set in precharge
+
+def test_precharge_capacitance_deck(tmp_path):
+    pins = relay_fa_dom.PRECHARGE_INPUTS
+    text = deck.capacitance_deck("relay_fa_dom", domino_netlist(tmp_path), spice.corner("tt"), pins,
+                                 DOMINO_INPUTS, DOMINO_OUTPUTS, 18.6e-12, characterise.side_loads(relay_fa_dom))
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    print(f"sources: {sorted(sources)}")
+    for pin in DOMINO_INPUTS:
+        if pin in pins:
+            assert "PWL" in sources[f"V{pin}"]
+        else:
+            assert sources[f"V{pin}"] == f"V{pin} {pin} 0 0"
+
+    # Check that each transient moves one pin only
+    moves = [line for line in text.splitlines() if line.startswith("alterparam")]
+    print(f"  {moves}")
+    assert moves == [f"alterparam t_{other}={deck.START if other == pin else 1}" for pin in pins for other in pins]
+
+
+def test_precharge_capacitance_figures():
+    values = {"charge_rise_a": -6e-15, "charge_fall_a": 6.24e-15, "charge_rise_b": -4.8e-15}
+    print("charges of A's two edges, and of B's rise only: expect ValueError for B")
+    with pytest.raises(ValueError, match="charge_fall_b"):
+        deck.read_capacitance(values, ("A", "B"), 1.2)
+    found = deck.read_capacitance(values, ("A",), 1.2)
+    print(f"  A: {found['A'] * 1e15:.2f} fF")
+    assert found["A"] == pytest.approx(5.1e-15)
+
+
+def test_domino_plan_lists_the_capacitance_run(monkeypatch):
+    monkeypatch.setattr(cells, "BUILT", (*cells.BUILT, "relay_fa_dom"))
+    jobs = characterise.plan(["relay_fa_dom"], ["tt"])
+    kinds = [job.kind for job in jobs]
+    print(f"relay_fa_dom first jobs at tt: {len(jobs)}, {kinds.count('capacitance')} capacitance run")
+    assert kinds.count("leakage") == 1 and kinds.count("capacitance") == 1
+    assert kinds.count("arc") == 2 * 9

@@ -37,14 +37,17 @@ CHARACTERISATION_ARCS = {
 # the next relay_fa_dom's CI, and S a small register input
 SIDE_LOADS = {
     "CO_N": (("relay_swap2 A pin", 5.32e-15), ("relay_fa_tg CI_N pin", 10.33e-15), ("wiring allowance", 4.0e-15)),
-    "CO": (("relay_fa_dom CI pin", 1.75e-15),),
+    "CO": (("relay_fa_dom CI pin", 5.39e-15),),
     "S": (("the kit's lightest index load", 1.0e-15),),
 }
 # The latest CI before CLKS at which S is still right, as a setup arc of CI on CLKS
 CHARACTERISATION_SETUP = {"pin": "CI", "related": "CLKS", "held": {"CLK": 1}, "raised": ("CLK",), "output": "S"}
+# The chain sets A and B before CLK rises, so their capacitance is taken in precharge
+PRECHARGE_INPUTS = ("A", "B")
 DONT_USE = True
-# Runs a corner: leakage, one an arc and slew, and one a point of the 4 by 4 setup table
-CHARACTERISATION_RUNS = 80
+# Runs a corner: leakage, one an arc and slew, one for the inputs set in precharge, and one
+# a point of the 4 by 4 setup table
+CHARACTERISATION_RUNS = 81
 
 # Widths of the thesis's Table 1 (Results), scaled to the kit's minimum; W1 is the
 # evaluation path of the carry, which relay sweep varies

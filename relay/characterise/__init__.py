@@ -8,7 +8,7 @@ from pathlib import Path
 from relay import cells, spice
 from relay.characterise import liberty, setup
 from relay.characterise.arcs import Arc, find_arcs, late_cases, sequenced_arcs
-from relay.characterise.deck import arc_deck, ports_of, read_arc, ramp_time
+from relay.characterise.deck import arc_deck, capacitance_deck, ports_of, read_arc, read_capacitance, ramp_time
 from relay.template import ROW_HEIGHT
 from relay.views import Circuit
 
@@ -42,6 +42,8 @@ class Job:
             return "leakage"
         if self.kind == "setup":
             return f"setup_{self.point[0]}_{self.point[1]}"
+        if self.kind == "capacitance":
+            return "capacitance"
         return f"{self.arc.name}_slew{self.slew}"
 
 
@@ -83,10 +85,12 @@ def setup_cases(module):
 
 
 def needed_runs(module) -> int:
-    """Runs a corner: leakage, one an arc and slew, and one a point of the setup table."""
+    """Runs a corner: leakage, one an arc and slew, one for the inputs set in precharge, and
+    one a point of the setup table."""
     slews, _ = liberty.kit_indices()
     constraint_slews = liberty.kit_constraint_indices() if setup_cases(module) else []
-    return 1 + len(module_arcs(module)) * len(slews) + len(constraint_slews) ** 2
+    precharged = 1 if getattr(module, "PRECHARGE_INPUTS", ()) else 0
+    return 1 + len(module_arcs(module)) * len(slews) + precharged + len(constraint_slews) ** 2
 
 
 def plan(names: list[str], corners: list[str]) -> list[Job]:
@@ -104,6 +108,8 @@ def plan(names: list[str], corners: list[str]) -> list[Job]:
         check_runs(name, needed_runs(module), module.CHARACTERISATION_RUNS)
         for corner in corners:
             jobs.append(Job(name, corner, "leakage"))
+            if getattr(module, "PRECHARGE_INPUTS", ()):
+                jobs.append(Job(name, corner, "capacitance"))
             jobs += [Job(name, corner, "arc", arc, slew, tuple(range(len(arc.cases)))) for arc in arcs for slew in ends]
     return jobs
 
@@ -111,10 +117,10 @@ def plan(names: list[str], corners: list[str]) -> list[Job]:
 def slowest_cases(arc: Arc, figures: dict, loads: int) -> set[int]:
     """The side states that give the longest delay of each output edge at some load."""
     chosen = set()
-    for out_edge in ("rise", "fall"):
+    for out_edge in sorted(arc.output_edges()):
         for load in range(loads):
             cases = [(figures[(edge, state, load)]["delay"], state) for state in range(len(arc.cases))
-                     for edge in ("rise", "fall") if arc.cases[state].output_edge(edge) == out_edge]
+                     for edge in arc.edges if arc.cases[state].output_edge(edge) == out_edge]
             chosen.add(max(cases)[1])
     return chosen
 
@@ -183,6 +189,13 @@ def run_job(job: Job) -> dict:
             leakage[when] = result.values[key]
         return {"job": job, "seconds": result.seconds, "leakage": leakage}
     slews, loads = liberty.kit_indices()
+    if job.kind == "capacitance":
+        pins = tuple(module.PRECHARGE_INPUTS)
+        deck = capacitance_deck(job.cell, netlist(job.cell), corner, pins, inputs, outputs,
+                                slews[0] * liberty.TIME, side_loads(module))
+        result = spice.run(deck, folder)
+        return {"job": job, "seconds": result.seconds,
+                "capacitance": read_capacitance(result.values, pins, corner.vdd)}
     if job.kind == "setup":
         stated = module.CHARACTERISATION_SETUP
         constraint_slews = liberty.kit_constraint_indices()
@@ -339,7 +352,9 @@ def build_cell(name: str, corner: spice.Corner, done: list[dict], loads: list[fl
             "inputs": {}, "outputs": {}, "dont_use": getattr(module, "DONT_USE", False),
             "side_loads": getattr(module, "SIDE_LOADS", None), "constraints": {}}
     if outputs:
-        cell["inputs"] = {pin: input_capacitance(pin, arcs, results, corner.vdd) for pin in inputs}
+        precharged = next((item["capacitance"] for item in done if item["job"].kind == "capacitance"), {})
+        cell["inputs"] = {pin: precharged[pin] if pin in precharged
+                          else input_capacitance(pin, arcs, results, corner.vdd) for pin in inputs}
         for pin in outputs:
             cell["outputs"][pin] = {
                 "function": module.LIBERTY_FUNCTION[pin],

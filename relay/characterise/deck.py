@@ -157,3 +157,49 @@ def read_arc(values: dict[str, float], windows: list[Window]) -> dict:
             figures[kind] = found[key]
         table[(window.edge, window.state, window.load)] = figures | {"window": window.end - window.start}
     return table
+
+
+def capacitance_deck(cell: str, netlist: Path, corner: Corner, pins: tuple[str, ...], inputs: list[str],
+                     outputs: list[str], slew: float, loads: dict[str, float]) -> str:
+    """Write a deck that raises and lowers each pin in turn with every other input low.
+
+    It measures the charge that each edge of the pin draws, in the state where a Domino
+    cell's data inputs are set, precharge.
+    """
+    ports = ports_of(netlist, cell)
+    ramp = ramp_time(slew)
+    rise_end = START + ramp + SETTLE
+    stop = rise_end + ramp + SETTLE
+    lines = [f"* {cell} capacitance of {', '.join(pins)} in precharge at slew {slew * 1e9:.4g} ns, {corner.name}",
+             header(corner).rstrip(), f".include {netlist.resolve()}",
+             *[f".param t_{pin}=1" for pin in pins],
+             f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    for name in inputs:
+        if name in pins:
+            lines.append(f"V{name} {name} 0 PWL(0 0 {{t_{name}}} 0 {{t_{name}+{ramp:.6e}}} {{vdd}} "
+                         f"{{t_{name}+{rise_end - START:.6e}}} {{vdd}} {{t_{name}+{rise_end - START + ramp:.6e}}} 0)")
+        else:
+            lines.append(f"V{name} {name} 0 0")
+    lines += [f"C{name} {name} 0 {loads[name]:.6e}" for name in outputs]
+    controls = []
+    for pin in pins:
+        controls += [*[f"alterparam t_{other}={START if other == pin else 1}" for other in pins], "reset",
+                     f"tran {STEP:.3e} {stop:.6e} 0 {max_step(slew, 0.0):.3e}",
+                     f"meas tran charge_rise_{pin} integ i(V{pin}) from={START:.6e} to={rise_end:.6e}",
+                     f"meas tran charge_fall_{pin} integ i(V{pin}) from={rise_end:.6e} to={stop:.6e}"]
+    lines += [".control", *controls, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_capacitance(values: dict[str, float], pins: tuple[str, ...], vdd: float) -> dict[str, float]:
+    """Charge over swing of each pin, the mean of its two edges; a missing figure is an error."""
+    found = {}
+    for pin in pins:
+        charges = []
+        for edge in ("rise", "fall"):
+            key = f"charge_{edge}_{pin}".lower()
+            if key not in values:
+                raise ValueError(f"no {key} in the capacitance run")
+            charges.append(abs(values[key]))
+        found[pin] = sum(charges) / len(charges) / vdd
+    return found
