@@ -103,6 +103,14 @@ tables of that edge alone. S is timed from CLKS only, as the design review's
 finding R3 asks. The cell is ``dont_use`` in the Liberty, because only the
 tiler places it.
 
+The chain sets A and B before CLK rises, so a cell lists them in
+``PRECHARGE_INPUTS`` and one more run takes their capacitance in precharge,
+with every other input low. Each pin rises and falls at the fastest slew, and
+its capacitance is the mean charge of the two edges over the swing. Taken from
+the arc runs instead, where CO_N falls under the rising gate, it would hold the
+charge that the falling node couples back, which the driver of A never sees in
+the chain.
+
 Side loads
 ~~~~~~~~~~
 
@@ -154,7 +162,8 @@ Limits and failures
 
 Each cell states how many ngspice runs it may take at one corner, as
 ``CHARACTERISATION_RUNS`` in its generator. A run is the leakage deck, one arc
-at one slew, or one point of a setup table. The characteriser refuses a cell
+at one slew, the capacitance of the inputs set in precharge, or one point of
+a setup table. The characteriser refuses a cell
 that needs more. It prints the runs and the core-seconds of every cell when it
 ends, in all and at each corner.
 
@@ -164,8 +173,8 @@ cell          runs a corner                                     stated
 relay_tap     leakage                                           1
 relay_swap2   leakage and 3 arcs at 7 slews                     22
 relay_fa_tg   leakage and 6 arcs at 7 slews                     43
-relay_fa_dom  leakage, 9 arcs at 7 slews and a 4 by 4 setup     80
-              table
+relay_fa_dom  leakage, 9 arcs at 7 slews, the capacitance of A   81
+              and B, and a 4 by 4 setup table
 ============  ================================================  ======
 
 A run fails loudly. An ngspice error line, a non-zero exit, a measure that did
