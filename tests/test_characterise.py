@@ -761,3 +761,23 @@ def test_domino_plan_lists_the_capacitance_run(monkeypatch):
     print(f"relay_fa_dom first jobs at tt: {len(jobs)}, {kinds.count('capacitance')} capacitance run")
     assert kinds.count("leakage") == 1 and kinds.count("capacitance") == 1
     assert kinds.count("arc") == 2 * 9
+
+
+def test_setup_waves_bracket_from_neighbours():
+    constraint_slews = liberty.kit_constraint_indices()
+    first = characterise.setup_wave(["relay_fa_dom"], ["tt"], 0, [])
+    print(f"wave 0: {[(job.point, job.bracket) for job in first]}")
+    assert [(job.point, job.bracket) for job in first] == [((0, 0), setup.FIRST_BRACKET)]
+
+    # Feed a made-up result of the first point and check the next diagonal
+    done = [{"job": first[0], "setup": {"setup": 50e-12, "width": 2e-12, "state": 0}}]
+    second = {job.point: job.bracket for job in characterise.setup_wave(["relay_fa_dom"], ["tt"], 1, done)}
+    print(f"wave 1: {second}")
+    change = (deck.ramp_time(constraint_slews[1] * liberty.TIME)
+              - deck.ramp_time(constraint_slews[0] * liberty.TIME))
+    assert sorted(second) == [(0, 1), (1, 0)]
+    for bracket in second.values():
+        assert bracket == pytest.approx(setup.neighbour_bracket(50e-12, change))
+
+    # Check that the waves end past the last diagonal
+    assert characterise.setup_wave(["relay_fa_dom"], ["tt"], 2 * len(constraint_slews) - 1, done) == []
