@@ -129,8 +129,14 @@ S       the kit's lightest index load                        1.00 fF
 ======  ===================================================  ========
 
 The pin capacitances are those of the committed typical Liberty, and a unit
-test compares the stated loads with it. Sign-off's arcs check loads every
-output alike, so it does not see these loads.
+test compares the stated loads with it.
+
+Sign-off's arcs check does not use these loads. It runs each arc with every
+output loaded alike, runs it again with the other outputs at 0 and at 1 fF,
+and accepts a table that lies within the span of the two. At swept loads above
+the side loads the span holds the side-loaded figure. At the 1 fF point of an
+arc to CO, CO_N's 19.65 fF lies above the span, so a table there would fail if
+sign-off chose that point.
 
 Late carry before the sum clock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

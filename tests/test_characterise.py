@@ -781,3 +781,21 @@ def test_setup_waves_bracket_from_neighbours():
 
     # Check that the waves end past the last diagonal
     assert characterise.setup_wave(["relay_fa_dom"], ["tt"], 2 * len(constraint_slews) - 1, done) == []
+
+
+def test_bracket_right_at_both_ends_in_ngspice(indices, tmp_path):
+    slews, _ = indices
+    corner = spice.corner("tt")
+    fastest = liberty.kit_constraint_indices()[0] * liberty.TIME
+    cases = late_cases(relay_fa_dom.behaviour, DOMINO_INPUTS, "CI", "CLKS", {"CLK": 1}, "S")
+
+    # Bracket the schematic's limit from the early side only, CI 300 to 500 ps before CLKS
+    point = setup.Point(fastest, fastest, (0.3e-9, 0.5e-9))
+    text = setup.setup_deck("relay_fa_dom", domino_netlist(tmp_path), corner, "CI", "CLKS", "S", cases,
+                            DOMINO_INPUTS, DOMINO_OUTPUTS, ("CLK",), slews[0] * liberty.TIME, point,
+                            characterise.side_loads(relay_fa_dom))
+    result = spice.run(text, tmp_path / "early")
+    print(f"ends right: {[result.values[f'early_right_{index}'] for index in range(len(cases))]}, "
+          f"{[result.values[f'late_right_{index}'] for index in range(len(cases))]}: expect BracketError")
+    with pytest.raises(setup.BracketError, match="both ends of the bracket are right"):
+        setup.read_setup(result.values, cases)
