@@ -10,43 +10,51 @@ of work in which that test or run arrives.
 What runs now
 -------------
 
-relay_tap, relay_swap2 and relay_fa_tg are drawn and characterised at tt and
-ss. CI runs the unit tests, builds the cells, extracts and characterises them,
-checks one Liberty delay against a separate deck, places and routes the block,
-and then runs ``signoff run``. It prints the wall time of each stage.
+relay_tap, relay_swap2, relay_fa_tg and relay_fa_dom are drawn and
+characterised at tt and ss. CI runs the unit tests, builds the cells, extracts
+and characterises them, runs the benches that read the extracted netlists,
+places and routes the block, and then runs ``signoff run``. It prints the wall
+time of each stage.
 
 ==========  ==================================================================
 run         what it covers now
 ==========  ==================================================================
 unit tests  the template's numbers, the outline, boundary, tracks, pin bars,
             carry pins and port lists of the cells, each Verilog model
-            against the cell's function table in Icarus, the characteriser's
-            parsing, limits, arcs and tables, its measures against an RC hand
-            calculation, and the mobility bench against a hand calculation
-models      the CI_N to CO rise of relay_fa_tg in the typical Liberty against
-            a deck written apart from the characteriser
-drc         relay_tap, relay_swap2 and relay_fa_tg
-abutment    the three cells side by side in rows, and with the kit's cells
-lvs         the three cells, devices and ports
-pex         the wiring of the three cells
-lef         pins, size and metal cover of the three LEF abstracts
-original    relay_swap2 and relay_fa_tg against the kit's cells
+            against the cell's function table in Icarus, the sizing rules,
+            the characteriser's parsing, limits, arcs, tables and setup
+            search, its measures against an RC hand calculation, the
+            mobility bench against a hand calculation and a second
+            simulation, and the relay_fa_dom benches on its schematic
+models      the CI_N to CO rise of relay_fa_tg and the CI to CO rise of
+            relay_fa_dom in the typical Liberty against decks written apart
+            from the characteriser, and the keeper fight, keeper hold,
+            precharge and charge-sharing benches on the extracted netlists
+drc         the four cells
+abutment    the four cells side by side in rows, and with the kit's cells
+lvs         the four cells, devices and ports
+pex         the wiring of the four cells
+lef         pins, size and metal cover of the four LEF abstracts
+original    relay_swap2, relay_fa_tg and relay_fa_dom against the kit's cells
 logic       relay_swap2 and relay_fa_tg against their Verilog models and
-            Liberty at tt and ss
+            Liberty at tt and ss, and relay_fa_dom through its own vectors
 liberty     both libraries read by OpenSTA and Yosys, against the other views
 arcs        delays, slews, capacitance, leakage and energy of both libraries
             against fresh ngspice runs
+spec        the mobility ratio and the keeper shares, recorded
 routed      the block in ``flow/block/``, placed and routed by OpenROAD
 density     the kit's density deck on the routed block, which must take the
             die's area for the chip
 rebuilt     the committed views and libraries against the rebuilt ones
 faults      select and data of relay_swap2 swapped in the layout only, which
             lvs catches, and in schematic and layout alike, which logic
-            catches
+            catches; the sum clock of relay_fa_dom tied to its carry clock,
+            which logic catches, and its keeper's drain contact removed,
+            which lvs catches
 ==========  ==================================================================
 
-There is no tiler, no twin and no skew bench yet. relay_fa_dom, relay_arb and
-the ``relay race`` command do not exist yet either.
+There is no tiler, no twin and no skew bench yet. relay_arb and the ``relay
+race`` command do not exist yet either.
 
 Findings
 --------
@@ -98,10 +106,9 @@ Findings
      - high
      - relay_fa_dom declares ``vectors``. CLK rises first, CI rises after a
        pause, and CLKS rises last. The S arcs are taken from CLKS only.
-     - signoff logic and arcs must pass the clean relay_fa_dom and fail the
-       tied sum clock fault. Both come with relay_fa_dom in step 3, once
-       Liberty from step 2 is in place, and both are listed in
-       signoff/pending.
+     - signoff logic and arcs pass the clean relay_fa_dom at tt and ss
+       through its vectors, and the planted fault that ties its sum clock
+       to the carry clock in schematic and layout fails logic.
    * - R4
      - The boundary sits on 189/0. The kit's density deck takes that layer
        for the chip's area, so a 60 um block of four cells counted as
@@ -142,10 +149,11 @@ Findings
      - A probe is judged by its output level at a fixed time after the
        clock. Each bench declares the measures that may fail to trigger,
        and a bracket whose two ends agree is the error.
-     - A unit test in which a bracket that passes at both ends raises an
-       error, with the characteriser in step 2. The relay_srbit bisection
-       must converge, with relay_srbit in step 4. Liberty and relay_srbit
-       are listed in signoff/pending.
+     - The setup search of relay_fa_dom's CI on CLKS judges each probe by
+       S's level 1.5 ns after CLKS. Unit tests raise an error on a bracket
+       whose two ends agree, on made-up levels and on a real ngspice run
+       right at both ends. The relay_srbit bisection must converge, with
+       relay_srbit in step 4, which is listed in signoff/pending.
    * - R7
      - Characterisation overruns its budget. At 7 slews, with setup and hold
        tables of 7 by 7 and 10 bisection steps, the runs came to 39 to 69
@@ -235,6 +243,98 @@ Findings
      - The CI-to-CLKS setup constraint in relay_clk2's datasheet and
        Liberty, with relay_clk2 in step 7. The case and relay_clk2 are
        listed in signoff/pending.
+
+Cases for relay_fa_dom
+----------------------
+
+A review of the landed cells raised five cases that bear on relay_fa_dom. It
+worked on a stand-in Domino stage, since the cell did not exist then. D1 and
+D2 are findings L1 and L2 of the architecture's design review. Each case below
+was run again on the drawn cell, and the figures name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 31 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - D1
+     - The keeper rule took mu_n over mu_p from W = L = 1 um devices in the
+       linear region, 4.135 at tt. At the cells' own length and with the
+       node at mid-rail the ratio is 2.034, so the keeper drew 36% of the
+       pull-down current where the rule means 16%.
+     - medium
+     - Fixed. The mobility bench measures the ratio at L = 0.13 um with the
+       drains at mid-rail, and keeps the 1 um figure beside it. Sized from
+       that ratio by W over L alone, the keepers of the drawn cell still drew
+       0.205 (carry) and 0.217 (sum) of the pull-down current at tt, because
+       a long keeper is less velocity-saturated than W/L scaling assumes and
+       a series path carries more than its series width suggests. The rule
+       now takes each device's current per square at its own width and
+       length, and each path's measured current (``relay.sizing``'s
+       ``NMOS_WIDTH_GAIN``, ``PMOS_GAIN`` and ``STACK_GAIN``). The keepers
+       grew from 0.68 to 0.90 um and from 1.60 to 2.20 um long, and the cell
+       from 38 to 40 sites.
+     - The keeper fight bench on the extracted cell gives shares of 0.160
+       and 0.160 at tt and 0.164 and 0.167 at ss (``make models``, which
+       holds tt within 5% of 0.16). Unit tests hold the sizing tables to the
+       mobility and fight benches within 0.1% and 0.5%, and the 0.13 um ratio
+       to a second simulation within 2%.
+   * - D2
+     - Every output carried the same load in the characteriser. Loading
+       CO_N like CO made the stand-in's CI to CO delay up to four times too
+       slow.
+     - medium
+     - Fixed. Each output that is not being timed carries the side load it
+       sees in the race slice, 19.65 fF on CO_N, 5.39 fF on CO and 1 fF on
+       S. The Liberty header and the datasheet state them. Sign-off's arcs
+       check loads the other outputs alike and then at 0 and 1 fF, and
+       passes a table that lies between, so it passes these tables but does
+       not test the side loads themselves.
+     - A unit test that the side loads reach the deck, the arcs check at tt
+       and ss, and the separate CI to CO deck in ``tests/models``, which
+       carries the same side load.
+   * - D3
+     - The keeper rule does not cover charge sharing from the TG stage. With
+       CO_N high and held only by its keeper, the next relay_fa_tg's pass
+       gates pull it down when its B falls during evaluation.
+     - medium
+     - Already handled by the node's own capacitance, and now measured on
+       the drawn pair. The chain's rule is that A and B are set before CLK
+       rises, which the datasheet states with the droop.
+     - The charge-sharing bench on both extracted cells (``make models``)
+       gives a CO_N droop of 0.307 V at ss and 0.415 V at ff and 125 C,
+       with CO peaking at 3.9 mV and 41 mV against a limit of 10% of the
+       supply.
+   * - D4
+     - The sum section reads CO_N when CLKS rises, so a carry that arrives
+       later gives a wrong sum, and the cell's vectors always raise CLKS
+       last.
+     - high
+     - Fixed. The characteriser finds the latest CI rise before CLKS at
+       which S is still right, by bisection over probes judged by S's
+       level, and writes it as a setup arc of CI on CLKS. OpenSTA and
+       sign-off's liberty check read it, and the datasheet gives it.
+       relay_clk2 will be sized from it.
+     - A unit test on the schematic that a CI just past the limit gives the
+       wrong sum, and unit tests that a bracket whose two ends agree is an
+       error (finding R6). Sign-off does not simulate constraints of a cell
+       with vectors.
+   * - D5
+     - CO_N drives most of the race slice's load, about 25 fF in a forecast,
+       so the evaluation path sets the mixed chain's delay.
+     - medium
+     - The cell is sized by the thesis's rules, and the evaluation width W1
+       is a parameter of the generator, from 0.30 um to 0.52 um, the widest
+       whose footer fits one finger. The datasheet gives the load that CO_N
+       drives in each chain.
+     - Unit tests that the generator draws the cell at both ends of the
+       range and refuses a width just outside it. A wider W1, as the
+       forecast's doubling wants, needs a folded footer and is listed in
+       signoff/pending.
 
 Changes to the plan
 -------------------

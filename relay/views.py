@@ -84,7 +84,7 @@ def write_cdl(circuit: Circuit, path: Path, generator: str) -> None:
 
 
 def write_verilog(circuit: Circuit, path: Path, generator: str,
-                  delays: dict[tuple[str, str], tuple[float, float]] | None = None) -> None:
+                  delays: dict[tuple[str, str], tuple[float | None, float | None]] | None = None) -> None:
     """Write a functional Verilog model, with path delays in ns where the Liberty gives them."""
     signals = [port for port in circuit.ports if port.name not in SUPPLIES]
     lines = [
@@ -100,6 +100,8 @@ def write_verilog(circuit: Circuit, path: Path, generator: str,
     if delays:
         lines.append("  specify")
         for (related, pin), (rise, fall) in sorted(delays.items()):
+            # Give an arc that moves its output one way only that edge's delay in both places
+            rise, fall = (rise if rise is not None else fall), (fall if fall is not None else rise)
             lines.append(f"    ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
         lines.append("  endspecify")
     lines.append("endmodule")
@@ -303,8 +305,8 @@ def figures_section(figures: dict[str, dict], source: str) -> list[str]:
         for (related, pin) in sorted(first["delays"]):
             row = [f"{related} to {pin}"]
             for corner in corners:
-                rise, fall = figures[corner]["delays"][(related, pin)]
-                row += [f"{rise * 1000:.1f}", f"{fall * 1000:.1f}"]
+                row += ["-" if edge is None else f"{edge * 1000:.1f}"
+                        for edge in figures[corner]["delays"][(related, pin)]]
             rows.append(row)
         header = ["arc"] + [f"{corner} {edge} (ps)" for corner in corners for edge in ("rise", "fall")]
         lines += rst_table(header, rows) + [""]
@@ -313,6 +315,16 @@ def figures_section(figures: dict[str, dict], source: str) -> list[str]:
         lines += rst_table(["input"] + [f"{corner} capacitance (fF)" for corner in corners], rows) + [""]
     rows = [[corner, f"{figures[corner]['leakage']:.4g}"] for corner in corners]
     lines += rst_table(["corner", "mean leakage (pW)"], rows)
+    constraints = first.get("constraints", {})
+    if constraints:
+        rows = []
+        for key in sorted(constraints):
+            pin, related, kind = key
+            _, pin_slew, related_slew = constraints[key]
+            rows.append([f"{pin} to {related}", kind, f"{pin_slew * 1000:.1f} / {related_slew * 1000:.1f}"]
+                        + [f"{figures[corner]['constraints'][key][0] * 1000:.1f}" for corner in corners])
+        lines += ["", "A negative constraint lets the pin move that long after the related edge.", ""]
+        lines += rst_table(["constraint", "type", "slews (ps)"] + [f"{corner} (ps)" for corner in corners], rows)
     return lines
 
 

@@ -342,4 +342,46 @@ def datasheet_sections() -> list[str]:
         "",
         f"The generator takes W1 as a parameter from {template.MIN_WIDTH:.2f} um to the widest whose footer "
         f"fits one finger, a {MAX_NMOS_WIDTH:.2f} um footer. The cell is drawn at W1 = {EVALUATION_WIDTH:.2f} um.",
+        "",
+        *usage_section(),
+    ]
+
+
+def usage_section() -> list[str]:
+    """The clocking rules, the loads the outputs see in a chain, and the margins of the dynamic nodes."""
+    from relay.views import rst_table
+
+    phases = [
+        ["precharge", "low", "low", "A and B are set, and CI is low"],
+        ["carry evaluation", "high", "low", "A and B hold, CI may rise once, and nothing falls"],
+        ["sum evaluation", "high", "high", "nothing moves, and CLKS has risen after the last carry"],
+    ]
+    loads = [[output, f"{sum(value for _, value in parts) * 1e15:.2f}",
+              ", ".join(f"{name} {value * 1e15:.2f} fF" for name, value in parts)]
+             for output, parts in SIDE_LOADS.items()]
+    return [
+        "Using the cell",
+        "--------------",
+        "",
+        "Only the tiler places relay_fa_dom, and its Liberty marks it ``dont_use``. Drive it through "
+        "three phases in every cycle, and bring CLKS down no later than CLK.",
+        "",
+        *rst_table(["phase", "CLK", "CLKS", "inputs"], phases),
+        "",
+        "CLKS must rise at least the setup of CI to CLKS that the Liberty gives after the last CI of the "
+        "chain. A carry that arrives later leaves a wrong sum that the dynamic node cannot recover.",
+        "",
+        "In a mixed chain CO_N drives the crossover and the next relay_fa_tg, and CO drives only its own "
+        "keeper. In an all-Domino chain CO drives the crossover and the next stage's CI, and CO_N only the "
+        "cell's own sum section and inverter. The characteriser loads each output that it is not timing "
+        "with the load below, which is what that output carries in the race slice.",
+        "",
+        *rst_table(["output", "side load (fF)", "made of"], loads),
+        "",
+        "The keeper fight bench (``benches/keeper_fight.sp``) prints each keeper's share of its pull-down "
+        "current beside the rule's 0.16. The keeper hold and charge-sharing benches (``benches/keeper_hold.sp``, "
+        "``benches/tg_share.sp``) hold CO_N through 20 ns of evaluation at ff and 125 C, and with a "
+        "relay_fa_tg on CO_N switching its A and B during evaluation. ``make models`` runs them on the "
+        "extracted netlists and requires CO to stay within 10% of ground. The figures of a run are in the "
+        "design review.",
     ]

@@ -259,4 +259,24 @@ def read_summary(path: Path, cell: str, row: int = 1, column: int = 1) -> dict:
     template = library.get_group("lu_table_template", "delay_7x7")
     slews, loads = (template.get_array(index)[0] for index in ("index_1", "index_2"))
     return {"inputs": inputs, "leakage": float(found["cell_leakage_power"]),
-            "delays": _delays(found, row, column), "slew": slews[row], "load": loads[column]}
+            "delays": _delays(found, row, column), "slew": slews[row], "load": loads[column],
+            "constraints": _constraints(found)}
+
+
+def _constraints(found, row: int = 1, column: int = 1) -> dict[tuple[str, str, str], tuple[float, float, float]]:
+    """Return {(pin, related, timing type): (value, pin slew, related slew)} in ns at one entry
+    of each constraint table."""
+    constraints = {}
+    for pin in found.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = str(timing["timing_type"])
+            if kind.startswith("combinational"):
+                continue
+            for edge in ("rise_constraint", "fall_constraint"):
+                for table in timing.get_groups(edge):
+                    value = float(table.get_array("values")[row][column])
+                    pin_slew = float(table.get_array("index_1")[0][row])
+                    related_slew = float(table.get_array("index_2")[0][column])
+                    constraints[(str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'), kind)] = (
+                        value, pin_slew, related_slew)
+    return constraints

@@ -13,7 +13,7 @@ Vclock CLK 0 PWL(0 0 1n 0 1.161n 1.2)
 Vcarry CI 0 PWL(0 0 2n 0 2.161n 1.2)
 Cco CO 0 23.4f
 * CO_N carries the mixed slice's side load, one relay_swap2 A pin and one relay_fa_tg CI_N pin with wiring
-Cco_n CO_N 0 20f
+Cco_n CO_N 0 19.65f
 .tran 1p 5n
 .meas tran carry_rise trig v(CI) val=0.6 rise=1 targ v(CO) val=0.6 rise=1
 .end

@@ -9,10 +9,11 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 | relay_swap2 | one side of a challenge crossover, Y = C ? X : A | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | relay_tap | NWell and substrate tie, one in every slice | drawn, clean in drc, abutment, lvs, pex and lef |
 | relay_fa_tg | transmission-gate full adder on the complemented carry, CO = (A xor B) ? CI : A | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
+| relay_fa_dom | footed n-Domino full adder with keepers; the carry evaluates on CLK and brings its dynamic node out as CO_N, the sum evaluates on CLKS | drawn, clean in drc, abutment, lvs, pex, lef and original |
 
-All three are characterised at tt and ss and pass sign-off's liberty and arcs checks.
+The first three are characterised at tt and ss and pass sign-off's liberty and arcs checks.
 
-The other seven cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
+The other six cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
 
 ## Setting up and running
 
