@@ -165,17 +165,19 @@ def test_swap2_data_bars_are_mirror_images(built):
     assert a_bar.height() == pytest.approx(x_bar.height())
 
 
-def test_fa_tg_carry_pins_sit_on_the_carry_tracks(built):
+@pytest.mark.parametrize("name, carry_in", [("relay_fa_tg", "CI_N"), ("relay_fa_dom", "CI")])
+def test_adder_carry_pins_sit_on_the_carry_tracks(built, name, carry_in):
+    """Both full adders offer their carry pins on the same two tracks, for equal carry wires."""
     layout = kdb.Layout()
-    layout.read(str(built["relay_fa_tg"]["gds"]))
+    layout.read(str(built[name]["gds"]))
     top = layout.top_cell()
     pins = kdb.Region(top.begin_shapes_rec(layout.layer(10, 2))).merged()
     texts = kdb.Texts(top.begin_shapes_rec(layout.layer(10, 25)))
-    for label, track in (("CI_N", template.CARRY_IN_TRACK), ("CO", template.CARRY_OUT_TRACK)):
+    for label, track in ((carry_in, template.CARRY_IN_TRACK), ("CO", template.CARRY_OUT_TRACK)):
         chosen = kdb.Texts([text for text in texts.each() if text.string == label])
         boxes = [piece.bbox().to_dtype(layout.dbu) for piece in pins.each()
                  if kdb.Region(piece).interacting(chosen).count()]
-        print(label, boxes)
+        print(name, label, boxes)
         assert len(boxes) == 1
         assert boxes[0].center().y == pytest.approx(track)
 
@@ -308,21 +310,6 @@ def test_fa_dom_behaviour_is_a_full_adder_once_both_clocks_are_high():
                 assert out["CO_N"] == 1 - out["CO"]
                 precharged = module.behaviour(A=a, B=b, CI=ci, CLK=0, CLKS=0)
                 assert precharged == {"CO_N": 1, "CO": 0, "S": 0}
-
-
-def test_fa_dom_carry_pins_sit_on_the_carry_tracks(built):
-    layout = kdb.Layout()
-    layout.read(str(built["relay_fa_dom"]["gds"]))
-    top = layout.top_cell()
-    pins = kdb.Region(top.begin_shapes_rec(layout.layer(10, 2))).merged()
-    texts = kdb.Texts(top.begin_shapes_rec(layout.layer(10, 25)))
-    for label, track in (("CI", template.CARRY_IN_TRACK), ("CO", template.CARRY_OUT_TRACK)):
-        chosen = kdb.Texts([text for text in texts.each() if text.string == label])
-        boxes = [piece.bbox().to_dtype(layout.dbu) for piece in pins.each()
-                 if kdb.Region(piece).interacting(chosen).count()]
-        print(label, boxes)
-        assert len(boxes) == 1
-        assert boxes[0].center().y == pytest.approx(track)
 
 
 def test_fa_dom_stubs_keep_apart_where_both_rows_hold_a_net():

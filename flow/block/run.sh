@@ -17,6 +17,10 @@ done
 # Drop the last results, so that a failed run leaves nothing for signoff to judge
 rm -f "$block/6_final.odb" "$block/6_final.gds"
 
+# Drop the flow's objects too, because it writes the KLayout technology file that lists the
+# LEF files once and keeps it, so that a cell added since would be merged as an empty box
+rm -rf "$block/objects"
+
 # Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb, so give it a short one
 export TMPDIR=/tmp
 
