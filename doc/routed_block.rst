@@ -15,20 +15,26 @@ The design
 for each bit and the carry in. Each relay_fa_tg adds its bit, and a
 relay_swap2 passes either the adder's carry or, with the challenge bit set,
 the carry into the bit. A kit inverter turns each crossover's output into the
-complemented carry of the next adder. The sums and the last carry are
-registered again. OpenROAD's tapcell places relay_tap.
+complemented carry of the next adder. A relay_fa_dom stage then adds bit 0 of
+A and B to the last carry, with its carry and sum clocks taken from two
+registered ports, so that the block holds every drawn row cell. The sums, the
+last carry and the Domino stage's outputs are registered again. OpenROAD's
+tapcell places relay_tap.
 
-==============  =========  ==============================================
-port            direction  meaning
-==============  =========  ==============================================
-``clk``         input      clock of every register
-``rst_n``       input      asynchronous reset, active low
-``a``, ``b``    input      the two 4-bit operands
-``challenge``   input      one crossover select a bit
-``carry_in``    input      carry into bit 0
-``sum``         output     registered 4-bit sum
-``carry_out``   output     registered carry out of bit 3
-==============  =========  ==============================================
+================  =========  =============================================
+port              direction  meaning
+================  =========  =============================================
+``clk``           input      clock of every register
+``rst_n``         input      asynchronous reset, active low
+``a``, ``b``      input      the two 4-bit operands
+``challenge``     input      one crossover select a bit
+``carry_in``      input      carry into bit 0
+``evaluate``      input      carry clock CLK of the Domino stage
+``evaluate_sum``  input      sum clock CLKS of the Domino stage
+``sum``           output     registered 4-bit sum
+``carry_out``     output     registered carry out of bit 3
+``domino``        output     registered CO, CO_N and S of the Domino stage
+================  =========  =============================================
 
 Running it
 ----------
