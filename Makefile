@@ -77,3 +77,4 @@ pending:
 
 clean:
 	rm -rf build
+	@echo "relay: build/ removed; .venv stays. If it was made by another Python than 3.11 or its packages are stale, run rm -rf .venv and make setup"

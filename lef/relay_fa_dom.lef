@@ -13,6 +13,8 @@ MACRO relay_fa_dom
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1807 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 5.365 2.2 12.315 2.4 ;
@@ -21,6 +23,8 @@ MACRO relay_fa_dom
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1807 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 3.885 1.36 13.055 1.56 ;
@@ -29,6 +33,8 @@ MACRO relay_fa_dom
   PIN CI
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1417 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 6.105 1.78 13.795 1.98 ;
@@ -37,6 +43,8 @@ MACRO relay_fa_dom
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1313 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 7.35 0.52 8.11 0.72 ;
@@ -45,6 +53,8 @@ MACRO relay_fa_dom
   PIN CLKS
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 8.09 0.94 8.85 1.14 ;
@@ -53,6 +63,9 @@ MACRO relay_fa_dom
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2700 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.5206 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.91 3.04 2.695 3.24 ;
@@ -61,6 +74,9 @@ MACRO relay_fa_dom
   PIN CO_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2366 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.5743 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.155 2.62 11.575 2.82 ;
@@ -69,6 +85,9 @@ MACRO relay_fa_dom
   PIN S
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.6600 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.5206 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 14.985 2.2 17.42 2.4 ;

@@ -13,6 +13,9 @@ MACRO relay_fa_tg
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1170 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.1365 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.525 2.62 3.185 2.82 ;
@@ -21,6 +24,9 @@ MACRO relay_fa_tg
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.2730 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 1.415 1.78 2.815 1.98 ;
@@ -29,6 +35,9 @@ MACRO relay_fa_tg
   PIN CI_N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0780 LAYER Metal2 ;
+    ANTENNADIFFAREA 0.7553 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 4.675 1.78 11.185 1.98 ;
@@ -37,6 +46,7 @@ MACRO relay_fa_tg
   PIN CO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6916 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 6.675 3.04 8.445 3.24 ;
@@ -45,6 +55,7 @@ MACRO relay_fa_tg
   PIN S
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.6916 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 11.415 2.2 13.185 2.4 ;

@@ -13,6 +13,7 @@ MACRO relay_swap2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3933 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.34 0.83 1.6 0.99 ;
@@ -25,6 +26,7 @@ MACRO relay_swap2
   PIN X
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.3933 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.78 0.44 3.41 0.64 ;
@@ -37,6 +39,8 @@ MACRO relay_swap2
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3042 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 2.3 0.5 2.5 3.28 ;
@@ -45,6 +49,7 @@ MACRO relay_swap2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.7866 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.86 0.83 2.94 0.99 ;

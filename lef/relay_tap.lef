@@ -4,7 +4,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO relay_tap
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN relay_tap 0 0 ;
   SIZE 0.96 BY 3.78 ;

@@ -6,7 +6,9 @@ from relay import cells, views
 
 GENERATOR = "relay slice"
 OUTPUTS = ("gds", "cdl", "lef", "v", "rst")
-LIBERTY = {"tt": Path("lib/relay_typ_1p20V_25C.lib"), "ss": Path("lib/relay_slow_1p08V_125C.lib")}
+# The committed Liberty beside the package, so that relay slice finds it from any folder
+LIBRARY = Path(__file__).resolve().parents[1] / "lib"
+LIBERTY = {"tt": LIBRARY / "relay_typ_1p20V_25C.lib", "ss": LIBRARY / "relay_slow_1p08V_125C.lib"}
 FIGURE_SOURCE = ("the committed Liberty, lib/relay_typ_1p20V_25C.lib and lib/relay_slow_1p08V_125C.lib, "
                  "which relay characterise (make liberty) wrote from ngspice runs on the netlists of signoff extract")
 
@@ -17,7 +19,10 @@ def characterised(cell: str) -> dict[str, dict] | None:
 
     figures = {}
     for corner, path in LIBERTY.items():
-        if not path.is_file() or f"cell ({cell})" not in path.read_text():
+        if not path.is_file():
+            raise FileNotFoundError(f"no committed Liberty {path}; relay slice reads its figures from a "
+                                    "checkout of relay-carry")
+        if f"cell ({cell})" not in path.read_text():
             return None
         figures[corner] = liberty.read_summary(path, cell)
     return figures
@@ -28,7 +33,10 @@ def build(name: str, out: Path) -> dict[str, Path]:
     module = cells.generator(name)
     circuit = module.circuit()
     folder = out / circuit.name
-    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise OSError(f"can't make the output folder {folder}: {error.strerror}") from None
     paths = {kind: folder / f"{circuit.name}.{kind}" for kind in OUTPUTS}
     for path in paths.values():
         path.unlink(missing_ok=True)
@@ -39,12 +47,14 @@ def build(name: str, out: Path) -> dict[str, Path]:
     if not paths["gds"].is_file():
         raise RuntimeError(f"{circuit.name}: generator wrote no {paths['gds']}")
     views.write_cdl(circuit, paths["cdl"], f"{GENERATOR} {circuit.name} (relay/cells/{circuit.name}.py)")
-    views.write_lef(paths["gds"], circuit, paths["lef"], f"{GENERATOR} {circuit.name}")
+    views.write_lef(paths["gds"], circuit, paths["lef"], f"{GENERATOR} {circuit.name}",
+                    getattr(module, "LEF_CLASS", "CORE"))
     figures = characterised(circuit.name)
     delays = figures["tt"]["delays"] if figures and circuit.function else None
-    source = f"{GENERATOR} {circuit.name}" + (f", delays from {LIBERTY['tt']}" if delays else "")
+    source = f"{GENERATOR} {circuit.name}" + (f", delays from lib/{LIBERTY['tt'].name}" if delays else "")
     views.write_verilog(circuit, paths["v"], source, delays)
-    views.write_datasheet(module, circuit, paths["rst"], figures, FIGURE_SOURCE)
+    views.write_datasheet(module, circuit, paths["rst"], figures, FIGURE_SOURCE,
+                          views.pin_layers(paths["gds"], circuit))
 
     # Refuse a generator that left any view out or empty
     missing = [str(path) for path in paths.values() if not path.is_file() or path.stat().st_size == 0]

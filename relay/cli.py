@@ -44,6 +44,7 @@ def characterise_command(arguments) -> int:
             return fail(f"characterise: unknown corner {corner}; corners are {', '.join(spice.CORNERS)}")
     if arguments.workers < 1:
         return fail("characterise: --workers takes a whole number from 1")
+    spice.pdk_root()
     characterise.characterise(names, arguments.corners, arguments.workers, Path(arguments.out))
     return 0
 
@@ -63,10 +64,15 @@ def main(argv: list[str] | None = None) -> int:
     characterise_parser.add_argument("--out", default=str(OUT / "lib"), help="output folder (default build/lib)")
     characterise_parser.set_defaults(handler=characterise_command)
     arguments = parser.parse_args(argv)
-    if getattr(arguments, "workers", 0) is None:
-        from relay.characterise import default_workers
-        arguments.workers = default_workers()
-    return arguments.handler(arguments)
+
+    # Report a user's mistake in one line; a fault of the code keeps its traceback
+    try:
+        if getattr(arguments, "workers", 0) is None:
+            from relay.characterise import default_workers
+            arguments.workers = default_workers()
+        return arguments.handler(arguments)
+    except (OSError, ValueError, RuntimeError) as error:
+        return fail(f"{arguments.command}: {error}")
 
 
 if __name__ == "__main__":

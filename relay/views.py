@@ -90,6 +90,7 @@ def write_verilog(circuit: Circuit, path: Path, generator: str,
     lines = [
         f"// {circuit.name}: functional model written by {generator}",
         "`timescale 1ns/1ps",
+        "`celldefine",
         f"module {circuit.name} ({', '.join(port.name for port in signals)});",
     ]
     for port in signals:
@@ -104,7 +105,7 @@ def write_verilog(circuit: Circuit, path: Path, generator: str,
             rise, fall = (rise if rise is not None else fall), (fall if fall is not None else rise)
             lines.append(f"    ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
         lines.append("  endspecify")
-    lines.append("endmodule")
+    lines += ["endmodule", "`endcelldefine"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -182,22 +183,57 @@ def _number(value: float) -> str:
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str) -> None:
-    """Write the LEF abstract of a cell from its layout's pins and metal."""
+# Layers that carry a net from diffusion and poly up to the pins
+CONNECTED_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+                    "Metal2": (10, 0)}
+
+
+def antenna_areas(gds: Path, name: str) -> dict[str, tuple[float, float]]:
+    """Return {labelled net: (gate area, diffusion area)} in um2, traced through the layout.
+
+    The gate area is poly over Activ on the net's poly, and the diffusion area is Activ
+    outside poly that a contact joins to the net, as the LEF's ANTENNAGATEAREA and
+    ANTENNADIFFAREA count them.
+    """
     layout = kdb.Layout()
     layout.read(str(gds))
-    cell = layout.cell(circuit.name)
+    cell = layout.cell(name)
     if cell is None:
-        raise ValueError(f"{gds}: no cell {circuit.name}")
-    dbu = layout.dbu
-    boundary = kdb.Region(cell.begin_shapes_rec(layout.layer(*template.BOUNDARY_LAYER)))
-    if boundary.is_empty():
-        raise ValueError(f"{gds}: {circuit.name} has no boundary on {template.BOUNDARY_LAYER}")
-    width = boundary.bbox().width() * dbu
-    height = boundary.bbox().height() * dbu
+        raise ValueError(f"{gds}: no cell {name}")
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {key: extractor.make_layer(layout.layer(*number), key) for key, number in CONNECTED_LAYERS.items()}
+    labels = {metal: extractor.make_text_layer(layout.layer(number, LABEL_DATATYPE), f"{metal}.label")
+              for metal, (number, _) in LEF_LAYERS.items()}
+    gate = layers["Activ"] & layers["GatPoly"]
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    extractor.register(gate, "gate")
+    extractor.register(diffusion, "diffusion")
 
-    # Group the pin shapes by the label that sits on them; a pin takes all the metal of its
-    # layer that touches its pin shape, so that a router may reach it anywhere on its net
+    # Join the layers from the gates and diffusions up to the labelled metal
+    for layer in (gate, diffusion, layers["GatPoly"], layers["Metal1"], layers["Metal2"]):
+        extractor.connect(layer)
+    for lower, upper in ((gate, layers["GatPoly"]), (layers["GatPoly"], layers["Cont"]),
+                         (diffusion, layers["Cont"]), (layers["Cont"], layers["Metal1"]),
+                         (layers["Metal1"], layers["Via1"]), (layers["Via1"], layers["Metal2"]),
+                         (layers["Metal1"], labels["Metal1"]), (layers["Metal2"], labels["Metal2"])):
+        extractor.connect(lower, upper)
+    extractor.extract_netlist()
+
+    areas = {}
+    square = layout.dbu ** 2
+    for net in extractor.netlist().circuit_by_name(name).each_net():
+        if net.name:
+            areas[net.name] = (extractor.shapes_of_net(net, gate, True).area() * square,
+                               extractor.shapes_of_net(net, diffusion, True).area() * square)
+    return areas
+
+
+def drawn_pins(layout: kdb.Layout, cell: kdb.Cell, gds: Path) -> tuple[dict[str, dict[str, kdb.Region]], dict[str, kdb.Region]]:
+    """Group the pin shapes by the label that sits on them.
+
+    A pin takes all the metal of its layer that touches its pin shape, so that a router may
+    reach it anywhere on its net. Return the pins by name and layer, and all the metal they cover.
+    """
     pins: dict[str, dict[str, kdb.Region]] = {}
     covered: dict[str, kdb.Region] = {}
     for metal, (number, datatype) in LEF_LAYERS.items():
@@ -215,6 +251,38 @@ def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str) -> None:
             pins.setdefault(name, {}).setdefault(metal, kdb.Region())
             pins[name][metal] += joined
             covered[metal] += joined
+    return pins, covered
+
+
+def pin_layers(gds: Path, circuit: Circuit) -> dict[str, str]:
+    """Return each port's drawn pin layers, as the datasheet lists them."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(circuit.name)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {circuit.name}")
+    pins, _ = drawn_pins(layout, cell, gds)
+    missing = [port.name for port in circuit.ports if port.name not in pins]
+    if missing:
+        raise ValueError(f"{gds}: ports without a pin shape: {', '.join(missing)}")
+    return {name: ", ".join(metal for metal in LEF_LAYERS if metal in layers) for name, layers in pins.items()}
+
+
+def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str, lef_class: str = "CORE") -> None:
+    """Write the LEF abstract of a cell from its layout's pins, metal and devices."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(circuit.name)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {circuit.name}")
+    dbu = layout.dbu
+    boundary = kdb.Region(cell.begin_shapes_rec(layout.layer(*template.BOUNDARY_LAYER)))
+    if boundary.is_empty():
+        raise ValueError(f"{gds}: {circuit.name} has no boundary on {template.BOUNDARY_LAYER}")
+    width = boundary.bbox().width() * dbu
+    height = boundary.bbox().height() * dbu
+    pins, covered = drawn_pins(layout, cell, gds)
+    antennas = antenna_areas(gds, circuit.name)
 
     missing = [port.name for port in circuit.ports if port.name not in pins]
     if missing:
@@ -227,7 +295,7 @@ def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str) -> None:
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {circuit.name}",
-        "  CLASS CORE ;",
+        f"  CLASS {lef_class} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {circuit.name} 0 0 ;",
         f"  SIZE {_number(width)} BY {_number(height)} ;",
@@ -247,6 +315,12 @@ def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str) -> None:
             lines += ["    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
+            gate, diffusion = antennas.get(port.name, (0.0, 0.0))
+            top = [metal for metal in LEF_LAYERS if metal in pins[port.name]][-1]
+            if gate > 0:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {gate:.4f} LAYER {top} ;"]
+            if diffusion > 0:
+                lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} LAYER {top} ;")
         lines.append("    PORT")
         for metal, region in pins[port.name].items():
             lines.append(f"      LAYER {metal} ;")
@@ -328,8 +402,22 @@ def figures_section(figures: dict[str, dict], source: str) -> list[str]:
     return lines
 
 
+def placement_notes(module, circuit: Circuit) -> list[str]:
+    """Say where a cell may go: its taps, and whether synthesis may pick it."""
+    if not circuit.devices:
+        return [f"The cell ties NWell to VDD and the substrate to VSS. Place one within "
+                f"{template.LATCHUP_DISTANCE:.0f} um of every P+ Activ in NWell of the row cells beside it "
+                "(rule LU.a); OpenROAD's tapcell does so at the distance that the routed block uses."]
+    notes = [f"The cell has no well or substrate ties of its own. Place a relay_tap within "
+             f"{template.LATCHUP_DISTANCE:.0f} um of it in its row (rule LU.a), as the tiler does in every slice."]
+    if getattr(module, "DONT_USE", False):
+        notes += ["", "Only the tiler places the cell, and its Liberty marks it ``dont_use``, so that "
+                  "synthesis never picks it for glue logic."]
+    return notes
+
+
 def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dict] | None = None,
-                    source: str = "") -> None:
+                    source: str = "", layers: dict[str, str] | None = None) -> None:
     """Write a cell's datasheet in reStructuredText."""
     title = circuit.name
     width = module.WIDTH
@@ -345,7 +433,7 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         "-----",
         "",
         *rst_table(["port", "direction", "layer"],
-                [[port.name, port.direction, getattr(module, "PIN_LAYERS", {}).get(port.name, "Metal1")]
+                [[port.name, port.direction, (layers or {}).get(port.name, "not drawn")]
                  for port in circuit.ports]),
         "",
         "Function",
@@ -364,6 +452,8 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         "",
         f"The cell is {width:.2f} um wide ({round(width / template.SITE_WIDTH)} sites) and "
         f"{template.ROW_HEIGHT:.2f} um tall, {width * template.ROW_HEIGHT:.2f} um2 in all.",
+        "",
+        *placement_notes(module, circuit),
         "",
         "Devices",
         "-------",

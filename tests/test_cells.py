@@ -323,3 +323,125 @@ def test_fa_dom_stubs_keep_apart_where_both_rows_hold_a_net():
             continue
         print(f"column {column}: {lower} on {module.TRACKS[lower]}, {upper} on {module.TRACKS[upper]}")
         assert module.TRACKS[upper] - module.TRACKS[lower] >= 2
+
+
+def lef_pin_layers(path, cell):
+    """Read the layers of each pin of one macro from a LEF file."""
+    layers, inside, pin = {}, False, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["PIN"]:
+            pin = words[1]
+            layers[pin] = []
+        elif inside and pin and words[:2] == ["END", pin]:
+            pin = None
+        elif pin and words[:1] == ["LAYER"] and words[1] not in layers[pin] and len(words) == 3:
+            layers[pin].append(words[1])
+    if not layers:
+        raise ValueError(f"{path}: no pins of {cell}")
+    return {name: ", ".join(found) for name, found in layers.items()}
+
+
+def datasheet_layers(path):
+    """Read the port table of a datasheet: port and layer."""
+    rows, inside = {}, False
+    for line in path.read_text().splitlines():
+        if line.startswith("port  direction"):
+            inside = True
+            continue
+        if inside and line.startswith("="):
+            if rows:
+                break
+            continue
+        if inside and line.strip():
+            port, _, layer = line.split(None, 2)
+            rows[port] = layer
+    if not rows:
+        raise ValueError(f"{path}: no port table")
+    return rows
+
+
+@pytest.mark.parametrize("name", cells.BUILT)
+def test_datasheet_layers_are_the_lef_pins(built, name):
+    lef = lef_pin_layers(built[name]["lef"], name)
+    sheet = datasheet_layers(built[name]["rst"])
+    print(f"{name}: datasheet {sheet}, LEF {lef}")
+    assert sheet == lef
+
+
+def test_layer_readers_refuse_a_file_without_pins(tmp_path):
+    empty = tmp_path / "empty.rst"
+    empty.write_text("relay_nope\n==========\n")
+    with pytest.raises(ValueError, match="no port table"):
+        datasheet_layers(empty)
+    with pytest.raises(ValueError, match="no pins"):
+        lef_pin_layers(CASES / "garbled.cdl", "relay_swap2")
+
+
+def lef_antenna(path, cell, pin):
+    """Read a pin's ANTENNAGATEAREA and ANTENNADIFFAREA, 0 where the LEF gives none."""
+    found, inside, current = {"ANTENNAGATEAREA": 0.0, "ANTENNADIFFAREA": 0.0}, False, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["PIN"]:
+            current = words[1]
+        elif inside and current == pin and words[:1] and words[0] in found:
+            found[words[0]] = float(words[1])
+    return found["ANTENNAGATEAREA"], found["ANTENNADIFFAREA"]
+
+
+def test_swap2_antenna_areas_match_a_hand_count(built):
+    """C gates both inverters and one pass device of each kind, and A's diffusion runs from its
+    terminal's edge to the pass gates on both rows."""
+    from relay.cells import relay_swap2
+    from relay.layout import CONTACT, CONTACT_ENCLOSURE
+
+    circuit = relay_swap2.circuit()
+    gate = sum(device.width * device.length for device in circuit.devices if device.gate == "C")
+    span = (relay_swap2.PASS_OFFSETS["terminal"] - relay_swap2.PASS_OFFSETS["gate"] - template.GATE_LENGTH / 2
+            + CONTACT / 2 + CONTACT_ENCLOSURE)
+    diffusion = span * (relay_swap2.PASS_NMOS + relay_swap2.PASS_PMOS)
+    lef_gate, _ = lef_antenna(built["relay_swap2"]["lef"], "relay_swap2", "C")
+    _, lef_diffusion = lef_antenna(built["relay_swap2"]["lef"], "relay_swap2", "A")
+    print(f"C gate area: hand {gate:.4f}, LEF {lef_gate:.4f}; A diffusion: hand {diffusion:.4f}, LEF {lef_diffusion:.4f}")
+    assert lef_gate == pytest.approx(gate, abs=1e-4)
+    assert lef_diffusion == pytest.approx(diffusion, abs=1e-4)
+
+
+def test_antenna_areas_of_a_missing_cell_fail(built):
+    with pytest.raises(ValueError, match="no cell"):
+        views.antenna_areas(built["relay_swap2"]["gds"], "relay_nope")
+
+
+@pytest.mark.parametrize("name", [name for name in cells.BUILT if name != "relay_tap"])
+def test_every_signal_pin_carries_antenna_data(built, name):
+    circuit = cells.generator(name).circuit()
+    for port in circuit.ports:
+        if port.name in views.SUPPLIES:
+            continue
+        gate, diffusion = lef_antenna(built[name]["lef"], name, port.name)
+        print(f"{name} {port.name}: gate {gate}, diffusion {diffusion}")
+        assert gate > 0 or diffusion > 0
+
+
+def test_tap_is_a_welltap_in_its_lef(built):
+    assert "CLASS CORE WELLTAP ;" in built["relay_tap"]["lef"].read_text()
+    assert "CLASS CORE ;" in built["relay_swap2"]["lef"].read_text()
+
+
+@pytest.mark.parametrize("name", cells.BUILT)
+def test_verilog_models_are_cell_definitions(built, name):
+    lines = [line for line in built[name]["v"].read_text().splitlines() if line.startswith("`")]
+    print(name, lines)
+    assert "`celldefine" in lines and lines[-1] == "`endcelldefine"
+
+
+@pytest.mark.parametrize("name", [name for name in cells.BUILT if name != "relay_tap"])
+def test_datasheets_say_where_a_tap_must_be_and_who_places_the_cell(built, name):
+    text = " ".join(built[name]["rst"].read_text().split())
+    assert "relay_tap within 20 um" in text
+    assert ("dont_use" in text) == bool(getattr(cells.generator(name), "DONT_USE", False))

@@ -33,3 +33,102 @@ def test_slice_takes_the_short_name(tmp_path):
     assert cli.main(["slice", "swap2", "--out", str(tmp_path)]) == 0
     for kind in ("gds", "cdl", "lef", "rst"):
         assert (tmp_path / "relay_swap2" / f"relay_swap2.{kind}").is_file()
+
+
+def one_line_error(result):
+    """The command failed with one line naming the problem, and no traceback."""
+    print(result.stderr)
+    lines = result.stderr.strip().splitlines()
+    return result.returncode != 0 and len(lines) == 1 and "Traceback" not in result.stderr
+
+
+def run_elsewhere(folder, *arguments, **environment):
+    """Run the command from another folder, with the package found on PYTHONPATH."""
+    import os
+
+    env = {key: value for key, value in os.environ.items() if key not in environment or environment[key] is not None}
+    env.update({key: value for key, value in environment.items() if value is not None})
+    env["PYTHONPATH"] = str(ROOT)
+    return subprocess.run([sys.executable, "-m", "relay.cli", *arguments], cwd=folder, env=env,
+                          capture_output=True, text=True)
+
+
+def test_slice_from_another_folder_finds_the_liberty(tmp_path):
+    result = run_elsewhere(tmp_path, "slice", "swap2", "--out", str(tmp_path / "out"))
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    verilog = (tmp_path / "out" / "relay_swap2" / "relay_swap2.v").read_text()
+    datasheet = (tmp_path / "out" / "relay_swap2" / "relay_swap2.rst").read_text()
+    assert "specify" in verilog
+    assert "Characterised figures" in datasheet
+
+
+def test_slice_without_the_committed_liberty_stops_in_one_line(monkeypatch, tmp_path, capsys):
+    from relay import build
+
+    monkeypatch.setattr(build, "LIBERTY", {"tt": tmp_path / "none_tt.lib", "ss": tmp_path / "none_ss.lib"})
+    assert cli.main(["slice", "swap2", "--out", str(tmp_path / "out")]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert len(error.strip().splitlines()) == 1 and "no committed Liberty" in error
+
+
+def test_slice_into_a_folder_that_cannot_be_made_fails_in_one_line(tmp_path):
+    assert one_line_error(run("slice", "tap", "--out", "/proc/relay_out"))
+
+
+def test_slice_where_a_file_stands_for_the_build_folder_fails_in_one_line(tmp_path):
+    blocker = tmp_path / "build"
+    blocker.write_text("not a folder\n")
+    assert one_line_error(run("slice", "tap", "--out", str(blocker)))
+    assert one_line_error(run("slice", "tap", "--out", str(blocker / "deeper")))
+
+
+def test_slice_into_a_missing_folder_makes_it(tmp_path):
+    out = tmp_path / "new" / "deeper"
+    assert cli.main(["slice", "tap", "--out", str(out)]) == 0
+    assert (out / "relay_tap" / "relay_tap.gds").is_file()
+
+
+@pytest.mark.parametrize("root", [None, "/nokit/pdk"])
+def test_characterise_without_the_kit_fails_in_one_line(tmp_path, root):
+    result = run_elsewhere(tmp_path, "characterise", "--cells", "tap", "--out", str(tmp_path / "lib"),
+                           PDK_ROOT=root if root else "")
+    assert one_line_error(result)
+    assert "PDK_ROOT" in result.stderr
+    assert not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("workers", ["abc", "0", "-2", "2.5"])
+def test_characterise_with_bad_relay_workers_fails_in_one_line(tmp_path, workers):
+    result = run_elsewhere(tmp_path, "characterise", "--cells", "tap", "--out", str(tmp_path / "lib"),
+                           RELAY_WORKERS=workers)
+    assert one_line_error(result)
+    assert "RELAY_WORKERS" in result.stderr
+
+
+@pytest.mark.parametrize("text, expected", [("1", 1), ("3", 3), ("12", 12)])
+def test_relay_workers_takes_a_whole_number_from_one(monkeypatch, text, expected):
+    from relay.characterise import default_workers
+
+    monkeypatch.setenv("RELAY_WORKERS", text)
+    assert default_workers() == expected
+
+
+def test_make_clean_says_how_to_drop_a_stale_venv(tmp_path):
+    (tmp_path / "build").mkdir()
+    result = subprocess.run(["make", "-f", str(ROOT / "Makefile"), "-C", str(tmp_path), "clean"],
+                            capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert not (tmp_path / "build").exists()
+    assert "rm -rf .venv" in result.stdout
+
+
+def test_readme_names_the_python_it_needs():
+    import tomllib
+
+    needed = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]["requires-python"]
+    print(f"pyproject requires {needed}")
+    assert needed == ">=3.11,<3.12"
+    assert "Python 3.11" in (ROOT / "README.md").read_text()

@@ -1,5 +1,6 @@
 // relay_fa_dom: functional model written by relay slice relay_fa_dom, delays from lib/relay_typ_1p20V_25C.lib
 `timescale 1ns/1ps
+`celldefine
 module relay_fa_dom (A, B, CI, CLK, CLKS, CO, CO_N, S);
   input A;
   input B;
@@ -24,3 +25,4 @@ module relay_fa_dom (A, B, CI, CLK, CLKS, CO, CO_N, S);
     (CLKS => S) = (0.5224, 0.3635);
   endspecify
 endmodule
+`endcelldefine

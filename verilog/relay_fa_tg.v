@@ -1,5 +1,6 @@
 // relay_fa_tg: functional model written by relay slice relay_fa_tg, delays from lib/relay_typ_1p20V_25C.lib
 `timescale 1ns/1ps
+`celldefine
 module relay_fa_tg (A, B, CI_N, CO, S);
   input A;
   input B;
@@ -17,3 +18,4 @@ module relay_fa_tg (A, B, CI_N, CO, S);
     (CI_N => S) = (0.2037, 0.3345);
   endspecify
 endmodule
+`endcelldefine

@@ -1,5 +1,6 @@
 // relay_swap2: functional model written by relay slice relay_swap2, delays from lib/relay_typ_1p20V_25C.lib
 `timescale 1ns/1ps
+`celldefine
 module relay_swap2 (A, X, C, Y);
   input A;
   input X;
@@ -12,3 +13,4 @@ module relay_swap2 (A, X, C, Y);
     (X => Y) = (0.1028, 0.0950);
   endspecify
 endmodule
+`endcelldefine

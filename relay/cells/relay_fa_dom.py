@@ -20,7 +20,6 @@ LIBERTY_FUNCTION = {
     "CO": "CLK&((A&B)|(CI&(A|B)))",
     "S": "CLKS&((A&B&CI)|(!(CLK&((A&B)|(CI&(A|B))))&(A|B|CI)))",
 }
-PIN_LAYERS = {name: "Metal2" for name in ("A", "B", "CI", "CLK", "CLKS", "CO", "CO_N", "S")}
 
 # Characterisation runs: each related input, the levels held, the inputs raised after
 # precharge and before the related edge, the related edges timed and the outputs swept.

@@ -15,9 +15,9 @@ LAYOUT_NOTE = ("Internal nets cross on horizontal Metal2 tracks, and the signal 
 SUMMARY = ("Transmission-gate full adder of the mixed chain. It takes the complemented carry "
            "CI_N from the dynamic node of the Domino stage before it and restores a true CO.")
 LIBERTY_FUNCTION = {"CO": "(A&B)|((A^B)&!CI_N)", "S": "A^B^!CI_N"}
+DONT_USE = True
 # Runs a corner: one an arc and slew, and one for leakage
 CHARACTERISATION_RUNS = 43
-PIN_LAYERS = {"A": "Metal2", "B": "Metal2", "CI_N": "Metal2", "CO": "Metal2", "S": "Metal2"}
 
 # Sizes from the thesis's Table 1 (Results), scaled by the kit's minimum width over the
 # thesis's (0.15 um over 0.2 um) and rounded up to 10 nm, so that each device's centre

@@ -9,6 +9,7 @@ WIDTH = template.SWAP2_WIDTH
 LAYOUT_PATH = "PDKMaster"
 SUMMARY = "One side of a challenge-driven crossover: a transmission-gate 2:1 selector, Y = C ? X : A."
 LIBERTY_FUNCTION = {"Y": "(C&X)|(!C&A)"}
+DONT_USE = True
 # Runs a corner: one an arc and slew, and one for leakage
 CHARACTERISATION_RUNS = 22
 

@@ -8,6 +8,7 @@ NAME = "relay_tap"
 WIDTH = template.TAP_WIDTH
 LAYOUT_PATH = "PDKMaster"
 SUMMARY = "NWell tie under VDD and substrate tie under VSS, one in every slice and at each chain end."
+LEF_CLASS = "CORE WELLTAP"
 # Runs a corner: leakage only
 CHARACTERISATION_RUNS = 1
 

@@ -423,5 +423,11 @@ def characterise(names: list[str], corners: list[str], workers: int, out: Path) 
 
 
 def default_workers() -> int:
-    return max(1, int(os.environ.get("RELAY_WORKERS", os.cpu_count() or 1)))
+    """Workers from RELAY_WORKERS, or one a core."""
+    text = os.environ.get("RELAY_WORKERS", "")
+    if not text:
+        return os.cpu_count() or 1
+    if not text.strip().isdigit() or int(text) < 1:
+        raise ValueError(f"RELAY_WORKERS={text} is not a whole number from 1")
+    return int(text)
 

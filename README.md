@@ -17,7 +17,7 @@ The other six cells of the specification, the chains, the twins and the die are 
 
 ## Setting up and running
 
-You need the machine's IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and `signoff` on your path. The build installs the rest into `.venv` from PyPI, where the three layout packages of the specification are served: PDKMaster 0.12.1, c4m-pdk-ihpsg13g2 0.1.3 and c4m-flexcell 0.4.7.
+You need Python 3.11 as `python3`, the machine's IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice, Yosys, OpenROAD and `signoff` on your path. The build installs the rest into `.venv` from PyPI, where the three layout packages of the specification are served: PDKMaster 0.12.1, c4m-pdk-ihpsg13g2 0.1.3 and c4m-flexcell 0.4.7. `make clean` removes `build/` and keeps `.venv`; after a change of Python or of the pinned packages, remove `.venv` too and run `make setup`.
 
 Two commands do everything on a fresh machine.
 
