@@ -90,10 +90,13 @@ def test_slice_into_a_missing_folder_makes_it(tmp_path):
     assert (out / "relay_tap" / "relay_tap.gds").is_file()
 
 
-@pytest.mark.parametrize("root", [None, "/nokit/pdk"])
+@pytest.mark.parametrize("root", ["", "nokit"])
 def test_characterise_without_the_kit_fails_in_one_line(tmp_path, root):
+    """PDK_ROOT unset, or naming a folder that holds no ihp-sg13g2."""
+    if root:
+        (tmp_path / root).mkdir()
     result = run_elsewhere(tmp_path, "characterise", "--cells", "tap", "--out", str(tmp_path / "lib"),
-                           PDK_ROOT=root if root else "")
+                           PDK_ROOT=str(tmp_path / root) if root else "")
     assert one_line_error(result)
     assert "PDK_ROOT" in result.stderr
     assert not (tmp_path / "lib").exists()
