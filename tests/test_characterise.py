@@ -2,6 +2,7 @@
 
 import math
 import subprocess
+from pathlib import Path
 
 import pytest
 from liberty.parser import LibertyParserError, parse_liberty
@@ -799,3 +800,243 @@ def test_bracket_right_at_both_ends_in_ngspice(indices, tmp_path):
           f"{[result.values[f'late_right_{index}'] for index in range(len(cases))]}: expect BracketError")
     with pytest.raises(setup.BracketError, match="both ends of the bracket are right"):
         setup.read_setup(result.values, cases)
+
+
+# Driven-path error
+
+DRIVEN_LIBERTY = CASES / "driven_liberty.lib"
+
+
+def test_pass_inputs_of_the_cells():
+    from relay.characterise import driven
+
+    found = {name: driven.pass_inputs(cells.generator(name).circuit()) for name in driven.SEARCHED}
+    print(f"inputs on a pass-gate terminal: {found}")
+    assert found == {"relay_swap2": ["A", "X"], "relay_fa_tg": ["A", "B", "CI_N"], "relay_fa_dom": []}
+
+
+def test_driven_arcs_of_the_cells():
+    from relay.characterise import driven
+
+    found = {name: sorted(arc.name for arc in driven.driven_arcs(name)) for name in driven.SEARCHED}
+    print(f"driven arcs: {found}")
+    assert found == {"relay_swap2": ["A_Y", "X_Y"],
+                     "relay_fa_tg": ["A_CO", "A_S", "B_CO", "B_S", "CI_N_CO", "CI_N_S"],
+                     "relay_fa_dom": []}
+
+
+def test_look_up_at_points_between_and_beyond():
+    from relay.characterise.driven import Table, look_up
+
+    table = Table((0.1, 0.3), (0.01, 0.03), ((0.10, 0.20), (0.14, 0.24)))
+    cases = [((0.1, 0.01), 0.10), ((0.3, 0.03), 0.24), ((0.2, 0.02), 0.17),
+             # just past each end of each index, extrapolated along the end segment
+             ((0.0999, 0.01), 0.10 - 0.0001 * 0.2), ((0.3001, 0.01), 0.14 + 0.0001 * 0.2),
+             ((0.1, 0.0099), 0.10 - 0.0001 * 5), ((0.1, 0.0301), 0.20 + 0.0001 * 5),
+             ((0.05, 0.01), 0.09), ((0.35, 0.035), 0.275)]
+    for (slew, load), expected in cases:
+        found = look_up(table, slew, load)
+        print(f"  slew {slew}, load {load}: {found:.6f}, by hand {expected:.6f}")
+        assert found == pytest.approx(expected, abs=1e-12)
+
+
+def test_look_up_between_inner_points():
+    from relay.characterise.driven import Table, look_up
+
+    table = Table((1.0, 2.0, 4.0), (10.0, 20.0, 40.0), ((1.0, 2.0, 4.0), (2.0, 3.0, 5.0), (4.0, 6.0, 9.0)))
+    found = look_up(table, 3.0, 30.0)
+    print(f"  midway in the last cell: {found}, by hand {(3.0 + 5.0 + 6.0 + 9.0) / 4}")
+    assert found == pytest.approx((3.0 + 5.0 + 6.0 + 9.0) / 4)
+
+
+@pytest.mark.parametrize("slews, loads, values", [
+    ((0.1,), (0.01, 0.03), ((0.1, 0.2),)),
+    ((0.1, 0.3), (0.01, 0.03), ((0.1, 0.2),)),
+    ((0.1, 0.3), (0.01, 0.03), ((0.1, 0.2), (0.3,))),
+    ((0.3, 0.1), (0.01, 0.03), ((0.1, 0.2), (0.3, 0.4))),
+    ((0.1, 0.3), (0.03, 0.03), ((0.1, 0.2), (0.3, 0.4))),
+])
+def test_garbled_table_fails(slews, loads, values):
+    from relay.characterise.driven import Table
+
+    print(f"table {slews} by {loads} with {values}: expect ValueError")
+    with pytest.raises(ValueError):
+        Table(slews, loads, values)
+
+
+def test_read_arc_of_a_case_library():
+    from relay.characterise import driven
+
+    found = driven.read_arc(DRIVEN_LIBERTY, "case_inv", "A", "Y")
+    print(f"case_inv: capacitance {found.capacitance}, tables {sorted(found.tables)}")
+    assert found.capacitance == {"A": pytest.approx(2e-15)}
+    assert sorted(found.tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    rise = found.tables["cell_rise"]
+    assert rise.slews == pytest.approx((0.1e-9, 0.3e-9))
+    assert rise.loads == pytest.approx((0.01e-12, 0.03e-12))
+    assert rise.values[1][0] == pytest.approx(0.14e-9)
+
+
+@pytest.mark.parametrize("name, cell, related, pin, message", [
+    ("driven_liberty.lib", "case_nope", "A", "Y", "no cell case_nope"),
+    ("driven_liberty.lib", "case_inv", "B", "Y", "no arc from B to Y"),
+    ("driven_liberty_unclosed.lib", "case_inv", "A", "Y", "not closed"),
+    ("driven_liberty_no_units.lib", "case_inv", "A", "Y", "capacitive_load_unit"),
+])
+def test_read_arc_fails_on_a_bad_library(name, cell, related, pin, message):
+    from relay.characterise import driven
+
+    print(f"{name}: {cell} {related} to {pin}, expect '{message}'")
+    with pytest.raises(ValueError, match=message):
+        driven.read_arc(CASES / name, cell, related, pin)
+
+
+def test_path_sum_by_hand():
+    from relay.characterise import driven
+
+    driver = driven.read_arc(DRIVEN_LIBERTY, "case_inv", "A", "Y")
+    cell = driven.read_arc(DRIVEN_LIBERTY, "case_pass", "A", "Y")
+    # Driver at slew 0.2 ns and the pin's 0.01 pF: rise 0.12 ns with a 0.06 ns slew; the
+    # cell's fall at 0.06 ns and 0.1 pF is a tenth of the way from 0.30 to 0.40 ns
+    found = driven.path_sum(driver, cell, "A", "rise", "fall", 0.2e-9, 0.1e-12)
+    print(f"  path {found['path'] * 1e9:.4f} ns, by hand 0.43 ns")
+    assert found["driver"] == pytest.approx(0.12e-9)
+    assert found["pin_slew"] == pytest.approx(0.06e-9)
+    assert found["path"] == pytest.approx(0.43e-9)
+
+    print("  the same with 10 fF more on the pin: the driver at 0.02 pF gives 0.17 ns and a 0.11 ns slew")
+    heavier = driven.path_sum(driver, cell, "A", "rise", "fall", 0.2e-9, 0.1e-12, 0.02e-12)
+    assert heavier["path"] == pytest.approx(0.17e-9 + 0.36e-9)
+
+
+def test_path_sum_fails_without_its_tables():
+    from relay.characterise import driven
+
+    driver = driven.read_arc(DRIVEN_LIBERTY, "case_inv", "A", "Y")
+    cell = driven.read_arc(DRIVEN_LIBERTY, "case_pass", "A", "Y")
+    bare = driven.LibertyArc({}, cell.tables)
+    no_slew = driven.LibertyArc(driver.capacitance, {"cell_rise": driver.tables["cell_rise"]})
+    no_rise = driven.LibertyArc(cell.capacitance, {"cell_fall": cell.tables["cell_fall"]})
+    for label, call in (("a pin with no capacitance", lambda: driven.path_sum(driver, bare, "A", "rise", "fall", 1e-10, 1e-14)),
+                        ("a driver with no transition", lambda: driven.path_sum(no_slew, cell, "A", "rise", "fall", 1e-10, 1e-14)),
+                        ("a cell with no cell_rise", lambda: driven.path_sum(driver, no_rise, "A", "rise", "rise", 1e-10, 1e-14))):
+        print(f"  {label}: expect ValueError")
+        with pytest.raises(ValueError):
+            call()
+
+
+DRIVEN_ARC = Arc("Y", "A", (Case((("S", 0),), True), Case((("S", 1),), False)))
+
+
+def driven_figures(paths: dict) -> dict:
+    return {key: {"path": value, "driver": value / 4, "pin_slew": value / 8} for key, value in paths.items()}
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_worst_states_takes_the_slower(slower):
+    from relay.characterise import driven
+
+    arc = Arc("Y", "A", (Case((("S", 0),), True), Case((("S", 1),), True)))
+    paths = {("rise", state, 0): 100e-12 + (5e-12 if state == slower else 0) for state in (0, 1)}
+    paths |= {("fall", state, 0): 90e-12 for state in (0, 1)}
+    worst = driven.worst_states(arc, driven_figures(paths))
+    print(f"  side state {slower} slower on the rise: chose {worst[('rise', 0)][:2]}")
+    assert worst[("rise", 0)][:2] == ("rise", slower)
+    assert worst[("rise", 0)][2]["path"] == pytest.approx(105e-12)
+
+
+@pytest.mark.parametrize("slower_edge", ["rise", "fall"])
+def test_worst_states_takes_the_slower_pin_edge(slower_edge):
+    from relay.characterise import driven
+
+    # Y falls on the pin's fall in state 0 and on its rise in state 1
+    paths = {("rise", 0, 0): 80e-12, ("fall", 1, 0): 70e-12,
+             ("fall", 0, 0): 100e-12 if slower_edge == "fall" else 50e-12,
+             ("rise", 1, 0): 100e-12 if slower_edge == "rise" else 50e-12}
+    worst = driven.worst_states(DRIVEN_ARC, driven_figures(paths))
+    print(f"  output fall, slower on the pin's {slower_edge}: chose {worst[('fall', 0)][:2]}")
+    assert worst[("fall", 0)][0] == slower_edge
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_rows_take_the_longer_liberty_pin_edge(monkeypatch, swapped):
+    from relay.characterise import driven
+
+    monkeypatch.setattr(driven, "DRIVER_SLEW", 0.2e-9)
+    monkeypatch.setattr(driven, "LOADS", (0.1e-12,))
+    driver = driven.read_arc(DRIVEN_LIBERTY, "case_inv", "A", "Y")
+    if swapped:
+        tables = driver.tables
+        driver = driven.LibertyArc(driver.capacitance, {
+            "cell_rise": tables["cell_fall"], "cell_fall": tables["cell_rise"],
+            "rise_transition": tables["fall_transition"], "fall_transition": tables["rise_transition"]})
+    cell = driven.read_arc(DRIVEN_LIBERTY, "case_pass", "A", "Y")
+    figures = driven_figures({(edge, state, 0): 400e-12 for edge in ("rise", "fall") for state in (0, 1)})
+    rows = driven.rows_of(driven.Job("case_pass", "tt", DRIVEN_ARC), figures, driver, cell, 0.01e-12)
+    fall = next(row for row in rows if row["output_edge"] == "fall")
+    # The pin's rise gives 0.12 + 0.31 ns and its fall 0.10 + 0.30 ns, and swapped tables swap the two
+    expected_edge = "fall" if swapped else "rise"
+    expected = 430.0
+    print(f"  driver tables swapped {swapped}: output fall from the pin's {fall['liberty_pin_edge']}, "
+          f"{fall['liberty_ps']:.1f} ps, error {fall['error_pct']:+.2f}%")
+    assert fall["liberty_pin_edge"] == expected_edge
+    assert fall["liberty_ps"] == pytest.approx(expected)
+    assert fall["error_pct"] == pytest.approx(100 * (expected - 400) / 400)
+
+
+def test_read_driven_needs_every_figure():
+    from relay.characterise import driven
+
+    values = {f"{kind}_{edge}_{state}_0": 1e-10 for kind in ("path", "driver", "pinslew")
+              for edge in ("rise", "fall") for state in (0, 1)}
+    found = driven.read_driven(values, DRIVEN_ARC, 1)
+    print(f"  {len(found)} windows read")
+    assert found[("fall", 1, 0)] == {"path": 1e-10, "driver": 1e-10, "pin_slew": 1e-10}
+    del values["pinslew_fall_1_0"]
+    print("  without pinslew_fall_1_0: expect ValueError")
+    with pytest.raises(ValueError, match="pinslew"):
+        driven.read_driven(values, DRIVEN_ARC, 1)
+
+
+def test_driven_deck_names_every_measure(tmp_path):
+    from relay.characterise import driven
+
+    netlist = CASES / "characterise_rc.spice"
+    arc = Arc("Y", "A", (Case((), True),))
+    text = driven.driven_deck("relay_case", netlist, spice.corner("tt"), arc, ["A"], ["Y"], None,
+                              loads=(1e-14, 5e-14))
+    print(f"  deck of {len(text.splitlines())} lines")
+    assert f"Xdriver A drive VDD VSS {driven.DRIVER}" in text
+    for kind in ("path", "driver", "pinslew"):
+        for edge in ("rise", "fall"):
+            for load in (0, 1):
+                assert f"meas tran {kind}_{edge}_0_{load} " in text
+    # The driver's input rises first, so the pin falls first
+    first = next(line for line in text.splitlines() if line.startswith("meas tran path_"))
+    assert first.startswith("meas tran path_fall_0_0 trig v(drive)") and "rise=1" in first
+
+
+@pytest.mark.parametrize("name, message", [
+    ("driven_path_no_generator.csv", "does not name"),
+    ("driven_path_short_columns.csv", "columns"),
+    ("driven_path_missing_figure.csv", "missing figure"),
+    ("driven_path_garbled_figure.csv", "could not convert"),
+    ("driven_path_no_rows.csv", "no rows"),
+])
+def test_garbled_driven_table_fails(name, message):
+    from relay.characterise import driven
+
+    print(f"read {name}: expect '{message}'")
+    with pytest.raises(ValueError, match=message):
+        driven.read_table(CASES / name)
+
+
+def test_driven_table_reads_back():
+    from relay.characterise import driven
+
+    rows = driven.read_table(CASES / "driven_path_one_row.csv")
+    print(f"  {rows}")
+    assert len(rows) == 1 and rows[0]["side_state"] == "X=0 C=0"
+    assert rows[0]["error_pct"] == pytest.approx(-18.16)
+    written = driven.table_text(rows, {"tt": Path("lib/relay_typ_1p20V_25C.lib")})
+    assert written.splitlines()[1:] == (CASES / "driven_path_one_row.csv").read_text().splitlines()[1:]
