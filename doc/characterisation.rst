@@ -163,6 +163,94 @@ point from the point to its left, with a bracket of 40 ps plus a quarter of the
 difference in ramp time on each side. The points run in waves, one diagonal of
 the table at a time.
 
+Behind a real driver
+--------------------
+
+Each table assumes an ideal source on the related input. That holds for an
+input that only reaches gates. An input that reaches a pass gate's source or
+drain also feeds, through the open gate, whatever that gate drives, and the
+Liberty pin capacitance can't show this to the cell that drives the pin. The
+arcs of such inputs are listed below.
+
+============  ==========  ===========================================
+cell          inputs      arcs
+============  ==========  ===========================================
+relay_swap2   A, X        A to Y, X to Y
+relay_fa_tg   A, B, CI_N  A, B and CI_N to CO and to S
+relay_fa_dom  none        its inputs reach gates only
+============  ==========  ===========================================
+
+``make driven-path`` measures these arcs behind the kit's ``sg13g2_inv_1`` at
+tt and ss. The inverter's input is a straight ramp of 96.6 ps, and the cell's
+swept output carries 23.4 fF or 100 fF, with every other output loaded as in
+characterisation. ngspice gives the delay from the inverter's input to the
+cell's output, and the slowest side state and pin edge of each output edge is
+kept. The Liberty path is computed in Python the way OpenSTA sums it: the
+inverter's arc from the kit's Liberty at the relay pin's capacitance, and then
+the relay arc at the inverter's output slew. One point is checked against
+OpenSTA itself in ``tests/models``. Each row of the table in
+``doc/driven_path.csv`` gives the error as the Liberty path over ngspice, less
+one, so a negative error means that timing from the Liberty is optimistic.
+
+The figures below are from the run of ``python -m relay.characterise.driven``
+that wrote the committed table, against the committed Liberty.
+
+============  ======  ====================  ====================
+cell          corner  error at 23.4 fF      error at 100 fF
+============  ======  ====================  ====================
+relay_swap2   tt      -18.2% to -26.5%      -30.8% to -36.5%
+relay_swap2   ss      -17.8% to -26.4%      -30.7% to -36.5%
+relay_fa_tg   tt      -6.7% to +4.5%        -4.3% to +2.7%
+relay_fa_tg   ss      -6.7% to +4.0%        -4.2% to +2.5%
+============  ======  ====================  ====================
+
+For relay_swap2, timing from the Liberty behind a kit inverter is 18 to 27%
+short of ngspice at 23.4 fF and 31 to 37% short at 100 fF, at both corners,
+because the driver charges Y through the pass gate. For relay_fa_tg, every
+arc's path lies within 7% of ngspice at both corners, because its pass gates
+feed internal nodes whose charge the pin capacitance already holds. The worst
+fa_tg arc is A to S falling, at -6.7%.
+
+Most of relay_swap2's error lies after the pin's 50% point. The inverter
+reaches half the swing almost on time, and then the load behind the pass gate
+drags the rest of the edge into a long tail. At 100 fF and tt the pin's rising
+slew is 205 ps in ngspice against the 45 ps that the kit's Liberty predicts.
+
+The kit's own Liberty of ``sg13g2_inv_1`` is 2 to 7% slower than its
+schematic netlist in ngspice into 108 fF, and up to 14% slower into 23.4 fF.
+That share of each error belongs to the kit, and it makes the driver's stage
+pessimistic.
+
+What was tried
+~~~~~~~~~~~~~~
+
+Two changes can move the Liberty towards the driven path without failing
+sign-off's arcs check. Neither is in the characteriser, because neither
+helped enough to be worth its cost. The figures are relay_swap2 at tt.
+
+A larger pin capacitance
+  The arcs check accepts a capacitance within a factor of 1.35 of the charge
+  that it measures at its lightest load, which allows about 1.8 fF more on A
+  and X. That brings the error at 23.4 fF to -13.6% to -22.1% and leaves it at
+  -29.4% to -35.3% at 100 fF. A capacitance that counts the load behind the
+  gate would have to grow with that load. About 10 fF more would serve at
+  23.4 fF, but even 23.4 fF more leaves -13% to -22% at 100 fF, and no single
+  pin capacitance can follow the load.
+
+The driver's waveform
+  A ``[models] waveform`` of the inverter's own edge into the pin's
+  capacitance lengthens the A to Y delay by at most 1.5 ps, under one point
+  of the error. A waveform with the long tail that the pin shows under a
+  23.4 fF load brings A to Y to -1% to -11% at 23.4 fF and to -21% to -28% at
+  100 fF, but it applies to every input of the library. It slows
+  relay_fa_tg's CI_N to CO arc by 38 to 93 ps, which would turn that arc's
+  error of at most 4% into 15 to 23% of pessimism, and it moves every other
+  table too.
+
+The figures for these changes come from ngspice decks of one arc at the
+inverter's Liberty slew, not from a full characterisation, and no rebuilt
+Liberty was judged by sign-off.
+
 Limits and failures
 -------------------
 
