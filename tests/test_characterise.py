@@ -1040,3 +1040,19 @@ def test_driven_table_reads_back():
     assert rows[0]["error_pct"] == pytest.approx(-18.16)
     written = driven.table_text(rows, {"tt": Path("lib/relay_typ_1p20V_25C.lib")})
     assert written.splitlines()[1:] == (CASES / "driven_path_one_row.csv").read_text().splitlines()[1:]
+
+
+@pytest.mark.parametrize("arguments, workers, message", [
+    (["--lib", "no_such_folder"], "3", "no Liberty"),
+    ([], "abc", "RELAY_WORKERS=abc"),
+    ([], "0", "RELAY_WORKERS=0"),
+])
+def test_driven_command_fails_in_one_line(monkeypatch, tmp_path, capsys, arguments, workers, message):
+    from relay.characterise import driven
+
+    monkeypatch.setenv("RELAY_WORKERS", workers)
+    print(f"driven path {arguments} with RELAY_WORKERS={workers}: expect '{message}'")
+    status = driven.main([*arguments, "--out", str(tmp_path / "table.csv")])
+    error = capsys.readouterr().err
+    assert status == 1 and message in error and len(error.strip().splitlines()) == 1
+    assert not (tmp_path / "table.csv").exists()

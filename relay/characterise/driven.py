@@ -428,15 +428,21 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", type=Path, default=TABLE)
     parser.add_argument("--lib", type=Path, default=Path("lib"), help="folder of the relay Liberty")
     parser.add_argument("--corners", nargs="+", default=list(spice.CORNERS))
-    parser.add_argument("--workers", type=int, default=min(3, int(os.environ.get("RELAY_WORKERS", 3))))
+    parser.add_argument("--workers", type=int, default=None, help="at most 3; by default RELAY_WORKERS or 3")
     arguments = parser.parse_args(argv)
     try:
+        workers = arguments.workers
+        if workers is None:
+            stated = os.environ.get("RELAY_WORKERS", "3")
+            if not stated.isdigit() or int(stated) < 1:
+                raise ValueError(f"RELAY_WORKERS={stated} is not a positive whole number")
+            workers = int(stated)
         libraries = {corner: arguments.lib / f"{spice.corner(corner).library}.lib" for corner in arguments.corners}
         for path in libraries.values():
             if not path.is_file():
                 raise FileNotFoundError(f"no Liberty {path}")
         names = [name for name in SEARCHED if driven_arcs(name)]
-        done = measure(names, arguments.corners, arguments.workers)
+        done = measure(names, arguments.corners, workers)
         rows = compare(done, libraries)
     except (OSError, ValueError, spice.SpiceError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
