@@ -9,7 +9,7 @@ CELLS = $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -c 'from relay.cells import BUILT
 CONFIG := signoff/relay.toml
 TIMED := tools/timed
 
-.PHONY: all setup cells views extract characterise liberty models block density test unit signoff pending clean
+.PHONY: all setup cells views extract characterise liberty driven-path models block density test unit signoff pending clean
 
 # Main job: every built cell's layout and views
 all: cells
@@ -50,6 +50,11 @@ characterise: extract
 # Copy the rebuilt Liberty over the committed one, after characterisation
 liberty: characterise
 	cp build/lib/*.lib lib/
+
+# Measure the driven-path error of every pass-gate input against the committed Liberty,
+# into the table that the datasheets read
+driven-path: extract
+	$(TIMED) driven-path env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.characterise.driven --out doc/driven_path.csv
 
 # Place and route the block that uses every row cell, into build/block/
 block: cells

@@ -9,8 +9,19 @@ OUTPUTS = ("gds", "cdl", "lef", "v", "rst")
 # The committed Liberty beside the package, so that relay slice finds it from any folder
 LIBRARY = Path(__file__).resolve().parents[1] / "lib"
 LIBERTY = {"tt": LIBRARY / "relay_typ_1p20V_25C.lib", "ss": LIBRARY / "relay_slow_1p08V_125C.lib"}
+DRIVEN = LIBRARY.parent / "doc" / "driven_path.csv"
 FIGURE_SOURCE = ("the committed Liberty, lib/relay_typ_1p20V_25C.lib and lib/relay_slow_1p08V_125C.lib, "
                  "which relay characterise (make liberty) wrote from ngspice runs on the netlists of signoff extract")
+
+
+def driven(cell: str) -> list[dict]:
+    """Rows of the committed driven-path table for a cell."""
+    from relay.characterise import driven as driven_path
+
+    if not DRIVEN.is_file():
+        raise FileNotFoundError(f"no committed driven-path table {DRIVEN}; relay slice reads it from a "
+                                "checkout of relay-carry")
+    return [row for row in driven_path.read_table(DRIVEN) if row["cell"] == cell]
 
 
 def characterised(cell: str) -> dict[str, dict] | None:
@@ -54,7 +65,7 @@ def build(name: str, out: Path) -> dict[str, Path]:
     source = f"{GENERATOR} {circuit.name}" + (f", delays from lib/{LIBERTY['tt'].name}" if delays else "")
     views.write_verilog(circuit, paths["v"], source, delays)
     views.write_datasheet(module, circuit, paths["rst"], figures, FIGURE_SOURCE,
-                          views.pin_layers(paths["gds"], circuit))
+                          views.pin_layers(paths["gds"], circuit), driven(circuit.name))
 
     # Refuse a generator that left any view out or empty
     missing = [str(path) for path in paths.values() if not path.is_file() or path.stat().st_size == 0]

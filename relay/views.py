@@ -416,8 +416,39 @@ def placement_notes(module, circuit: Circuit) -> list[str]:
     return notes
 
 
+def driven_section(circuit: Circuit, rows: list[dict]) -> list[str]:
+    """Tabulate the error of each arc whose input is a pass-gate terminal, behind a kit inverter."""
+    from relay.characterise.driven import pass_inputs
+
+    lines = ["", "Behind a real driver", "--------------------", ""]
+    inputs = pass_inputs(circuit)
+    if not inputs:
+        return lines + ["No input reaches a pass gate's source or drain, so a driver sees the whole "
+                        "load that the Liberty gives and the cell has no driven-path error."]
+    if not rows:
+        raise ValueError(f"{circuit.name}: inputs {', '.join(inputs)} reach pass gates, and the driven-path "
+                         "table has no rows for them")
+    errors = {}
+    for row in rows:
+        key = (row["related"], row["pin"], row["output_edge"], row["load_ff"])
+        errors.setdefault(key, {})[row["corner"]] = row["error_pct"]
+    corners = sorted({row["corner"] for row in rows}, key=lambda name: ("tt", "ss").index(name))
+    table = [[f"{related} to {pin}", edge, f"{load:.1f}"] + [f"{errors[key][corner]:+.1f}" for corner in corners]
+             for key in sorted(errors) for related, pin, edge, load in [key]]
+    return lines + [
+        f"Inputs {', '.join(inputs)} reach a pass gate's source or drain, so the gate that drives them also "
+        "charges part of the output through the cell, which no Liberty table can show. The table gives "
+        "the error of the Liberty path (a kit sg13g2_inv_1 then the cell) against ngspice, behind that "
+        "inverter with a 96.6 ps input ramp. A negative error means that the Liberty is optimistic. The "
+        "figures come from ``doc/driven_path.csv``, which ``make driven-path`` writes.",
+        "",
+        *rst_table(["arc", "output edge", "load (fF)"] + [f"{corner} error (%)" for corner in corners], table),
+    ]
+
+
 def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dict] | None = None,
-                    source: str = "", layers: dict[str, str] | None = None) -> None:
+                    source: str = "", layers: dict[str, str] | None = None,
+                    driven: list[dict] | None = None) -> None:
     """Write a cell's datasheet in reStructuredText."""
     title = circuit.name
     width = module.WIDTH
@@ -477,4 +508,6 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         lines += module.datasheet_sections() + [""]
     if figures:
         lines += figures_section(figures, source) + [""]
+    if circuit.function and driven is not None:
+        lines += driven_section(circuit, driven) + [""]
     path.write_text("\n".join(lines))

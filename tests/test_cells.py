@@ -445,3 +445,20 @@ def test_datasheets_say_where_a_tap_must_be_and_who_places_the_cell(built, name)
     text = " ".join(built[name]["rst"].read_text().split())
     assert "relay_tap within 20 um" in text
     assert ("dont_use" in text) == bool(getattr(cells.generator(name), "DONT_USE", False))
+
+
+def test_swap2_datasheet_gives_the_driven_path_table(built):
+    from relay.characterise import driven
+
+    rows = [row for row in driven.read_table(ROOT / "doc" / "driven_path.csv") if row["cell"] == "relay_swap2"]
+    text = built["relay_swap2"]["rst"].read_text()
+    assert "Behind a real driver" in text
+    for row in rows:
+        assert f"{row['error_pct']:+.1f}" in text, row
+
+
+def test_driven_section_refuses_a_pass_gate_cell_without_rows():
+    module = cells.generator("relay_swap2")
+    with pytest.raises(ValueError, match="no rows"):
+        views.driven_section(module.circuit(), [])
+    assert "no driven-path error" in " ".join(views.driven_section(cells.generator("relay_fa_dom").circuit(), []))
