@@ -336,6 +336,95 @@ was run again on the drawn cell, and the figures name the run that made them.
        forecast's doubling wants, needs a folded footer and is listed in
        signoff/pending.
 
+Repairs for library users
+-------------------------
+
+The landed cells were also tried as a new user meets them: in an OpenROAD
+block on the kit platform's own tracks, beside the kit's library in Yosys,
+behind a kit gate in ngspice, and sliced from another folder. U1 to U7 are
+what that showed. U1 and U5 are findings L4 and L5 of the architecture's
+design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 31 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - U1
+     - relay_swap2's A and X took a Via1 only near x 1.98 and 2.82 um, so
+       on the platform's own Metal2 tracks the router found no access point
+       on most sites, and the block passed only on tracks moved to suit the
+       cell.
+     - high
+     - ROUTING_FIX
+     - ROUTING_RUN
+   * - U2
+     - Yosys, given the kit's and the relay libraries together, mapped every
+       mux of a small design to relay_swap2, whose output is a bare
+       transmission gate.
+     - medium
+     - Fixed. relay_swap2, relay_fa_tg and relay_fa_dom are ``dont_use`` in
+       the Liberty, and each datasheet says that only the tiler places them.
+     - ``tests/test_mapping.py`` maps a mux and an adder beside the kit's
+       library and must pick no relay cell, and the same run on a copy of
+       the Liberty without ``dont_use`` picks relay_swap2.
+   * - U3
+     - Behind a kit sg13g2_inv_1 the Liberty path into relay_swap2 was 18 to
+       37% shorter than ngspice, because the inverter also charges the
+       output through the pass gate.
+     - medium
+     - Measured and stated, not fixed. An input waveform of the inverter's
+       shape moved A to Y by at most 1.5 ps, one with the pin's long tail
+       made relay_fa_tg's tables 15 to 23% pessimistic, and a larger pin
+       capacitance only used up the arcs check's factor of 1.35. No NLDM
+       table can show a driver that charges the output through the cell.
+       Each datasheet gives the error of every such arc.
+     - ``make driven-path`` writes ``doc/driven_path.csv``, and
+       ``tests/models/test_driven_path.py`` runs it again in CI, checks one
+       point against OpenSTA and the driver alone against the kit's Liberty.
+       relay_swap2 is 18 to 27% short at 23.4 fF and 31 to 37% at 100 fF,
+       and relay_fa_tg within 7%, at tt and ss.
+   * - U4
+     - ``relay slice`` from another folder wrote Verilog with no delays and
+       a datasheet with no figures, because it read the Liberty by a path
+       relative to the working folder.
+     - medium
+     - Fixed. It reads the Liberty and the driven-path table beside the
+       package, and stops in one line where they are missing.
+     - Command-line tests slice from a temporary folder, and with the
+       Liberty moved away.
+   * - U5
+     - Datasheets gave every pin as Metal1 where the LEF and the layout
+       have Metal2.
+     - low
+     - Fixed. The datasheet takes each pin's layers from the drawn pin
+       shapes.
+     - A unit test compares each datasheet's layer column with the LEF.
+   * - U6
+     - A folder that can't be made, a file where the build folder should
+       be, PDK_ROOT unset or wrong, and RELAY_WORKERS=abc each ended in a
+       Python traceback.
+     - low
+     - Fixed. Each prints one line naming the problem and exits non-zero.
+       The README names Python 3.11, and ``make clean`` says how to drop a
+       stale ``.venv``.
+     - A command-line test for each case, with RELAY_WORKERS just past its
+       limit at 0.
+   * - U7
+     - relay_tap's LEF class was ``CORE``, the LEFs had no antenna areas,
+       the Verilog models had no ``celldefine``, and no datasheet said that
+       the cell needs a tap.
+     - low
+     - Fixed. relay_tap is ``CORE WELLTAP``, every signal pin has its gate
+       and diffusion areas traced through the layout, the models are cell
+       definitions, and each datasheet says how far its tap may be.
+     - Unit tests, one of which checks relay_swap2's C gate area and A
+       diffusion area against a count from the device sizes and offsets.
+
 Changes to the plan
 -------------------
 
