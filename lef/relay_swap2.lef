@@ -20,6 +20,8 @@ MACRO relay_swap2
         RECT 1.39 0.99 1.55 2.68 ;
         RECT 1.39 2.84 1.55 3.14 ;
         RECT 1.39 3.14 3.02 3.34 ;
+        RECT 1.9 3.34 2.06 3.38 ;
+        RECT 2.74 3.34 2.9 3.38 ;
     END
   END A
   PIN X
@@ -28,6 +30,8 @@ MACRO relay_swap2
     PORT
       LAYER Metal1 ;
         RECT 1.78 0.44 3.41 0.64 ;
+        RECT 1.9 0.4 2.06 0.44 ;
+        RECT 2.74 0.4 2.9 0.44 ;
         RECT 3.2 0.83 3.46 0.99 ;
         RECT 3.2 2.68 3.46 2.84 ;
         RECT 3.25 0.64 3.41 0.83 ;

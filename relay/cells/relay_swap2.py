@@ -23,6 +23,10 @@ PASS_OFFSETS = {"terminal": 0.93, "gate": 0.67, "output": 0.41}
 INVERTER_OFFSETS = {"drain": 1.575, "gate": 1.835, "source": 2.095}
 GATE_PAD_OFFSET = 1.40
 
+# Via1 tabs on the data bars, out to Metal1 spacing from the rail (rule M1.b)
+TAB_WIDTH = 0.16
+RAIL_SPACING = 0.18
+
 
 def behaviour(A: int, X: int, C: int) -> dict[str, int]:
     """Return the output for one input vector, for the datasheet's function table."""
@@ -141,6 +145,17 @@ def layout() -> Canvas:
     canvas.pin("A", "Metal1", a_x - strap, template.BAR_TOP - half, track_right, template.BAR_TOP + half)
     canvas.rect("Metal1", "X", x_x - strap, template.BAR_BOTTOM, x_x + strap, pads[("X", +1, "p")][1])
     canvas.pin("X", "Metal1", track_left, template.BAR_BOTTOM - half, x_x + strap, template.BAR_BOTTOM + half)
+
+    # Give each bar a tab under both wire tracks. Between the shields and the challenge track a
+    # Via1 fits only within 0.01 um of a wire track, which the router's own tracks seldom meet,
+    # so the tab's centre gives it that position at any site and in any flip
+    tab_top = template.ROW_HEIGHT - template.RAIL_WIDTH / 2 - RAIL_SPACING
+    tab_bottom = template.RAIL_WIDTH / 2 + RAIL_SPACING
+    for track in template.tracks(centre):
+        if track.name.startswith("wire"):
+            left, right = track.x - TAB_WIDTH / 2, track.x + TAB_WIDTH / 2
+            canvas.rect("Metal1", "A", left, template.BAR_TOP + half, right, tab_top)
+            canvas.rect("Metal1", "X", left, tab_bottom, right, template.BAR_BOTTOM - half)
     for sign in (-1, +1):
         x = centre + sign * PASS_OFFSETS["output"]
         canvas.rect("Metal1", "Y", x - strap, pads[("Y", sign, "n")][0], x + strap, pads[("Y", sign, "p")][1])
