@@ -10,7 +10,8 @@ export DESIGN_NAME = relay_block
 export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(BLOCK_HOME)/relay_block.v
 export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
-export WORK_HOME = $(RELAY_HOME)/build/block
+# run.sh sets its own folder for a run on the kit tech LEF's tracks
+export WORK_HOME ?= $(RELAY_HOME)/build/block
 
 # Relay cell views
 export ADDITIONAL_LEFS = $(foreach cell,$(RELAY_CELLS),$(RELAY_HOME)/lef/$(cell).lef)
@@ -38,7 +39,6 @@ export SYNTH_HIERARCHICAL = 0
 # Leave 20 um around the 100 um core for the kit's power ring
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
-export MAKE_TRACKS = $(BLOCK_HOME)/make_tracks.tcl
 export TAPCELL_TCL = $(BLOCK_HOME)/tapcell.tcl
 
 # Place

@@ -4,8 +4,30 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 
 : "${FLOW_HOME:?FLOW_HOME is not set}"
-block=build/block
+
+# Pick the track set: the platform's make_tracks to the final GDS, or the kit tech LEF's
+# tracks to detailed route, which is as far as pin access needs
+tracks=${1:-platform}
+case "$tracks" in
+  platform)
+    block=build/block
+    target=finish
+    script=$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl
+    ;;
+  kit)
+    block=build/block_kit
+    target=route
+    script=$PWD/flow/block/kit_tracks.tcl
+    export MAKE_TRACKS=$script
+    ;;
+  *)
+    echo "relay_block: unknown track set '$tracks'; give platform or kit"
+    exit 1
+    ;;
+esac
+export WORK_HOME=$PWD/$block
 results=$block/results/ihp-sg13g2/relay_block/base
+logs=$block/logs/ihp-sg13g2/relay_block/base
 
 # Check the views the flow reads
 for view in "${RELAY_TYP_LIB:-lib/relay_typ_1p20V_25C.lib}" "${RELAY_SLOW_LIB:-lib/relay_slow_1p08V_125C.lib}" \
@@ -24,10 +46,19 @@ rm -rf "$block/objects"
 # Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb, so give it a short one
 export TMPDIR=/tmp
 
-# Run the flow to the final GDS
-echo "relay_block: flow from $FLOW_HOME into $block on ${NUM_CORES:-2} cores"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/block/config.mk" finish
+# Run the flow
+echo "relay_block: flow from $FLOW_HOME into $block on ${NUM_CORES:-2} cores, $tracks tracks, to $target"
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/block/config.mk" "$target"
+
+# Check that the floorplan made the tracks asked for, and for the kit run the router's verdict
+check=(python3 flow/block/route_check.py --floorplan "$logs/2_1_floorplan.log" --tracks "$script")
+if [ "$tracks" = kit ]; then
+  check+=(--route "$logs/5_2_route.json")
+fi
+"${check[@]}"
 
 # Gather the results that signoff reads
-cp "$results/6_final.odb" "$results/6_final.gds" "$block/"
-echo "relay_block: wrote $block/6_final.odb and $block/6_final.gds"
+if [ "$tracks" = platform ]; then
+  cp "$results/6_final.odb" "$results/6_final.gds" "$block/"
+  echo "relay_block: wrote $block/6_final.odb and $block/6_final.gds"
+fi
