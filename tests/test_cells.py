@@ -2,6 +2,7 @@
 
 import importlib.util
 import subprocess
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -323,3 +324,141 @@ def test_fa_dom_stubs_keep_apart_where_both_rows_hold_a_net():
             continue
         print(f"column {column}: {lower} on {module.TRACKS[lower]}, {upper} on {module.TRACKS[upper]}")
         assert module.TRACKS[upper] - module.TRACKS[lower] >= 2
+
+
+# Pin access on the router's tracks
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "flow" / "block" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+pin_access = load("pin_access")
+route_check = load("route_check")
+
+
+def test_swap2_tabs_sit_under_both_wire_tracks(built):
+    """Each data pin takes a Via1 tab centred on each wire track, out to rail spacing."""
+    wires = [track.x for track in template.tracks(template.SWAP2_WIDTH / 2) if track.name.startswith("wire")]
+    rail_gap = template.RAIL_WIDTH / 2 + 0.18
+    for pin, edge in (("A", template.ROW_HEIGHT - rail_gap), ("X", rail_gap)):
+        rects = views.lef_pin_rects(built["relay_swap2"]["lef"], "relay_swap2", pin)
+        for x in wires:
+            tabs = [rect for rect in rects if rect[0] == pytest.approx(x - 0.08) and rect[2] == pytest.approx(x + 0.08)]
+            print(pin, x, tabs)
+            assert len(tabs) == 1, (pin, x)
+            assert edge in (pytest.approx(tabs[0][1]), pytest.approx(tabs[0][3])), (pin, x)
+
+
+def test_pin_access_log_with_every_pin_reached_passes():
+    reached, missed, placed = pin_access.parse((CASES / "pin_access_reached.txt").read_text())
+    print(reached)
+    assert placed == 3 and len(reached) == 3 and not missed
+    assert reached[("relay_swap2", "MX", 0, 0, "C")] == (2.4, 1.68, "Metal2")
+
+
+def test_pin_access_log_with_misses_names_each_pin():
+    reached, missed, placed = pin_access.parse((CASES / "pin_access_missed.txt").read_text())
+    print(missed)
+    assert not reached
+    assert missed == [("relay_swap2", "R0", 0, 0, "A"), ("relay_swap2", "MX", 0, 0, "X")]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pin_access_other_error.txt", "unexpected error"),
+    ("pin_access_garbled_lef.txt", "unexpected error"),
+    ("pin_access_unfinished.txt", "neither finished"),
+    ("pin_access_short.txt", "placed 3 pins and reported 2"),
+    ("pin_access_wrong_master.txt", "as relay_fa_tg"),
+    ("pin_access_not_placed.txt", "placed no cells"),
+])
+def test_pin_access_log_that_is_not_whole_fails(case, message):
+    with pytest.raises(ValueError, match=message):
+        pin_access.parse((CASES / case).read_text())
+
+
+def test_pin_access_count_one_short_fails_and_equal_passes():
+    lines = (CASES / "pin_access_reached.txt").read_text().splitlines()
+    whole = "\n".join(lines)
+    pin_access.parse(whole)
+    for placed in (2, 4):
+        changed = whole.replace("2 placements, 3 pins", f"2 placements, {placed} pins")
+        with pytest.raises(ValueError, match=f"placed {placed} pins and reported 3"):
+            pin_access.parse(changed)
+
+
+def run_pin_access(tmp_path, tracks, lef, *extra):
+    arguments = ["--tracks", tracks, "--cells", "relay_swap2", "--lef", str(lef), "--out", str(tmp_path), *extra]
+    print("pin_access.py", *arguments)
+    return pin_access.main(arguments)
+
+
+def test_pin_access_refuses_a_missing_lef(tmp_path):
+    assert run_pin_access(tmp_path, "kit", CASES / "relay_swap2_missing.lef") == 2
+
+
+def test_pin_access_refuses_a_garbled_lef(tmp_path):
+    assert run_pin_access(tmp_path, "kit", CASES / "relay_swap2_garbled.lef", "--flips", "N") == 2
+
+
+@pytest.mark.parametrize("stand_in", ["openroad_silent", "openroad_crash", "no_such_openroad"])
+def test_pin_access_refuses_a_run_that_says_nothing(tmp_path, monkeypatch, built, stand_in):
+    monkeypatch.setenv("OPENROAD_EXE", str(CASES / stand_in))
+    assert run_pin_access(tmp_path, "kit", built["relay_swap2"]["lef"], "--flips", "N") == 2
+
+
+def test_pin_access_misses_the_untabbed_swap2_on_the_kit_tracks(tmp_path, capsys):
+    """Before its tabs, relay_swap2's A and X took no Via1 on the kit tech LEF's tracks."""
+    assert run_pin_access(tmp_path, "kit", CASES / "relay_swap2_untabbed.lef", "--flips", "N", "FS") == 1
+    report = capsys.readouterr().out
+    print(report)
+    for pin in ("A", "X"):
+        assert f"relay_swap2    {pin}       0 of 1    0 of 1" in report
+    for pin in ("C", "Y"):
+        assert f"relay_swap2    {pin}       1 of 1    1 of 1" in report
+
+
+def test_pin_access_misses_the_untabbed_swap2_on_the_platform_tracks(tmp_path, capsys):
+    """On the platform's tracks they took one only where a track met x = 1.98 um, one site in seven."""
+    assert run_pin_access(tmp_path, "platform", CASES / "relay_swap2_untabbed.lef", "--flips", "N") == 1
+    report = capsys.readouterr().out
+    print(report)
+    for pin in ("A", "X"):
+        assert f"relay_swap2    {pin}       1 of 8" in report
+
+
+def test_pin_access_reaches_the_swap2_on_the_kit_tracks(tmp_path, built):
+    assert run_pin_access(tmp_path, "kit", built["relay_swap2"]["lef"], "--flips", "N", "FS") == 0
+
+
+def test_route_check_takes_the_platform_tracks():
+    script = "/opt/orfs/flow/platforms/ihp-sg13g2/make_tracks.tcl"
+    print(route_check.check(CASES / "route_floorplan_platform.txt", Path(script)))
+    with pytest.raises(ValueError, match="not"):
+        route_check.check(CASES / "route_floorplan_platform.txt", ROOT / "flow" / "block" / "kit_tracks.tcl")
+
+
+@pytest.mark.parametrize("case", ["route_floorplan_two_scripts.txt", "route_floorplan_no_script.txt"])
+def test_route_check_wants_one_track_script(case):
+    with pytest.raises(ValueError, match="expected one"):
+        route_check.track_script(CASES / case)
+
+
+def test_route_check_passes_a_clean_route_and_fails_one_violation():
+    script = Path("/opt/orfs/flow/platforms/ihp-sg13g2/make_tracks.tcl")
+    floorplan = CASES / "route_floorplan_platform.txt"
+    print(route_check.check(floorplan, script, CASES / "route_clean.json"))
+    with pytest.raises(ValueError, match="left 1 violations"):
+        route_check.check(floorplan, script, CASES / "route_one_violation.json")
+
+
+@pytest.mark.parametrize("case, error", [
+    ("route_no_count.json", ValueError),
+    ("route_garbled.json", ValueError),
+    ("route_missing.json", OSError),
+])
+def test_route_check_refuses_a_route_without_its_count(case, error):
+    with pytest.raises(error):
+        route_check.violations(CASES / case)
