@@ -55,10 +55,8 @@ die and core              140 um and 100 um square, since the kit's power
 clock                     10 ns, with a fifth of it on every port
 taps                      relay_tap every 10 um, so that no point lies more
                           than 20 um from a tie (rule LU.a) in any row
-Metal2 tracks             on the 0.48 um site pitch, offset so that a track
-                          passes over relay_swap2's wire tracks wherever the
-                          cell is placed, since its A and X bars can only be
-                          reached there
+routing tracks            the platform's own ``make_tracks.tcl``, unchanged,
+                          with Metal2 every 0.42 um from 0
 relay cells               kept out of synthesis and repair with
                           ``DONT_USE_CELLS``
 fill                      fill cells alone, since the kit's decap cells
@@ -70,3 +68,76 @@ The flow reads the typical Liberty through ``ADDITIONAL_TYP_LIBS``. The
 platform sets no ``CORNERS``, so the slow list, though set, is read by no
 stage, and the library has no fast corner, so the typical file stands in
 there.
+
+Routing on either track set
+---------------------------
+
+A user's block may route on the platform's tracks or on the kit tech LEF's,
+so every pin of every row cell must take a via on both, at any site and in
+any flip. The two track sets differ on the lower layers. Each lays its
+pitch both ways on a layer, and the direction is the one the tech LEF prefers.
+
+======  ==========  ===========================  ================
+layer   direction   platform's ``make_tracks``   kit tech LEF
+======  ==========  ===========================  ================
+Metal1  horizontal  0.48 um                      0.42 um
+Metal2  vertical    0.42 um                      0.48 um
+Metal3  horizontal  0.48 um                      0.42 um
+Metal4  vertical    0.42 um                      0.48 um
+======  ==========  ===========================  ================
+
+Every track set starts at 0. The platform's Metal2 tracks meet the 0.48 um
+sites in the same place only every seven sites, and its Metal1 and Metal3
+tracks meet the 3.78 um rows in the same place only every eight rows. The kit
+tech LEF's tracks meet every site and every row alike.
+
+``flow/block/run.sh`` takes the track set as its argument. ``platform``, the
+default and what ``make block`` runs, takes the flow to the final GDS in
+``build/block/`` for sign-off. ``kit`` runs the same block on the kit tech
+LEF's tracks through ``flow/block/kit_tracks.tcl`` into ``build/block_kit/``
+and stops after detailed route. The flow looks for every pin's access points
+at the start of global route and stops there on a pin it cannot reach, so a
+run that gets through detailed route has reached every pin of the block. Both
+runs check from the floorplan log that the flow made its tracks with the
+script asked for, and the ``kit`` run fails unless detailed route ends with no
+violation. Sign-off judges only the platform run.
+
+The block places each relay cell at a few sites only, so
+``flow/block/pin_access.py`` checks the cells alone. It places each row cell
+and the kit's sg13g2_inv_1, as a control, in the four flips N, FS, FN and S,
+at every site offset and every row offset of one track period, runs
+OpenROAD's ``pin_access`` as global route does, and prints a table of the
+placements where each pin was reached. OpenROAD stops a cell at its first pin
+without access, so the script runs again on the cells that stopped, with the
+pins found so far left out, until every pin is either reached or listed. It
+exits with 1 when a pin is missed and with 2 when the check cannot run.
+relay_tap has only its rails, so the table has no line for it.
+
+.. code-block:: console
+
+   $ python3 flow/block/pin_access.py --tracks platform
+   $ python3 flow/block/pin_access.py --tracks kit
+
+By default it reads the committed LEFs in ``lef/``, which are the ones the
+block reads. ``--lef`` and ``--cells`` check others, and ``--flips`` checks
+fewer flips. OpenROAD takes ``NUM_CORES`` threads, three unless you set it.
+
+=======================================  ==========  ==========
+run, with ``NUM_CORES=3``                wall time   CPU time
+=======================================  ==========  ==========
+``flow/block/run.sh platform``           157 s       281 s
+``flow/block/run.sh kit``                108 s       155 s
+``pin_access.py --tracks platform``      261 s       763 s
+``pin_access.py --tracks kit``           36 s        95 s
+=======================================  ==========  ==========
+
+These times come from one run of each on a shared machine with eight cores,
+and yours will differ. relay_fa_dom takes most of the pin access time, about
+13 CPU seconds a placement, against about 7 for relay_swap2 and 4 for
+relay_fa_tg.
+
+Before relay_swap2 had its Via1 tabs, the check found its A and X pins reached
+on one placement in eight on the platform's tracks, the one where a Metal2
+track passed within 0.01 um of a wire track, and on none on the kit tech
+LEF's. The unit tests keep that LEF in ``tests/cases/`` and require the check
+to fail on it. The slice template document explains the tabs.

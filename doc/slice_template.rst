@@ -126,6 +126,27 @@ relay_swap2 brings its input A out as a Metal1 bar on ``BAR_TOP``, above the
 PMOS, and its input X as a bar on ``BAR_BOTTOM``, below the NMOS. Each bar is
 long enough to reach under both wire tracks of the crossover.
 
+Each bar also carries a Metal1 tab under each wire track, at x = 1.98 um and
+x = 2.82 um. The tabs of A rise to 3.38 um and those of X drop to 0.40 um, so
+that they keep 0.18 um from the rail (rule M1.b).
+
+================  ==========  ================================================
+name              value (um)  meaning
+================  ==========  ================================================
+``TAB_WIDTH``     0.16        width of each tab, centred on its wire track
+``RAIL_SPACING``  0.18        tab to rail
+================  ==========  ================================================
+
+The tabs are there for routers. Between a shield and the challenge track, a
+Via1's Metal2 pad fits only within 0.01 um of a wire track, so a bar can take a
+via only there. The platform's Metal2 tracks (0.42 um from 0) pass there on one
+site in seven, and the kit tech LEF's (0.48 um from 0) on none. OpenROAD also
+tries the centre of each pin shape, off its tracks, and the tabs put such a
+centre on each wire track at every site and in every flip. Without them the
+router found no access point for A and X, and a block that uses relay_swap2
+needed Metal2 tracks moved to suit it. The two numbers live in
+``relay/cells/relay_swap2.py``, beside the drawing code.
+
 This matters in a twin, where the two relay_swap2 of a pair sit in rows
 mirrored about the shared VDD rail. A crossing wire reaches the A bar of one
 row and the X bar of the other at the same x, so it stays on its own Metal2
@@ -133,6 +154,10 @@ track through both rows. Only the position of its Via1 differs between the
 rows. Two wires that changed track and jogged across the mirror axis would
 short to their mirror images, which is case 2 of the second review of the
 architecture. The bars remove that case.
+
+Both bars carry the same tabs at the same x, so they stay mirror images of
+each other, and a crossing wire meets the same Metal1 under its track in both
+rows.
 
 Metal2 crossover tracks
 -----------------------
@@ -143,8 +168,8 @@ name               value                              meaning
 ``TRACK_ORDER``    shield, wire1, challenge, wire2,   tracks from left to
                    shield                             right
 ``TRACK_PITCH``    0.42 um                            centre to centre, the
-                                                      kit's Metal2 router
-                                                      pitch
+                                                      platform's Metal2
+                                                      track pitch
 ``TRACK_WIDTH``    0.20 um                            width of each track
 ``TRACK_BOTTOM``   0.50 um                            lower end of the
                                                       challenge and wire
