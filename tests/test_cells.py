@@ -399,6 +399,11 @@ def test_pin_access_refuses_a_missing_lef(tmp_path):
     assert run_pin_access(tmp_path, "kit", CASES / "relay_swap2_missing.lef") == 2
 
 
+def test_pin_access_refuses_a_flow_without_the_platform(tmp_path, monkeypatch, built):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "no_flow"))
+    assert run_pin_access(tmp_path, "platform", built["relay_swap2"]["lef"]) == 2
+
+
 def test_pin_access_refuses_a_garbled_lef(tmp_path):
     assert run_pin_access(tmp_path, "kit", CASES / "relay_swap2_garbled.lef", "--flips", "N") == 2
 

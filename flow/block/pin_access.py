@@ -24,7 +24,7 @@ ORIENTS = {flip: orient for orient, flip in FLIPS.items()}
 
 
 def track_sets() -> dict[str, tuple[Path, str]]:
-    """The tech LEF and the track script of each track set; an empty script means make_tracks."""
+    """The tech LEF and the track script of each track set."""
     flow = Path(os.environ.get("FLOW_HOME", "/nonexistent"))
     platform = flow / "platforms" / "ihp-sg13g2"
     return {
@@ -94,9 +94,10 @@ def check(tracks: str, lefs: list[Path], cells: list[str], flips: list[str], out
     """Find every pin without access. The router stops a cell at its first such pin, so run
     again on the cells that stopped, with the pins found so far left out, until none stops,
     and then once more on every cell for the access points of the rest."""
-    for lef in lefs:
-        if not lef.is_file():
-            raise FileNotFoundError(f"missing LEF {lef}")
+    tech, script = track_sets()[tracks]
+    for path in [tech, Path(script), *lefs]:
+        if not path.is_file():
+            raise FileNotFoundError(f"missing {path}")
     out.mkdir(parents=True, exist_ok=True)
     missed, only = [], []
     for attempt in range(1, 20):
