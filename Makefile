@@ -9,7 +9,7 @@ CELLS = $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -c 'from relay.cells import BUILT
 CONFIG := signoff/relay.toml
 TIMED := tools/timed
 
-.PHONY: all setup cells views extract characterise liberty driven-path models block density test unit signoff pending clean
+.PHONY: all setup cells views extract characterise liberty driven-path models block block-kit pin-access density test unit signoff pending clean
 
 # Main job: every built cell's layout and views
 all: cells
@@ -56,16 +56,25 @@ liberty: characterise
 driven-path: extract
 	$(TIMED) driven-path env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.characterise.driven --out doc/driven_path.csv
 
-# Place and route the block that uses every row cell, into build/block/
+# Place and route the block that uses every row cell on the platform's tracks, into build/block/
 block: cells
 	$(TIMED) block flow/block/run.sh
+
+# Route the same block on the kit tech LEF's tracks, into build/block_kit/, to detailed route
+block-kit: cells
+	$(TIMED) block-kit flow/block/run.sh kit
+
+# Place every row cell at every site and flip on both track sets and find each pin's access
+pin-access: setup
+	$(TIMED) pin-access-platform $(BIN)/python flow/block/pin_access.py --tracks platform
+	$(TIMED) pin-access-kit $(BIN)/python flow/block/pin_access.py --tracks kit
 
 # Check that the kit's density deck takes the die, not the cells' outlines, for the chip
 density: block
 	$(TIMED) density flow/block/density.sh
 
-# Unit tests, then the whole sign-off, then the block's density run
-test: unit signoff density
+# Unit tests and pin access, then the whole sign-off, the block's density run and the kit-track route
+test: unit pin-access signoff density block-kit
 
 unit: setup
 	$(TIMED) unit $(BIN)/python -m pytest --ignore=tests/models

@@ -65,7 +65,7 @@ def build(name: str, out: Path) -> dict[str, Path]:
     source = f"{GENERATOR} {circuit.name}" + (f", delays from lib/{LIBERTY['tt'].name}" if delays else "")
     views.write_verilog(circuit, paths["v"], source, delays)
     views.write_datasheet(module, circuit, paths["rst"], figures, FIGURE_SOURCE,
-                          views.pin_layers(paths["gds"], circuit), driven(circuit.name))
+                          views.pin_layers(paths["gds"], circuit), driven(circuit.name), paths["gds"])
 
     # Refuse a generator that left any view out or empty
     missing = [str(path) for path in paths.values() if not path.is_file() or path.stat().st_size == 0]

@@ -1,5 +1,6 @@
 """Cell views: circuit, CDL, LEF, Verilog and datasheet."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -402,6 +403,59 @@ def figures_section(figures: dict[str, dict], source: str) -> list[str]:
     return lines
 
 
+# Vertical Metal2 routing tracks over a row cell: the platform's make_tracks and the kit tech LEF's
+METAL2_TRACKS = {"platform": 0.42, "kit tech LEF": 0.48}
+METAL2_WIRE = 0.20
+METAL2_SPACE = 0.21
+
+
+def metal2_crossings(gds: Path, name: str, pitch: float, offset: float) -> tuple[int, int]:
+    """Count the vertical Metal2 tracks strictly inside a cell, and those that cross it at the
+    rule's spacing from all its Metal2, for tracks at offset + k pitch in the cell's own x."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {name}")
+    dbu = layout.dbu
+    metal = kdb.Region(cell.begin_shapes_rec(layout.layer(*LEF_LAYERS["Metal2"]))).merged()
+    boundary = kdb.Region(cell.begin_shapes_rec(layout.layer(*template.BOUNDARY_LAYER))).bbox()
+    width, height = boundary.width() * dbu, boundary.height() * dbu
+    tracks = free = 0
+    x = offset % pitch or pitch
+    while x < width - 1e-9:
+        tracks += 1
+        half = METAL2_WIRE / 2 + METAL2_SPACE
+        keepout = kdb.Region(kdb.DBox(x - half, 0, x + half, height).to_itype(dbu))
+        if (keepout & metal).is_empty():
+            free += 1
+        x += pitch
+    return tracks, free
+
+
+def routing_note(gds: Path, name: str) -> list[str]:
+    """Say how many vertical Metal2 wires can cross a cell that has Metal2 of its own."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    if kdb.Region(layout.cell(name).begin_shapes_rec(layout.layer(*LEF_LAYERS["Metal2"]))).is_empty():
+        return []
+    parts = []
+    for tracks_name, pitch in METAL2_TRACKS.items():
+        # Place the cell on every site of one track period, since the tracks start at the die's origin
+        counts = []
+        hundredths = round(pitch * 100)
+        for site in range(hundredths // math.gcd(hundredths, round(template.SITE_WIDTH * 100))):
+            origin = site * template.SITE_WIDTH
+            counts.append(metal2_crossings(gds, name, pitch, -origin))
+        tracks = sorted({count[0] for count in counts})
+        free = sorted({count[1] for count in counts})
+        span = lambda values: f"{values[0]}" if len(values) == 1 else f"{values[0]} to {values[-1]}"
+        parts.append(f"{span(free)} of the {span(tracks)} vertical Metal2 tracks at the {tracks_name}'s "
+                     f"{pitch:.2f} um pitch")
+    return [f"Its Metal2 blocks vertical Metal2. Over any site, {parts[0]} and {parts[1]} cross the cell at "
+            "0.21 um from all its Metal2 (rule M2.b), so route a block's wires across it on Metal4."]
+
+
 def placement_notes(module, circuit: Circuit) -> list[str]:
     """Say where a cell may go: its taps, and whether synthesis may pick it."""
     if not circuit.devices:
@@ -448,7 +502,7 @@ def driven_section(circuit: Circuit, rows: list[dict]) -> list[str]:
 
 def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dict] | None = None,
                     source: str = "", layers: dict[str, str] | None = None,
-                    driven: list[dict] | None = None) -> None:
+                    driven: list[dict] | None = None, gds: Path | None = None) -> None:
     """Write a cell's datasheet in reStructuredText."""
     title = circuit.name
     width = module.WIDTH
@@ -485,6 +539,7 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         f"{template.ROW_HEIGHT:.2f} um tall, {width * template.ROW_HEIGHT:.2f} um2 in all.",
         "",
         *placement_notes(module, circuit),
+        *[line for note in (routing_note(gds, circuit.name) if gds else []) for line in ("", note)],
         "",
         "Devices",
         "-------",

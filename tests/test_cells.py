@@ -463,6 +463,8 @@ def test_driven_section_refuses_a_pass_gate_cell_without_rows():
     with pytest.raises(ValueError, match="no rows"):
         views.driven_section(module.circuit(), [])
     assert "no driven-path error" in " ".join(views.driven_section(cells.generator("relay_fa_dom").circuit(), []))
+
+
 # Pin access on the router's tracks
 
 def load(name):
@@ -604,3 +606,29 @@ def test_route_check_passes_a_clean_route_and_fails_one_violation():
 def test_route_check_refuses_a_route_without_its_count(case, error):
     with pytest.raises(error):
         route_check.violations(CASES / case)
+
+
+def metal2_case(path, bar_left):
+    """A 2.4 um wide cell with one vertical Metal2 bar 0.2 um wide."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("relay_case")
+    cell.shapes(layout.layer(*template.BOUNDARY_LAYER)).insert(kdb.DBox(0, 0, 2.4, template.ROW_HEIGHT))
+    cell.shapes(layout.layer(10, 0)).insert(kdb.DBox(bar_left, 0.5, bar_left + 0.2, 3.0))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("bar_left, free", [(1.0, 2), (1.75, 3), (1.745, 2)])
+def test_metal2_crossings_keep_the_spacing_rule(tmp_path, bar_left, free):
+    """Tracks at 0.48, 0.96, 1.44 and 1.92 um; a bar 0.21 um from a track's wire leaves it free,
+    and one 5 nm nearer blocks it."""
+    gds = metal2_case(tmp_path / "case.gds", bar_left)
+    counted = views.metal2_crossings(gds, "relay_case", 0.48, 0.0)
+    print(f"bar at {bar_left} um: {counted}")
+    assert counted == (4, free)
+
+
+def test_metal2_crossings_of_a_missing_cell_fail(tmp_path):
+    with pytest.raises(ValueError, match="no cell"):
+        views.metal2_crossings(metal2_case(tmp_path / "case.gds", 1.0), "relay_nope", 0.48, 0.0)

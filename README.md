@@ -24,7 +24,7 @@ Two commands do everything on a fresh machine.
 | command | what it does |
 |---|---|
 | `make` | the main job on its defaults: `relay slice` of every built cell into `build/` |
-| `make test` | the unit tests, then the cells, their extraction and characterisation, the routed block, `signoff run signoff/relay.toml` and the block's density run |
+| `make test` | the unit tests and the pin access check, then the cells, their extraction and characterisation, the routed block, `signoff run signoff/relay.toml`, the block's density run and the route on the kit's tracks |
 
 `make test` is what CI runs. It prints the wall time of each stage.
 
@@ -36,7 +36,10 @@ Two commands do everything on a fresh machine.
 | `make characterise` | writes Liberty at tt and ss into `build/lib/` from the extracted netlists |
 | `make liberty` | copies the rebuilt Liberty over the committed one in `lib/` |
 | `make models` | the tests that read the extracted netlists and the committed Liberty |
-| `make block` | places and routes the block in `flow/block/` into `build/block/` |
+| `make block` | places and routes the block in `flow/block/` on the platform's tracks into `build/block/` |
+| `make block-kit` | routes the same block on the kit tech LEF's tracks into `build/block_kit/` |
+| `make pin-access` | places every row cell at every site and flip on both track sets and finds each pin's access |
+| `make driven-path` | measures the error of each pass-gate arc behind a kit inverter into `doc/driven_path.csv` |
 | `make density` | runs the kit's density deck on the routed block and checks that it takes the die for the chip |
 
 ## The relay command
