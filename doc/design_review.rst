@@ -25,11 +25,16 @@ unit tests  the template's numbers, the outline, boundary, tracks, pin bars,
             the characteriser's parsing, limits, arcs, tables and setup
             search, its measures against an RC hand calculation, the
             mobility bench against a hand calculation and a second
-            simulation, and the relay_fa_dom benches on its schematic
+            simulation, the relay_fa_dom benches on its schematic, the
+            views' pin layers and antenna areas, the command's errors, and a
+            Yosys run beside the kit's library that must pick no relay cell
+pin access  every row cell at every site and flip on the platform's and the
+            kit tech LEF's tracks, each pin reached by OpenROAD
 models      the CI_N to CO rise of relay_fa_tg and the CI to CO rise of
             relay_fa_dom in the typical Liberty against decks written apart
-            from the characteriser, and the keeper fight, keeper hold,
-            precharge and charge-sharing benches on the extracted netlists
+            from the characteriser, the keeper fight, keeper hold,
+            precharge and charge-sharing benches on the extracted netlists,
+            and the driven-path errors behind a kit inverter
 drc         the four cells
 abutment    the four cells side by side in rows, and with the kit's cells
 lvs         the four cells, devices and ports
@@ -42,7 +47,9 @@ liberty     both libraries read by OpenSTA and Yosys, against the other views
 arcs        delays, slews, capacitance, leakage and energy of both libraries
             against fresh ngspice runs
 spec        the mobility ratio and the keeper shares, recorded
-routed      the block in ``flow/block/``, placed and routed by OpenROAD
+routed      the block in ``flow/block/``, placed and routed by OpenROAD on
+            the platform's tracks, and again to detailed route on the kit
+            tech LEF's tracks
 density     the kit's density deck on the routed block, which must take the
             die's area for the chip
 rebuilt     the committed views and libraries against the rebuilt ones
@@ -360,8 +367,22 @@ design review.
        on most sites, and the block passed only on tracks moved to suit the
        cell.
      - high
-     - ROUTING_FIX
-     - ROUTING_RUN
+     - Fixed. Each of relay_swap2's A and X bars carries a Metal1 tab 0.16 um
+       wide under each wire track, out to the rail spacing, so that the
+       router reaches the pin off its tracks at both wire positions. Both
+       bars carry the same tabs, so the two crossing wires stay mirror
+       images. The routed block uses the platform's own tracks, and
+       ``flow/block/make_tracks.tcl`` is gone. The datasheets count the
+       vertical Metal2 tracks that can cross each cell.
+     - ``make pin-access`` places every row cell at every site and row
+       offset of a track period in all four flips on both track sets, and
+       finds an access point for every pin; on the untabbed relay_swap2
+       only 1 of 8 platform placements and none on the kit's tracks passed.
+       ``make block`` routes the block on the platform's tracks for
+       sign-off's ``routed`` check, and ``make block-kit`` routes it on the
+       kit tech LEF's tracks to detailed route with no violation. One run
+       does not cover the other, since the two track sets meet a pin at
+       different x.
    * - U2
      - Yosys, given the kit's and the relay libraries together, mapped every
        mux of a small design to relay_swap2, whose output is a bare
