@@ -44,6 +44,8 @@ def characterise_command(arguments) -> int:
             return fail(f"characterise: unknown corner {corner}; corners are {', '.join(spice.CORNERS)}")
     if arguments.workers < 1:
         return fail("characterise: --workers takes a whole number from 1")
+
+    # Find the kit before any worker starts
     spice.pdk_root()
     characterise.characterise(names, arguments.corners, arguments.workers, Path(arguments.out))
     return 0
@@ -65,7 +67,7 @@ def main(argv: list[str] | None = None) -> int:
     characterise_parser.set_defaults(handler=characterise_command)
     arguments = parser.parse_args(argv)
 
-    # Report a user's mistake in one line; a fault of the code keeps its traceback
+    # Report a failed command in one line, as its user meets it
     try:
         if getattr(arguments, "workers", 0) is None:
             from relay.characterise import default_workers
