@@ -578,7 +578,7 @@ def test_pin_access_reaches_the_swap2_on_the_kit_tracks(tmp_path, built):
 
 
 def test_route_check_takes_the_platform_tracks():
-    script = "/opt/orfs/flow/platforms/ihp-sg13g2/make_tracks.tcl"
+    script = "flow_home/platforms/ihp-sg13g2/make_tracks.tcl"
     print(route_check.check(CASES / "route_floorplan_platform.txt", Path(script)))
     with pytest.raises(ValueError, match="not"):
         route_check.check(CASES / "route_floorplan_platform.txt", ROOT / "flow" / "block" / "kit_tracks.tcl")
@@ -591,7 +591,7 @@ def test_route_check_wants_one_track_script(case):
 
 
 def test_route_check_passes_a_clean_route_and_fails_one_violation():
-    script = Path("/opt/orfs/flow/platforms/ihp-sg13g2/make_tracks.tcl")
+    script = Path("flow_home/platforms/ihp-sg13g2/make_tracks.tcl")
     floorplan = CASES / "route_floorplan_platform.txt"
     print(route_check.check(floorplan, script, CASES / "route_clean.json"))
     with pytest.raises(ValueError, match="left 1 violations"):

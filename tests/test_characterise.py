@@ -836,7 +836,7 @@ def test_look_up_at_points_between_and_beyond():
              ((0.05, 0.01), 0.09), ((0.35, 0.035), 0.275)]
     for (slew, load), expected in cases:
         found = look_up(table, slew, load)
-        print(f"  slew {slew}, load {load}: {found:.6f}, by hand {expected:.6f}")
+        print(f"  slew {slew}, load {load}: {found:.6f}, expected {expected:.6f}")
         assert found == pytest.approx(expected, abs=1e-12)
 
 
@@ -845,7 +845,7 @@ def test_look_up_between_inner_points():
 
     table = Table((1.0, 2.0, 4.0), (10.0, 20.0, 40.0), ((1.0, 2.0, 4.0), (2.0, 3.0, 5.0), (4.0, 6.0, 9.0)))
     found = look_up(table, 3.0, 30.0)
-    print(f"  midway in the last cell: {found}, by hand {(3.0 + 5.0 + 6.0 + 9.0) / 4}")
+    print(f"  midway in the last cell: {found}, expected {(3.0 + 5.0 + 6.0 + 9.0) / 4}")
     assert found == pytest.approx((3.0 + 5.0 + 6.0 + 9.0) / 4)
 
 
@@ -899,7 +899,7 @@ def test_path_sum_by_hand():
     # Driver at slew 0.2 ns and the pin's 0.01 pF: rise 0.12 ns with a 0.06 ns slew; the
     # cell's fall at 0.06 ns and 0.1 pF is a tenth of the way from 0.30 to 0.40 ns
     found = driven.path_sum(driver, cell, "A", "rise", "fall", 0.2e-9, 0.1e-12)
-    print(f"  path {found['path'] * 1e9:.4f} ns, by hand 0.43 ns")
+    print(f"  path {found['path'] * 1e9:.4f} ns, expected 0.43 ns")
     assert found["driver"] == pytest.approx(0.12e-9)
     assert found["pin_slew"] == pytest.approx(0.06e-9)
     assert found["path"] == pytest.approx(0.43e-9)
