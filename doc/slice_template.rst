@@ -286,19 +286,23 @@ Bit pitch and latch-up
 ====================  ==========  ============================================
 name                  value (um)  meaning
 ====================  ==========  ============================================
-``FULL_ADDER_WIDTH``  13.44       width target of both full adders, 28 sites
+``FULL_ADDER_WIDTH``  13.44       width of relay_fa_tg, 28 sites
+relay_fa_dom          19.20       width of relay_fa_dom, 40 sites
 ``SWAP2_WIDTH``       4.80        width of relay_swap2, 10 sites
 ``TAP_WIDTH``         0.96        width of relay_tap, 2 sites
-bit pitch             19.20       full adder plus relay_swap2 plus relay_tap,
-                                  40 sites
+bit pitch             24.96       the wider full adder plus relay_swap2 plus
+                                  relay_tap, 52 sites
 ``LATCHUP_DISTANCE``  20.0        farthest that P+ Activ in NWell may lie from
                                   an NWell tie (rule LU.a)
 ``PITCH_LIMIT``       40.0        largest slice pitch that meets rule LU.a
 ====================  ==========  ============================================
 
-``relay.template.bit_pitch`` adds the three widths. Both full adders are padded
-to the one width target, so that mixed and all-Domino chains of equal length
-have carry wires of equal length.
+``relay.template.bit_pitch`` adds the three widths. relay_fa_dom came out wider
+than the 13.44 um target, because its long keepers and its two clocked sections
+need 43 columns, so the bit pitch follows it. Both full adders are padded to
+the one width in a chain, so that mixed and all-Domino chains of equal length
+have carry wires of equal length. The tiler will pad the slice of relay_fa_tg,
+and ``signoff/pending`` lists that until it does.
 
 Rule LU.a allows no P+ Activ in NWell farther than 20 um from an NWell tie.
 With a relay_tap in every slice, no point of a chain is more than half a pitch
