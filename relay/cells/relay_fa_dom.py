@@ -3,8 +3,9 @@
 from dataclasses import dataclass
 
 from relay import sizing, template
-from relay.layout import GATE_LOWER, GATE_MIDDLE, GATE_UPPER, Canvas, Strip
-from relay.views import Circuit, Device, Port
+from relay.layout import (EDGE_MARGIN, GATE_LOWER, GATE_MIDDLE, GATE_UPPER, VIA, VIA_METAL, Canvas, Strip,
+                          column_positions)
+from relay.views import Circuit, Device, Port, rst_table
 
 NAME = "relay_fa_dom"
 LAYOUT_PATH = "PDKMaster"
@@ -202,8 +203,6 @@ MIN_TRACK_LENGTH = 0.76
 
 def width(evaluation: float = EVALUATION_WIDTH) -> float:
     """The cell's width: its columns and edge margins, rounded up to whole sites."""
-    from relay.layout import EDGE_MARGIN, column_positions
-
     size = sizes(evaluation)
     lengths = {CARRY_KEEPER_COLUMN: size.keeper_length, SUM_KEEPER_COLUMN: size.sum_keeper_length}
     needed = column_positions(COLUMNS, lengths)[-1] + EDGE_MARGIN
@@ -216,8 +215,6 @@ WIDTH = width()
 
 def layout(evaluation: float = EVALUATION_WIDTH) -> Canvas:
     """Draw the adder as one strip of columns, wired by Metal1 stubs and Metal2 tracks."""
-    from relay.layout import VIA, VIA_METAL
-
     cell = circuit(evaluation)
     size = sizes(evaluation)
     canvas = Canvas(cell, width(evaluation))
@@ -299,8 +296,6 @@ def layout(evaluation: float = EVALUATION_WIDTH) -> Canvas:
 
 def datasheet_sections() -> list[str]:
     """The sizing rules and their widths, and the rules of use, for the datasheet."""
-    from relay.views import rst_table
-
     size = sizes()
     rows = [
         ["N_CI, N_PROP_A, N_PROP_B", "W1, the thesis's cw1 scaled to the kit's minimum", f"{size.evaluation:.2f}", "0.13"],
@@ -348,8 +343,6 @@ def datasheet_sections() -> list[str]:
 
 def usage_section() -> list[str]:
     """The clocking rules, the loads the outputs see in a chain, and the margins of the dynamic nodes."""
-    from relay.views import rst_table
-
     phases = [
         ["precharge", "low", "low", "A and B are set, and CI is low"],
         ["carry evaluation", "high", "low", "A and B hold, CI may rise once, and nothing falls"],

@@ -59,6 +59,13 @@ class Window:
     end: float
 
 
+def output_loads(outputs: list[str], swept: str, side_loads: dict[str, float] | None) -> list[str]:
+    """Capacitor lines: the swept output takes the deck's cload, every other its side load,
+    or cload too where outputs are loaded alike."""
+    return [f"C{name} {name} 0 {{cload}}" if side_loads is None or name == swept
+            else f"C{name} {name} 0 {side_loads[name]:.6e}" for name in outputs]
+
+
 def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[str],
              outputs: list[str], slew: float, loads: list[float],
              side_loads: dict[str, float] | None = None, raised_slew: float = 0.0) -> tuple[str, list[Window]]:
@@ -84,11 +91,7 @@ def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[st
             lines.append(f"V{name} {name} 0 PWL(0 0 {START:.6e} 0 {START + raised_ramp:.6e} {{vdd}})")
         elif name != arc.related:
             lines.append(f"V{name} {name} 0 {{level_{name}*vdd}}")
-    for name in outputs:
-        if side_loads is None or name == arc.pin:
-            lines.append(f"C{name} {name} 0 {{cload}}")
-        else:
-            lines.append(f"C{name} {name} 0 {side_loads[name]:.6e}")
+    lines += output_loads(outputs, arc.pin, side_loads)
     lines.append(f"V{arc.related} {arc.related} 0 PWL(0 0 {{t_rise}} 0 {{t_rise+ramp}} {{vdd}} "
                  f"{{t_fall}} {{vdd}} {{t_fall+ramp}} 0)")
 

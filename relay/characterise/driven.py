@@ -14,7 +14,7 @@ from relay import cells, spice
 from relay.characterise import liberty
 from relay.characterise.arcs import Arc
 from relay.characterise.deck import (DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER, START, STEP, hold_time, max_step,
-                                     ports_of, ramp_time)
+                                     output_loads, ports_of, ramp_time)
 
 GENERATOR = "python -m relay.characterise.driven"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
@@ -214,11 +214,7 @@ def driven_deck(cell: str, netlist: Path, corner: spice.Corner, arc: Arc, inputs
              f"Vdrive drive 0 PWL(0 0 {START:.6e} 0 {START + ramp:.6e} {{vdd}} "
              f"{{t_fall}} {{vdd}} {{t_fall+{ramp:.6e}}} 0)"]
     lines += [f"V{name} {name} 0 {{level_{name}*vdd}}" for name in inputs if name != arc.related]
-    for name in outputs:
-        if side_loads is None or name == arc.pin:
-            lines.append(f"C{name} {name} 0 {{cload}}")
-        else:
-            lines.append(f"C{name} {name} 0 {side_loads[name]:.6e}")
+    lines += output_loads(outputs, arc.pin, side_loads)
     middle = DELAY_THRESHOLD * corner.vdd
     controls = []
     for load_index, load in enumerate(loads):
