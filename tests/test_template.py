@@ -64,3 +64,15 @@ def test_tracks_stay_clear_of_the_rails():
     half = template.RAIL_WIDTH / 2
     assert template.TRACK_BOTTOM - half >= 0.21
     assert template.ROW_HEIGHT - half - template.TRACK_TOP >= 0.21
+
+
+def test_long_gate_column_moves_its_neighbours_out_by_half_its_extra_length():
+    from relay.layout import COLUMN_PITCH, EDGE_MARGIN, column_positions
+
+    plain = column_positions("tgt")
+    long = column_positions("tgt", {1: template.GATE_LENGTH + 0.5})
+    print(plain, long)
+    assert plain == pytest.approx([EDGE_MARGIN, EDGE_MARGIN + COLUMN_PITCH, EDGE_MARGIN + 2 * COLUMN_PITCH])
+    assert long[1] - long[0] == pytest.approx(COLUMN_PITCH + 0.25)
+    assert long[2] - long[1] == pytest.approx(COLUMN_PITCH + 0.25)
+
