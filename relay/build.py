@@ -63,7 +63,7 @@ def build(name: str, out: Path) -> dict[str, Path]:
     figures = characterised(circuit.name)
     delays = figures["tt"]["delays"] if figures and circuit.function else None
     source = f"{GENERATOR} {circuit.name}" + (f", delays from lib/{LIBERTY['tt'].name}" if delays else "")
-    views.write_verilog(circuit, paths["v"], source, delays)
+    views.write_verilog(circuit, paths["v"], source, delays, getattr(module, "SEQUENTIAL", None))
     views.write_datasheet(module, circuit, paths["rst"], figures, FIGURE_SOURCE,
                           views.pin_layers(paths["gds"], circuit), driven(circuit.name), paths["gds"])
 

@@ -85,8 +85,13 @@ def write_cdl(circuit: Circuit, path: Path, generator: str) -> None:
 
 
 def write_verilog(circuit: Circuit, path: Path, generator: str,
-                  delays: dict[tuple[str, str], tuple[float | None, float | None]] | None = None) -> None:
-    """Write a functional Verilog model, with path delays in ns where the Liberty gives them."""
+                  delays: dict[tuple[str, str], tuple[float | None, float | None]] | None = None,
+                  sequential: dict | None = None) -> None:
+    """Write a functional Verilog model, with path delays in ns where the Liberty gives them.
+
+    A flip-flop (sequential names its clock, data, state and outputs) stores its data on the
+    clock's rising edge, and its outputs follow the state or its complement.
+    """
     signals = [port for port in circuit.ports if port.name not in SUPPLIES]
     lines = [
         f"// {circuit.name}: functional model written by {generator}",
@@ -97,14 +102,26 @@ def write_verilog(circuit: Circuit, path: Path, generator: str,
     for port in signals:
         keyword = {"input": "input", "output": "output", "inout": "inout"}[port.direction]
         lines.append(f"  {keyword} {port.name};")
-    for output, expression in circuit.function.items():
-        lines.append(f"  assign {output} = {expression};")
+    senses = {}
+    if sequential:
+        state, inverted = sequential["state"]
+        lines += [f"  reg {state};", f"  always @(posedge {sequential['clock']}) {state} <= {sequential['data']};"]
+        for output, held in sequential["outputs"].items():
+            lines.append(f"  assign {output} = {state if held == state else '~' + state};")
+            senses[output] = "+" if held == state else "-"
+    else:
+        for output, expression in circuit.function.items():
+            lines.append(f"  assign {output} = {expression};")
     if delays:
         lines.append("  specify")
         for (related, pin), (rise, fall) in sorted(delays.items()):
             # Give an arc that moves its output one way only that edge's delay in both places
             rise, fall = (rise if rise is not None else fall), (fall if fall is not None else rise)
-            lines.append(f"    ({related} => {pin}) = ({rise:.4f}, {fall:.4f});")
+            if sequential and related == sequential["clock"]:
+                path_text = f"posedge {related} => ({pin} {senses[pin]}: {sequential['data']})"
+            else:
+                path_text = f"{related} => {pin}"
+            lines.append(f"    ({path_text}) = ({rise:.4f}, {fall:.4f});")
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine"]
     path.write_text("\n".join(lines) + "\n")
@@ -356,8 +373,23 @@ def rst_table(header: list[str], rows: list[list[str]]) -> list[str]:
     return lines
 
 
+def state_table(module, circuit: Circuit) -> list[str]:
+    """Tabulate a flip-flop's outputs after each clock edge, and while the clock rests."""
+    sequential = module.SEQUENTIAL
+    clock, data = sequential["clock"], sequential["data"]
+    outputs = list(sequential["outputs"])
+    rows = []
+    for level in (0, 1):
+        result = module.behaviour(**{data: level})
+        rows.append(["rise", str(level)] + [str(result[name]) for name in outputs])
+    rows.append(["0, 1 or fall", "any"] + ["held"] * len(outputs))
+    return rst_table([clock, data] + outputs, rows)
+
+
 def function_table(module, circuit: Circuit) -> list[str]:
     """Tabulate a cell's behaviour over every input vector."""
+    if hasattr(module, "SEQUENTIAL"):
+        return state_table(module, circuit)
     inputs = [port.name for port in circuit.ports if port.direction == "input"]
     outputs = list(circuit.function)
     rows = []

@@ -224,7 +224,7 @@ def _delays(found, row: int, column: int) -> dict[tuple[str, str], tuple[float |
     delays = {}
     for pin in found.get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            if not str(timing["timing_type"]).startswith("combinational"):
+            if not str(timing["timing_type"]).startswith(("combinational", "rising_edge")):
                 continue
             related = str(timing["related_pin"]).strip('"')
             edges = []
@@ -270,7 +270,7 @@ def _constraints(found, row: int = 1, column: int = 1) -> dict[tuple[str, str, s
     for pin in found.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             kind = str(timing["timing_type"])
-            if kind.startswith("combinational"):
+            if kind.startswith(("combinational", "rising_edge")):
                 continue
             for edge in ("rise_constraint", "fall_constraint"):
                 for table in timing.get_groups(edge):
