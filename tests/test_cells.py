@@ -104,7 +104,7 @@ def test_generator_that_writes_no_layout_fails(monkeypatch, tmp_path):
 
 
 def test_generator_that_writes_an_empty_view_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(views, "write_verilog", lambda circuit, path, generator, delays=None: path.write_text(""))
+    monkeypatch.setattr(views, "write_verilog", lambda circuit, path, generator, delays=None, sequential=None: path.write_text(""))
     with pytest.raises(RuntimeError, match="wrote no"):
         build.build("relay_tap", tmp_path)
 
