@@ -10,6 +10,9 @@ SUMMARY = ("Challenge register bit: a positive-edge D flip-flop with Q and Q_N, 
 LIBERTY_FUNCTION = {"Q": "IQ", "Q_N": "IQN"}
 # The flip-flop's state and the pins that the characteriser clocks and constrains
 SEQUENTIAL = {"clock": "CLK", "data": "D", "state": ("IQ", "IQN"), "outputs": {"Q": "IQ", "Q_N": "IQN"}}
+# Runs a corner: leakage, one a clock arc and slew, one for the input capacitances, and one a
+# point of each 4 by 4 setup and hold table
+CHARACTERISATION_RUNS = 48
 
 # Sizes: the storage loops at the minimum, the outputs wider, since Q drives the
 # challenge tracks of a crossover pair and the next bit's D

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from relay import cells, spice
-from relay.characterise import liberty, setup
+from relay.characterise import flop, liberty, setup
 from relay.characterise.arcs import Arc, find_arcs, late_cases, sequenced_arcs
 from relay.characterise.deck import arc_deck, capacitance_deck, ports_of, read_arc, read_capacitance, ramp_time
 from relay.template import ROW_HEIGHT
@@ -31,6 +31,8 @@ class Job:
     cases: tuple[int, ...] = ()
     point: tuple[int, int] = (0, 0)
     bracket: tuple[float, float] = (0.0, 0.0)
+    check: str = ""
+    brackets: tuple[tuple[str, tuple[float, float]], ...] = ()
 
     def chosen(self) -> Arc:
         """The arc with only the side states that this run simulates."""
@@ -42,6 +44,8 @@ class Job:
             return "leakage"
         if self.kind == "setup":
             return f"setup_{self.point[0]}_{self.point[1]}"
+        if self.kind == "constraint":
+            return f"{self.check}_{self.point[0]}_{self.point[1]}"
         if self.kind == "capacitance":
             return "capacitance"
         return f"{self.arc.name}_slew{self.slew}"
@@ -58,10 +62,13 @@ def cell_arcs(name: str) -> list[Arc]:
 
 
 def module_arcs(module) -> list[Arc]:
-    """Arcs from the cell's stated runs if it is clocked, else from its behaviour."""
+    """Arcs from the clock of a flip-flop, from the cell's stated runs if it is a Domino cell,
+    else from its behaviour."""
     inputs, outputs = interface(module.circuit())
     if not outputs:
         return []
+    if hasattr(module, "SEQUENTIAL"):
+        return flop.clock_arcs(module.SEQUENTIAL, outputs)
     if hasattr(module, "CHARACTERISATION_ARCS"):
         return sequenced_arcs(module.behaviour, inputs, outputs, module.CHARACTERISATION_ARCS)
     return find_arcs(module.behaviour, inputs, outputs)
@@ -84,10 +91,21 @@ def setup_cases(module):
     return late_cases(module.behaviour, inputs, stated["pin"], stated["related"], stated["held"], stated["output"])
 
 
+def capacitance_pins(module) -> tuple[str, ...]:
+    """Inputs whose capacitance has a run of its own: a Domino cell's, set in precharge, and
+    every input of a flip-flop, whose data has no arc."""
+    if hasattr(module, "SEQUENTIAL"):
+        return tuple(interface(module.circuit())[0])
+    return tuple(getattr(module, "PRECHARGE_INPUTS", ()))
+
+
 def needed_runs(module) -> int:
-    """Runs a corner: leakage, one an arc and slew, one for the inputs set in precharge, and
-    one a point of the setup table."""
+    """Runs a corner: leakage, one an arc and slew, one for the inputs measured apart, and
+    one a point of each setup and hold table."""
     slews, _ = liberty.kit_indices()
+    if hasattr(module, "SEQUENTIAL"):
+        points = len(liberty.kit_constraint_indices()) ** 2
+        return 1 + len(module_arcs(module)) * len(slews) + 1 + len(flop.CHECKS) * points
     constraint_slews = liberty.kit_constraint_indices() if setup_cases(module) else []
     precharged = 1 if getattr(module, "PRECHARGE_INPUTS", ()) else 0
     return 1 + len(module_arcs(module)) * len(slews) + precharged + len(constraint_slews) ** 2
@@ -108,8 +126,13 @@ def plan(names: list[str], corners: list[str]) -> list[Job]:
         check_runs(name, needed_runs(module), module.CHARACTERISATION_RUNS)
         for corner in corners:
             jobs.append(Job(name, corner, "leakage"))
-            if getattr(module, "PRECHARGE_INPUTS", ()):
+            if capacitance_pins(module):
                 jobs.append(Job(name, corner, "capacitance"))
+            if hasattr(module, "SEQUENTIAL"):
+                # Take every slew at once, since a clock arc has only the data's two levels
+                jobs += [Job(name, corner, "clock", arc, slew, tuple(range(len(arc.cases))))
+                         for arc in arcs for slew in range(len(slews))]
+                continue
             jobs += [Job(name, corner, "arc", arc, slew, tuple(range(len(arc.cases)))) for arc in arcs for slew in ends]
     return jobs
 
@@ -190,9 +213,10 @@ def run_job(job: Job) -> dict:
         return {"job": job, "seconds": result.seconds, "leakage": leakage}
     slews, loads = liberty.kit_indices()
     if job.kind == "capacitance":
-        pins = tuple(module.PRECHARGE_INPUTS)
+        pins = capacitance_pins(module)
+        held = side_loads(module) or {name: loads[0] * liberty.CAPACITANCE for name in outputs}
         deck = capacitance_deck(job.cell, netlist(job.cell), corner, pins, inputs, outputs,
-                                slews[0] * liberty.TIME, side_loads(module))
+                                slews[0] * liberty.TIME, held)
         result = spice.run(deck, folder)
         return {"job": job, "seconds": result.seconds,
                 "capacitance": read_capacitance(result.values, pins, corner.vdd)}
@@ -207,6 +231,22 @@ def run_job(job: Job) -> dict:
                                 slews[0] * liberty.TIME, point, side_loads(module))
         result = spice.run(deck, folder)
         return {"job": job, "seconds": result.seconds, "setup": setup.read_setup(result.values, cases)}
+    if job.kind == "constraint":
+        constraint_slews = liberty.kit_constraint_indices()
+        point = flop.Point(constraint_slews[job.point[0]] * liberty.TIME,
+                           constraint_slews[job.point[1]] * liberty.TIME, dict(job.brackets))
+        judged = next(pin for pin, held in module.SEQUENTIAL["outputs"].items()
+                      if held == module.SEQUENTIAL["state"][0])
+        deck = flop.constraint_deck(job.cell, netlist(job.cell), corner, job.check, module.SEQUENTIAL, judged,
+                                    inputs, outputs, slews[0] * liberty.TIME, point, loads[0] * liberty.CAPACITANCE)
+        result = spice.run(deck, folder)
+        return {"job": job, "seconds": result.seconds, "constraint": flop.read_constraint(result.values, job.check)}
+    if job.kind == "clock":
+        deck, windows = flop.clock_deck(job.cell, netlist(job.cell), corner, job.chosen(), module.SEQUENTIAL,
+                                        inputs, outputs, slews[job.slew] * liberty.TIME,
+                                        [load * liberty.CAPACITANCE for load in loads], slews[0] * liberty.TIME)
+        result = spice.run(deck, folder)
+        return {"job": job, "seconds": result.seconds, "figures": read_arc(result.values, windows)}
     deck, windows = arc_deck(job.cell, netlist(job.cell), corner, job.chosen(), inputs, outputs,
                              slews[job.slew] * liberty.TIME, [load * liberty.CAPACITANCE for load in loads],
                              side_loads(module), slews[0] * liberty.TIME)
@@ -241,6 +281,35 @@ def setup_wave(names: list[str], corners: list[str], wave: int, done: list[dict]
                               - ramp_time(constraint_slews[changed - 1] * liberty.TIME))
                     bracket = setup.neighbour_bracket(found[(name, corner, neighbour)], change)
                 jobs.append(Job(name, corner, "setup", point=(row, column), bracket=bracket))
+    return jobs
+
+
+def constraint_wave(names: list[str], corners: list[str], wave: int, done: list[dict]) -> list[Job]:
+    """List the setup and hold points of a flip-flop's tables in one wave, bracketed as the
+    Domino setup's are, each data edge from its own neighbour."""
+    constraint_slews = liberty.kit_constraint_indices()
+    found = {(item["job"].cell, item["job"].corner, item["job"].check, item["job"].point): item["constraint"]
+             for item in done if item["job"].kind == "constraint"}
+    jobs = []
+    for name in names:
+        if not hasattr(cells.generator(name), "SEQUENTIAL"):
+            continue
+        for corner in corners:
+            for check in flop.CHECKS:
+                for row in range(len(constraint_slews)):
+                    column = wave - row
+                    if not 0 <= column < len(constraint_slews):
+                        continue
+                    if (row, column) == (0, 0):
+                        brackets = tuple((edge, flop.FIRST_BRACKETS[check]) for edge in flop.EDGES)
+                    else:
+                        neighbour, changed = ((row - 1, 0), row) if column == 0 else ((row, column - 1), column)
+                        change = (ramp_time(constraint_slews[changed] * liberty.TIME)
+                                  - ramp_time(constraint_slews[changed - 1] * liberty.TIME))
+                        before = found[(name, corner, check, neighbour)]
+                        brackets = tuple((edge, setup.neighbour_bracket(before[edge]["value"], change))
+                                         for edge in flop.EDGES)
+                    jobs.append(Job(name, corner, "constraint", point=(row, column), check=check, brackets=brackets))
     return jobs
 
 
@@ -345,12 +414,14 @@ def build_cell(name: str, corner: spice.Corner, done: list[dict], loads: list[fl
     results: dict[str, dict[int, tuple[Arc, dict]]] = {}
     for item in done:
         job = item["job"]
-        if job.kind == "arc":
+        if job.kind in ("arc", "clock"):
             results.setdefault(job.arc.name, {})[job.slew] = (job.chosen(), item["figures"])
     sides = side_loads(module)
     cell = {"name": name, "area": module.WIDTH * ROW_HEIGHT, "leakage": leakage,
             "inputs": {}, "outputs": {}, "dont_use": getattr(module, "DONT_USE", False),
             "side_loads": getattr(module, "SIDE_LOADS", None), "constraints": {}}
+    if hasattr(module, "SEQUENTIAL"):
+        return flop_cell(module, cell, arcs, results, done, loads, corner.vdd)
     if outputs:
         precharged = next((item["capacitance"] for item in done if item["job"].kind == "capacitance"), {})
         cell["inputs"] = {pin: precharged[pin] if pin in precharged
@@ -369,6 +440,32 @@ def build_cell(name: str, corner: spice.Corner, done: list[dict], loads: list[fl
         rows = [[found[(row, column)] for column in range(size)] for row in range(size)]
         cell["constraints"][stated["pin"]] = [{"related": stated["related"], "type": "setup_rising",
                                                "tables": {"rise_constraint": rows}}]
+    return cell
+
+
+def flop_cell(module, cell: dict, arcs: list[Arc], results: dict, done: list[dict], loads: list[float],
+              vdd: float) -> dict:
+    """Gather a flip-flop's clock arcs, input capacitances and setup and hold tables."""
+    sequential = module.SEQUENTIAL
+    behaviour = flop.edge_behaviour(sequential)
+    cell["inputs"] = next(item["capacitance"] for item in done if item["job"].kind == "capacitance")
+    cell["flop"] = sequential
+    for pin in sequential["outputs"]:
+        cell["outputs"][pin] = {
+            "function": module.LIBERTY_FUNCTION[pin],
+            "arcs": [{"related": arc.related, "sense": arc.sense, "type": "rising_edge",
+                      "tables": arc_tables(behaviour, results[arc.name], loads, vdd)}
+                     for arc in arcs if arc.pin == pin],
+        }
+    size = len(liberty.kit_constraint_indices())
+    constraints = []
+    for check in flop.CHECKS:
+        found = {item["job"].point: item["constraint"] for item in done
+                 if item["job"].kind == "constraint" and item["job"].check == check}
+        tables = {f"{edge}_constraint": [[found[(row, column)][edge]["value"] for column in range(size)]
+                                         for row in range(size)] for edge in flop.EDGES}
+        constraints.append({"related": sequential["clock"], "type": flop.TIMING_TYPES[check], "tables": tables})
+    cell["constraints"] = {sequential["data"]: constraints}
     return cell
 
 
@@ -396,6 +493,17 @@ def characterise(names: list[str], corners: list[str], workers: int, out: Path) 
                 print(f"  {job.corner} {job.cell} {job.name}: {found['setup'] * 1e12:.1f} ps "
                       f"(bracket {found['width'] * 1e12:.1f} ps, side state {found['state']}): "
                       f"{item['seconds']:.1f} s", flush=True)
+            wave += 1
+
+        # Search the setup and hold tables of the flip-flops alike
+        wave = 0
+        while jobs := constraint_wave(names, corners, wave, done):
+            print(f"relay characterise: setup and hold wave {wave}, {len(jobs)} ngspice runs", flush=True)
+            for item in pool.map(run_job, jobs):
+                done.append(item)
+                job, found = item["job"], item["constraint"]
+                each = ", ".join(f"data {edge} {found[edge]['value'] * 1e12:.1f} ps" for edge in flop.EDGES)
+                print(f"  {job.corner} {job.cell} {job.name}: {each}: {item['seconds']:.1f} s", flush=True)
             wave += 1
 
     # Report runs and core-seconds of every cell

@@ -98,6 +98,7 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
     or the tables of one output edge only. A cell may also give dont_use, side_loads
     {pin: ((what, farads), ...)} and constraints {pin: [{related, type, tables}]}, whose
     tables (seconds) run over constraint_slews for the pin (rows) and the related clock.
+    A flip-flop also gives flop (its clock, data and state names), and its arcs a type.
     """
     name = corner.library
     constrained = any(cell.get("constraints") for cell in cells)
@@ -171,9 +172,18 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
             if when != "1":
                 lines += ["    leakage_power () {", f'      when : "{when}";',
                           f"      value : {watts / LEAKAGE:.6g};", "    }"]
+        sequential = cell.get("flop")
+        if sequential:
+            state, inverted = sequential["state"]
+            lines += [f"    ff ({state},{inverted}) {{", f'      clocked_on : "{sequential["clock"]}";',
+                      f'      next_state : "{sequential["data"]}";', "    }"]
         for pin, farads in cell["inputs"].items():
-            lines += [f"    pin ({pin}) {{", '      direction : "input";',
-                      f"      capacitance : {farads / CAPACITANCE:.6g};",
+            lines += [f"    pin ({pin}) {{", '      direction : "input";']
+            if sequential and pin == sequential["clock"]:
+                lines.append("      clock : true;")
+            elif sequential and pin == sequential["data"]:
+                lines.append('      nextstate_type : "data";')
+            lines += [f"      capacitance : {farads / CAPACITANCE:.6g};",
                       f"      max_transition : {slews[-1]:.6g};"]
             for constraint in cell.get("constraints", {}).get(pin, []):
                 lines += ["      timing () {", f'        related_pin : "{constraint["related"]}";',
@@ -190,7 +200,8 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
             for arc in output["arcs"]:
                 tables = arc["tables"]
                 lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
-                          f"        timing_sense : {arc['sense']};", f"        timing_type : {_timing_type(tables)};"]
+                          f"        timing_sense : {arc['sense']};",
+                          f"        timing_type : {arc.get('type') or _timing_type(tables)};"]
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     if kind not in tables:
                         continue
