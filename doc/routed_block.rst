@@ -11,14 +11,18 @@ now. The block grows with every new row cell.
 The design
 ----------
 
-``relay_block`` holds four bits. Kit flip-flops register A, B, a challenge bit
-for each bit and the carry in. Each relay_fa_tg adds its bit, and a
-relay_swap2 passes either the adder's carry or, with the challenge bit set,
-the carry into the bit. A kit inverter turns each crossover's output into the
+``relay_block`` holds four bits. Kit flip-flops register A, B and the carry
+in, and a chain of four relay_srbit shifts the challenge in, one bit a clock.
+Each relay_fa_tg adds its bit, and a relay_swap2 passes either the adder's
+carry or, with its challenge bit set, the carry into the bit. A kit inverter turns each crossover's output into the
 complemented carry of the next adder. A relay_fa_dom stage then adds bit 0 of
 A and B to the last carry, with its carry and sum clocks taken from two
-registered ports, so that the block holds every drawn row cell. The sums, the
-last carry and the Domino stage's outputs are registered again. OpenROAD's
+registered ports. A pair of relay_arb, each G wired to the other's GX by the
+router, decides whether the last carry of the chain or the Domino stage's CO
+rose first, so that the block holds every drawn row cell. The sums, the last
+carry, the Domino stage's outputs and the arbiter's outputs are registered
+again. The router draws this pair as it likes. The mirrored pair that the race
+track uses is the array cell relay_arb_pair. OpenROAD's
 tapcell places relay_tap.
 
 ================  =========  =============================================
@@ -27,13 +31,14 @@ port              direction  meaning
 ``clk``           input      clock of every register
 ``rst_n``         input      asynchronous reset, active low
 ``a``, ``b``      input      the two 4-bit operands
-``challenge``     input      one crossover select a bit
+``challenge_in``  input      serial challenge, shifted in on ``clk``
 ``carry_in``      input      carry into bit 0
 ``evaluate``      input      carry clock CLK of the Domino stage
 ``evaluate_sum``  input      sum clock CLKS of the Domino stage
 ``sum``           output     registered 4-bit sum
 ``carry_out``     output     registered carry out of bit 3
 ``domino``        output     registered CO, CO_N and S of the Domino stage
+``winner``        output     registered Q of each side of the arbiter pair
 ================  =========  =============================================
 
 Running it

@@ -3,7 +3,7 @@
 # Repository paths
 BLOCK_HOME := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RELAY_HOME := $(abspath $(BLOCK_HOME)/../..)
-RELAY_CELLS := relay_fa_dom relay_fa_tg relay_swap2 relay_tap
+RELAY_CELLS := relay_fa_dom relay_fa_tg relay_swap2 relay_arb relay_srbit relay_tap
 
 # Design
 export DESIGN_NAME = relay_block

@@ -3,25 +3,28 @@
 // Four bits of relay_fa_tg and relay_swap2 between kit registers. Each
 // crossover passes its adder's carry, or with its challenge bit set the carry
 // into the bit, and a kit inverter feeds the complement to the next adder.
-// A relay_fa_dom stage takes the last carry, with its carry and sum clocks
-// from registered ports. OpenROAD's tapcell adds relay_tap.
+// The challenge bits shift in through a chain of relay_srbit. A relay_fa_dom
+// stage takes the last carry, with its carry and sum clocks from registered
+// ports, and a relay_arb pair decides whether the chain's carry or the Domino
+// stage's carry rose first. OpenROAD's tapcell adds relay_tap.
 module relay_block (
   input  wire       clk,
   input  wire       rst_n,
   input  wire [3:0] a,
   input  wire [3:0] b,
-  input  wire [3:0] challenge,
+  input  wire       challenge_in,
   input  wire       carry_in,
   input  wire       evaluate,
   input  wire       evaluate_sum,
   output reg  [3:0] sum,
   output reg        carry_out,
-  output reg  [2:0] domino
+  output reg  [2:0] domino,
+  output reg  [1:0] winner
 );
 
   reg  [3:0] a_q;
   reg  [3:0] b_q;
-  reg  [3:0] challenge_q;
+  wire [3:0] challenge_q;
   reg        carry_in_q;
   reg        evaluate_q;
   reg        evaluate_sum_q;
@@ -33,25 +36,31 @@ module relay_block (
   wire       domino_carry;
   wire       domino_carry_n;
   wire       domino_sum;
+  wire [1:0] latch;
+  wire [1:0] decided;
 
   // Input registers
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       a_q         <= 4'b0;
       b_q         <= 4'b0;
-      challenge_q    <= 4'b0;
       carry_in_q     <= 1'b0;
       evaluate_q     <= 1'b0;
       evaluate_sum_q <= 1'b0;
     end else begin
       a_q            <= a;
       b_q            <= b;
-      challenge_q    <= challenge;
       carry_in_q     <= carry_in;
       evaluate_q     <= evaluate;
       evaluate_sum_q <= evaluate_sum;
     end
   end
+
+  // Challenge register, shifting on clk
+  relay_srbit challenge0 (.D(challenge_in), .CLK(clk), .Q(challenge_q[0]), .Q_N());
+  relay_srbit challenge1 (.D(challenge_q[0]), .CLK(clk), .Q(challenge_q[1]), .Q_N());
+  relay_srbit challenge2 (.D(challenge_q[1]), .CLK(clk), .Q(challenge_q[2]), .Q_N());
+  relay_srbit challenge3 (.D(challenge_q[2]), .CLK(clk), .Q(challenge_q[3]), .Q_N());
 
   assign carry[0] = carry_in_q;
 
@@ -97,16 +106,22 @@ module relay_block (
     .CO(domino_carry), .CO_N(domino_carry_n), .S(domino_sum)
   );
 
+  // Arbiter pair: each side's G drives the other side's GX
+  relay_arb arbiter0 (.R(carry[4]), .GX(latch[1]), .G(latch[0]), .Q(decided[0]));
+  relay_arb arbiter1 (.R(domino_carry), .GX(latch[0]), .G(latch[1]), .Q(decided[1]));
+
   // Output registers
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sum       <= 4'b0;
       carry_out <= 1'b0;
       domino    <= 3'b0;
+      winner    <= 2'b0;
     end else begin
       sum       <= adder_sum;
       carry_out <= carry[4];
       domino    <= {domino_sum, domino_carry_n, domino_carry};
+      winner    <= decided;
     end
   end
 
