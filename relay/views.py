@@ -426,12 +426,14 @@ def figures_section(figures: dict[str, dict], source: str) -> list[str]:
     if constraints:
         rows = []
         for key in sorted(constraints):
-            pin, related, kind = key
+            pin, related, kind, edge = key
             _, pin_slew, related_slew = constraints[key]
-            rows.append([f"{pin} to {related}", kind, f"{pin_slew * 1000:.1f} / {related_slew * 1000:.1f}"]
+            rows.append([f"{pin} to {related}", kind, edge, f"{pin_slew * 1000:.1f} / {related_slew * 1000:.1f}"]
                         + [f"{figures[corner]['constraints'][key][0] * 1000:.1f}" for corner in corners])
-        lines += ["", "A negative constraint lets the pin move that long after the related edge.", ""]
-        lines += rst_table(["constraint", "type", "slews (ps)"] + [f"{corner} (ps)" for corner in corners], rows)
+        lines += ["", "A negative setup lets the pin move that long after the related edge, and a negative "
+                  "hold lets it move that long before.", ""]
+        lines += rst_table(["constraint", "type", "pin edge", "slews (ps)"] + [f"{corner} (ps)" for corner in corners],
+                           rows)
     return lines
 
 

@@ -274,9 +274,10 @@ def read_summary(path: Path, cell: str, row: int = 1, column: int = 1) -> dict:
             "constraints": _constraints(found)}
 
 
-def _constraints(found, row: int = 1, column: int = 1) -> dict[tuple[str, str, str], tuple[float, float, float]]:
-    """Return {(pin, related, timing type): (value, pin slew, related slew)} in ns at one entry
-    of each constraint table."""
+def _constraints(found, row: int = 1,
+                 column: int = 1) -> dict[tuple[str, str, str, str], tuple[float, float, float]]:
+    """Return {(pin, related, timing type, pin edge): (value, pin slew, related slew)} in ns at
+    one entry of each constraint table."""
     constraints = {}
     for pin in found.get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -288,6 +289,7 @@ def _constraints(found, row: int = 1, column: int = 1) -> dict[tuple[str, str, s
                     value = float(table.get_array("values")[row][column])
                     pin_slew = float(table.get_array("index_1")[0][row])
                     related_slew = float(table.get_array("index_2")[0][column])
-                    constraints[(str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'), kind)] = (
+                    key = (str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'), kind, edge[:4])
+                    constraints[key] = (
                         value, pin_slew, related_slew)
     return constraints
