@@ -10,6 +10,8 @@ SUMMARY = ("One side of the arbiter latch at the end of the race track: a NAND o
            "make the latch, each G driving the other side's GX.")
 LIBERTY_FUNCTION = {"G": "!(R&GX)", "Q": "R&GX"}
 DONT_USE = True
+# Runs a corner: one an arc and slew, and one for leakage
+CHARACTERISATION_RUNS = 29
 
 # Sizes: the NAND regenerates, the filter only reads G, and the buffer drives the
 # output's wiring so that no load reaches the latch's nodes

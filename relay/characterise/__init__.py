@@ -469,41 +469,46 @@ def flop_cell(module, cell: dict, arcs: list[Arc], results: dict, done: list[dic
     return cell
 
 
+def waves(names: list[str], corners: list[str], wave: int, done: list[dict]) -> list[Job]:
+    """The Domino setup points and the flip-flop setup and hold points of one wave."""
+    return setup_wave(names, corners, wave, done) + constraint_wave(names, corners, wave, done)
+
+
+def report(item: dict) -> str:
+    """One line on a finished run."""
+    job = item["job"]
+    if job.kind == "setup":
+        found = item["setup"]
+        said = (f"{found['setup'] * 1e12:.1f} ps (bracket {found['width'] * 1e12:.1f} ps, "
+                f"side state {found['state']})")
+    elif job.kind == "constraint":
+        said = ", ".join(f"data {edge} {item['constraint'][edge]['value'] * 1e12:.1f} ps" for edge in flop.EDGES)
+    else:
+        said = f"{len(job.cases)} side states"
+    return f"{job.corner} {job.cell} {job.name}: {said}: {item['seconds']:.1f} s"
+
+
 def characterise(names: list[str], corners: list[str], workers: int, out: Path) -> dict[str, Path]:
     """Run every job on a pool of single-threaded workers and write one library a corner."""
     done = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
+        # Run the first points of the constraint tables with the first arcs, since they need no neighbour
         for phase in (1, 2):
-            jobs = plan(names, corners) if phase == 1 else second_plan(done)
+            jobs = (plan(names, corners) + waves(names, corners, 0, done) if phase == 1
+                    else second_plan(done))
             print(f"relay characterise: phase {phase}, {len(jobs)} ngspice runs for {', '.join(names)} "
                   f"at {', '.join(corners)} on {workers} workers", flush=True)
             for count, item in enumerate(pool.map(run_job, jobs), 1):
                 done.append(item)
-                job = item["job"]
-                print(f"  [{count}/{len(jobs)}] {job.corner} {job.cell} {job.name} "
-                      f"({len(job.cases)} side states): {item['seconds']:.1f} s", flush=True)
+                print(f"  [{count}/{len(jobs)}] {report(item)}", flush=True)
 
-        # Search the setup tables in waves, each point bracketed from one found before
-        wave = 0
-        while jobs := setup_wave(names, corners, wave, done):
-            print(f"relay characterise: setup wave {wave}, {len(jobs)} ngspice runs", flush=True)
+        # Search the rest of the setup and hold tables in waves, each point bracketed from one found before
+        wave = 1
+        while jobs := waves(names, corners, wave, done):
+            print(f"relay characterise: constraint wave {wave}, {len(jobs)} ngspice runs", flush=True)
             for item in pool.map(run_job, jobs):
                 done.append(item)
-                job, found = item["job"], item["setup"]
-                print(f"  {job.corner} {job.cell} {job.name}: {found['setup'] * 1e12:.1f} ps "
-                      f"(bracket {found['width'] * 1e12:.1f} ps, side state {found['state']}): "
-                      f"{item['seconds']:.1f} s", flush=True)
-            wave += 1
-
-        # Search the setup and hold tables of the flip-flops alike
-        wave = 0
-        while jobs := constraint_wave(names, corners, wave, done):
-            print(f"relay characterise: setup and hold wave {wave}, {len(jobs)} ngspice runs", flush=True)
-            for item in pool.map(run_job, jobs):
-                done.append(item)
-                job, found = item["job"], item["constraint"]
-                each = ", ".join(f"data {edge} {found[edge]['value'] * 1e12:.1f} ps" for edge in flop.EDGES)
-                print(f"  {job.corner} {job.cell} {job.name}: {each}: {item['seconds']:.1f} s", flush=True)
+                print(f"  {report(item)}", flush=True)
             wave += 1
 
     # Report runs and core-seconds of every cell
