@@ -632,3 +632,64 @@ def test_metal2_crossings_keep_the_spacing_rule(tmp_path, bar_left, free):
 def test_metal2_crossings_of_a_missing_cell_fail(tmp_path):
     with pytest.raises(ValueError, match="no cell"):
         views.metal2_crossings(metal2_case(tmp_path / "case.gds", 1.0), "relay_nope", 0.48, 0.0)
+
+
+# The arbiter latch pair's crossing wires over relay_arb
+
+@pytest.fixture(scope="module")
+def arb_gds(tmp_path_factory):
+    from relay.cells import relay_arb
+
+    path = tmp_path_factory.mktemp("arb") / "relay_arb.gds"
+    relay_arb.layout().write_gds(path)
+    return path
+
+
+def test_arb_cross_tracks_are_symmetric_and_apart():
+    from relay.cells import relay_arb
+
+    first, second = relay_arb.CROSS_TRACKS
+    print(f"tracks at {first} and {second} um in a {relay_arb.WIDTH} um cell")
+    assert first + second == pytest.approx(relay_arb.WIDTH)
+    assert second - first >= template.TRACK_PITCH - 1e-9
+    for x in (first, second):
+        assert round(x / template.GRID, 6) == round(x / template.GRID)
+
+
+def test_arb_has_no_metal2_beside_the_cross_tracks(arb_gds):
+    """The pair's wires are 0.2 um wide and need 0.21 um of Metal2 spacing over the whole height."""
+    from relay.cells import relay_arb
+
+    layout = kdb.Layout()
+    layout.read(str(arb_gds))
+    top = layout.top_cell()
+    metal2 = kdb.Region(top.begin_shapes_rec(layout.layer(10, 0)))
+    half = template.TRACK_WIDTH / 2 + views.METAL2_SPACE
+    for x in relay_arb.CROSS_TRACKS:
+        band = kdb.Region(kdb.DBox(x - half, 0, x + half, template.ROW_HEIGHT).to_itype(layout.dbu))
+        print(f"x = {x}: {(band & metal2).count()} Metal2 pieces in the band")
+        assert (band & metal2).is_empty()
+
+
+@pytest.mark.parametrize("pin", ["G", "GX"])
+def test_arb_bars_take_a_via1_under_both_tracks(arb_gds, pin):
+    """A Via1 at either track on the pin's bar has its Metal1 enclosure (0.29 by 0.21 um) on the
+    pin's own metal, with no other net's Metal1 within spacing of it."""
+    from relay.cells import relay_arb
+
+    layout = kdb.Layout()
+    layout.read(str(arb_gds))
+    top = layout.top_cell()
+    metal1 = kdb.Region(top.begin_shapes_rec(layout.layer(8, 0))).merged()
+    texts = kdb.Texts([text for text in kdb.Texts(top.begin_shapes_rec(layout.layer(8, 25))).each()
+                       if text.string == pin])
+    own = metal1.interacting(texts)
+    others = metal1 - own
+    y = relay_arb.TAB_Y[pin]
+    spacing = round(0.18 / layout.dbu)
+    for x in relay_arb.CROSS_TRACKS:
+        enclosure = kdb.Region(kdb.DBox(x - 0.145, y - 0.105, x + 0.145, y + 0.105).to_itype(layout.dbu))
+        print(f"{pin} at ({x}, {y}): outside the pin {(enclosure - own).area()}, "
+              f"other nets near {(enclosure.sized(spacing) & others).count()}")
+        assert (enclosure - own).is_empty()
+        assert (enclosure.sized(spacing) & others).is_empty()
