@@ -504,8 +504,9 @@ def placement_notes(module, circuit: Circuit) -> list[str]:
     return notes
 
 
-def driven_section(circuit: Circuit, rows: list[dict]) -> list[str]:
-    """Tabulate the error of each arc whose input is a pass-gate terminal, behind a kit inverter."""
+def driven_section(circuit: Circuit, rows: list[dict] | None) -> list[str]:
+    """Tabulate the error of each arc whose input is a pass-gate terminal, behind a kit inverter;
+    rows is None for a cell with no Liberty yet."""
     from relay.characterise.driven import pass_inputs
 
     lines = ["", "Behind a real driver", "--------------------", ""]
@@ -513,6 +514,9 @@ def driven_section(circuit: Circuit, rows: list[dict]) -> list[str]:
     if not inputs:
         return lines + ["No input reaches a pass gate's source or drain, so a driver sees the whole "
                         "load that the Liberty gives and the cell has no driven-path error."]
+    if rows is None:
+        return lines + [f"Inputs {', '.join(inputs)} reach a pass gate's source or drain. The cell has no "
+                        "Liberty yet, so the error of its arcs behind a real driver is not measured."]
     if not rows:
         raise ValueError(f"{circuit.name}: inputs {', '.join(inputs)} reach pass gates, and the driven-path "
                          "table has no rows for them")
@@ -598,5 +602,5 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
     if figures:
         lines += figures_section(figures, source) + [""]
     if circuit.function and driven is not None:
-        lines += driven_section(circuit, driven) + [""]
+        lines += driven_section(circuit, driven if figures else None) + [""]
     path.write_text("\n".join(lines))
