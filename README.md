@@ -10,10 +10,11 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 | relay_tap | NWell and substrate tie, one in every slice | drawn, clean in drc, abutment, lvs, pex and lef |
 | relay_fa_tg | transmission-gate full adder on the complemented carry, CO = (A xor B) ? CI : A | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | relay_fa_dom | footed n-Domino full adder with keepers, whose carry evaluates on CLK and brings its dynamic node out as CO_N, and whose sum evaluates on CLKS | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
+| relay_srbit | challenge register bit, a positive-edge D flip-flop with Q and Q_N | drawn, clean in drc, abutment, lvs, pex, lef and original, and not yet characterised |
 
-All four are characterised at tt and ss and pass sign-off's arcs check. Their Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg and relay_fa_dom are `dont_use`, since only the tiler places them.
+relay_swap2, relay_tap, relay_fa_tg and relay_fa_dom are characterised at tt and ss and pass sign-off's arcs check. Their Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg and relay_fa_dom are `dont_use`, since only the tiler places them.
 
-The other six cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
+The other five cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
 
 ## Setting up and running
 
