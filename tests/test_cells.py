@@ -211,10 +211,51 @@ def test_fa_tg_sizes_follow_the_thesis_ratios():
     assert circuit.device("N_CARRY_PASS").width / n == pytest.approx(0.7 / 0.5, rel=0.03)
 
 
+# Data levels that a flip-flop's model is clocked through
+CLOCKED_DATA = (0, 1, 1, 0, 1, 0, 0, 1)
+
+
+def check_clocked_model(module, name, model, tmp_path):
+    """Clock a flip-flop's Verilog model through a data sequence in Icarus.
+
+    After each rising edge the outputs follow the data sampled, and they hold while the data
+    moves with the clock high, when the clock falls and while it is low.
+    """
+    sequential = module.SEQUENTIAL
+    clock, data = sequential["clock"], sequential["data"]
+    outputs = list(sequential["outputs"])
+    shown = " ".join(["%b"] * len(outputs))
+    values = ", ".join(outputs)
+    lines = ["module bench;", f"  reg {clock}, {data};", *[f"  wire {o};" for o in outputs],
+             f"  {name} dut (.{clock}({clock}), .{data}({data}), {', '.join(f'.{o}({o})' for o in outputs)});",
+             "  initial begin", f"    {clock} = 0;"]
+    for step, level in enumerate(CLOCKED_DATA):
+        lines += [f"    {data} = {level}; #1 {clock} = 1; #1 $display(\"{step} rise {shown}\", {values});",
+                  f"    {data} = {1 - level}; #1 $display(\"{step} high {shown}\", {values});",
+                  f"    {clock} = 0; #1 $display(\"{step} fall {shown}\", {values});",
+                  f"    {data} = {level}; #1 $display(\"{step} low {shown}\", {values});"]
+    lines += ["  end", "endmodule"]
+    bench = tmp_path / "bench.v"
+    bench.write_text("\n".join(lines) + "\n")
+    binary = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-o", str(binary), str(bench), str(model)], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    rows = [line.split() for line in result.stdout.splitlines() if line and line[0].isdigit()]
+    print(f"{name}: {len(rows)} clocked rows")
+    assert len(rows) == 4 * len(CLOCKED_DATA)
+    for row in rows:
+        expected = module.behaviour(**{data: CLOCKED_DATA[int(row[0])]})
+        assert row[2:] == [str(expected[o]) for o in outputs], row
+
+
 @pytest.mark.parametrize("name", [name for name in cells.BUILT if cells.generator(name).circuit().function])
 def test_verilog_model_agrees_with_the_behaviour(built, name, tmp_path):
-    """Simulate the written Verilog model in Icarus over every input vector."""
+    """Simulate the written Verilog model in Icarus over every input vector, or clock a
+    flip-flop's model through a data sequence."""
     module = cells.generator(name)
+    if hasattr(module, "SEQUENTIAL"):
+        check_clocked_model(module, name, built[name]["v"], tmp_path)
+        return
     circuit = module.circuit()
     inputs = [port.name for port in circuit.ports if port.direction == "input"]
     outputs = list(circuit.function)
