@@ -24,7 +24,7 @@ MACRO relay_srbit
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0780 LAYER Metal2 ;
+      ANTENNAGATEAREA 0.1378 LAYER Metal2 ;
     PORT
       LAYER Metal2 ;
         RECT 0.155 1.36 1.185 1.56 ;
@@ -55,10 +55,10 @@ MACRO relay_srbit
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 11.52 4 ;
-        RECT 0.96 2.46 1.12 3.56 ;
+        RECT 0.96 2.63 1.12 3.56 ;
         RECT 2.22 2.46 2.38 3.56 ;
         RECT 5.18 2.46 5.34 3.56 ;
-        RECT 8.14 2.46 8.3 3.56 ;
+        RECT 8.14 2.63 8.3 3.56 ;
         RECT 10.14 2.63 10.3 3.56 ;
     END
   END VDD
@@ -69,25 +69,26 @@ MACRO relay_srbit
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 11.52 0.22 ;
-        RECT 0.96 0.22 1.12 1.14 ;
+        RECT 0.96 0.22 1.12 1.08 ;
         RECT 2.22 0.22 2.38 1.14 ;
         RECT 5.18 0.22 5.34 1.14 ;
-        RECT 8.14 0.22 8.3 1.14 ;
+        RECT 8.14 0.22 8.3 1.08 ;
         RECT 10.14 0.22 10.3 1.08 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.195 0.895 0.405 1.185 ;
-      RECT 0.22 0.88 0.38 0.895 ;
-      RECT 0.22 1.185 0.38 2.72 ;
+      RECT 0.22 0.82 0.38 0.895 ;
+      RECT 0.22 1.185 0.38 2.89 ;
       RECT 0.565 1.315 0.775 1.605 ;
       RECT 0.59 1.31 0.75 1.315 ;
       RECT 0.59 1.605 0.75 1.93 ;
       RECT 1.305 0.895 1.515 1.185 ;
       RECT 1.33 1.185 1.49 1.93 ;
       RECT 1.675 2.575 1.885 2.865 ;
-      RECT 1.7 0.88 1.86 2.575 ;
+      RECT 1.7 0.82 1.86 2.575 ;
+      RECT 1.7 2.865 1.86 2.89 ;
       RECT 2.565 1.735 2.775 2.025 ;
       RECT 2.59 1.67 2.75 1.735 ;
       RECT 2.59 2.025 2.75 2.29 ;
@@ -124,8 +125,8 @@ MACRO relay_srbit
       RECT 8.51 1.31 8.67 1.315 ;
       RECT 8.51 1.605 8.67 1.93 ;
       RECT 8.855 2.155 9.065 2.445 ;
-      RECT 8.88 0.88 9.04 2.155 ;
-      RECT 8.88 2.445 9.04 2.72 ;
+      RECT 8.88 0.82 9.04 2.155 ;
+      RECT 8.88 2.445 9.04 2.89 ;
       RECT 9.375 0.895 9.585 1.185 ;
       RECT 9.4 0.82 9.56 0.895 ;
       RECT 9.4 1.185 9.56 2.89 ;

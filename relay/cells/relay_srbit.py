@@ -22,11 +22,14 @@ SEQUENTIAL = {"clock": "CLK", "data": "D", "state": ("IQ", "IQN"), "outputs": {"
 # point of each 4 by 4 setup and hold table
 CHARACTERISATION_RUNS = 48
 
-# Sizes: the storage loops at the minimum, the outputs wider, since Q drives the
-# challenge tracks of a crossover pair and the next bit's D
+# Sizes: the storage loops at the minimum; the clock pair, which drives every pass gate and
+# clocked inverter, and the slave inverter on the path to Q as wide as the outputs, since Q
+# drives the challenge tracks of a crossover pair and the next bit's D
 MINIMUM = template.MIN_WIDTH
 OUTPUT_N = 0.42
 OUTPUT_P = 0.64
+DRIVER_N = OUTPUT_N
+DRIVER_P = OUTPUT_P
 
 
 def behaviour(D: int, state: int = 0) -> dict[str, int]:
@@ -43,10 +46,10 @@ def circuit() -> Circuit:
     """
     devices = [
         # local clock pair
-        Device("N_CLKN", "nmos", "clkn", "CLK", "VSS", MINIMUM),
-        Device("P_CLKN", "pmos", "clkn", "CLK", "VDD", MINIMUM),
-        Device("N_CLKP", "nmos", "clkp", "clkn", "VSS", MINIMUM),
-        Device("P_CLKP", "pmos", "clkp", "clkn", "VDD", MINIMUM),
+        Device("N_CLKN", "nmos", "clkn", "CLK", "VSS", DRIVER_N),
+        Device("P_CLKN", "pmos", "clkn", "CLK", "VDD", DRIVER_P),
+        Device("N_CLKP", "nmos", "clkp", "clkn", "VSS", DRIVER_N),
+        Device("P_CLKP", "pmos", "clkp", "clkn", "VDD", DRIVER_P),
         # data inverter, so that D drives gates only
         Device("N_DN", "nmos", "dn", "D", "VSS", MINIMUM),
         Device("P_DN", "pmos", "dn", "D", "VDD", MINIMUM),
@@ -65,8 +68,8 @@ def circuit() -> Circuit:
         Device("N_PASS_S", "nmos", "s", "clkp", "mb", MINIMUM),
         Device("P_PASS_S", "pmos", "s", "clkn", "mb", MINIMUM),
         # slave inverter
-        Device("N_INV_S", "nmos", "sb", "s", "VSS", MINIMUM),
-        Device("P_INV_S", "pmos", "sb", "s", "VDD", MINIMUM),
+        Device("N_INV_S", "nmos", "sb", "s", "VSS", DRIVER_N),
+        Device("P_INV_S", "pmos", "sb", "s", "VDD", DRIVER_P),
         # slave feedback, driving s while CLK is low
         Device("N_HOLD_S", "nmos", "s", "clkn", "hold_sn", MINIMUM),
         Device("N_FB_S", "nmos", "hold_sn", "sb", "VSS", MINIMUM),
