@@ -195,3 +195,104 @@ def test_constraint_holds_and_fails_just_past(check, tmp_path):
         middle = corner.vdd / 2
         assert (at_bound > middle) == bool(right)
         assert (past > middle) != bool(right)
+
+
+# Pulse widths
+
+def pulse_values(**changed):
+    """A pulse run's printed figures: high and low pulses, each at both data levels."""
+    values = {}
+    for index in range(4):
+        values |= {f"reference_{index}": 250e-12, f"early_right_{index}": 1.0, f"late_right_{index}": 0.0,
+                   f"value_{index}": (100 + 10 * index) * 1e-12, f"width_{index}": 9e-12}
+    return values | changed
+
+
+@pytest.mark.parametrize("first, second", [(120e-12, 80e-12), (80e-12, 120e-12)])
+def test_pulse_takes_the_wider_data_level(first, second):
+    found = flop.read_pulses(pulse_values(value_2=first, value_3=second))
+    print(f"low pulses {first * 1e12:.0f} and {second * 1e12:.0f} ps: took {found['low']}")
+    assert found["low"]["value"] == pytest.approx(max(first, second))
+    assert found["low"]["level"] == (flop.DATA_LEVELS[0] if first > second else flop.DATA_LEVELS[1])
+    assert found["high"]["value"] == pytest.approx(110e-12)
+
+
+@pytest.mark.parametrize("early, late", [(1.0, 1.0), (0.0, 0.0)])
+def test_pulse_bracket_whose_ends_agree(early, late):
+    print(f"low pulse bracket with ends {early} and {late}: expect BracketError")
+    with pytest.raises(BracketError, match="low pulse with data 0: both ends"):
+        flop.read_pulses(pulse_values(early_right_3=early, late_right_3=late))
+
+
+@pytest.mark.parametrize("missing", ["reference_2", "late_right_0", "value_3"])
+def test_pulse_with_a_figure_missing(missing):
+    values = pulse_values()
+    del values[missing]
+    print(f"a pulse run without {missing}: expect ValueError")
+    with pytest.raises(ValueError, match=missing):
+        flop.read_pulses(values)
+
+
+def test_pulse_reference_before_the_clock():
+    print("a pulse run whose reference capture took 0 ps: expect ValueError")
+    with pytest.raises(ValueError, match="reference capture"):
+        flop.read_pulses(pulse_values(reference_1=0.0))
+
+
+def test_pulse_bracket_grows_with_the_ramp():
+    fast, slow = (flop.pulse_bracket(slew) for slew in (20e-12, 2.5e-9))
+    print(f"pulse brackets: {fast} at 20 ps, {slow} at 2.5 ns")
+    assert fast[0] == slow[0] > 0
+    assert slow[1] - fast[1] == pytest.approx(deck.ramp_time(2.5e-9) - deck.ramp_time(20e-12))
+
+
+def flop_library(path, indices):
+    """Write a library of one flip-flop with made-up tables."""
+    slews, loads = indices
+    constraint_slews = liberty.kit_constraint_indices()
+    table = [[(row + 1) * 1e-10 + column * 1e-11 for column in range(7)] for row in range(7)]
+    energy = [[1e-15] * 7 for _ in range(7)]
+    arcs = {"Q": {"function": "IQ", "arcs": [{"related": "CLK", "sense": "non_unate", "type": "rising_edge",
+                                               "tables": {"cell_rise": table, "rise_transition": table,
+                                                          "cell_fall": table, "fall_transition": table,
+                                                          "rise_power": energy, "fall_power": energy}}]}}
+    constraint = [[(row - column) * 2e-11 for column in range(4)] for row in range(4)]
+    cell = {"name": "relay_case_flop", "area": 10.0, "leakage": {"1": 1e-10},
+            "inputs": {"D": 1e-15, "CLK": 1.5e-15}, "outputs": arcs, "flop": SEQUENTIAL,
+            "constraints": {"D": [{"related": "CLK", "type": "setup_rising",
+                                   "tables": {"rise_constraint": constraint, "fall_constraint": constraint}},
+                                  {"related": "CLK", "type": "hold_rising",
+                                   "tables": {"rise_constraint": constraint, "fall_constraint": constraint}}]},
+            "pulses": {"CLK": {"high": [1e-10, 2e-10, 3e-10, 4e-10], "low": [5e-11, 6e-11, 7e-11, 8e-11]}}}
+    liberty.write(path, spice.corner("tt"), [cell], slews, loads, "tests/test_flop.py", constraint_slews)
+    return constraint_slews
+
+
+def test_flop_liberty_reads_back(tmp_path):
+    path = tmp_path / "relay_case_flop.lib"
+    constraint_slews = flop_library(path, liberty.kit_indices())
+    summary = liberty.read_summary(path, "relay_case_flop")
+    for key, figure in sorted(summary["constraints"].items()):
+        print(f"{key}: {figure}")
+    assert summary["delays"][("CLK", "Q")] == (pytest.approx(0.2 + 0.01), pytest.approx(0.21))
+    assert summary["constraints"][("CLK", "CLK", "min_pulse_width", "high")] == (
+        pytest.approx(0.2), pytest.approx(constraint_slews[1]), pytest.approx(constraint_slews[1]))
+    assert summary["constraints"][("CLK", "CLK", "min_pulse_width", "low")][0] == pytest.approx(0.06)
+    assert summary["constraints"][("D", "CLK", "hold_rising", "fall")][0] == pytest.approx(0.0)
+    text = path.read_text()
+    assert "ff (IQ,IQN)" in text and "clock : true;" in text and "timing_type : rising_edge;" in text
+
+
+def test_sta_reads_flop_liberty(tmp_path):
+    import subprocess
+
+    path = tmp_path / "relay_case_flop.lib"
+    flop_library(path, liberty.kit_indices())
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell relay_case_flop\nexit\n")
+    finished = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    output = finished.stdout + finished.stderr
+    print(output)
+    assert finished.returncode == 0
+    assert "Warning" not in output and "Error" not in output
+    assert "Reg Clk to Q" in output and "setup" in output and "hold" in output

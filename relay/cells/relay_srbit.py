@@ -2,7 +2,7 @@
 
 from relay import template
 from relay.layout import GATE_LOWER, GATE_MIDDLE, GATE_UPPER, VIA, VIA_METAL, Canvas, Strip
-from relay.views import Circuit, Device, Port
+from relay.views import Circuit, Device, Port, rst_table
 
 NAME = "relay_srbit"
 WIDTH = round(24 * template.SITE_WIDTH, 3)
@@ -18,9 +18,9 @@ SUMMARY = ("Challenge register bit: a positive-edge D flip-flop with Q and Q_N, 
 LIBERTY_FUNCTION = {"Q": "IQ", "Q_N": "IQN"}
 # The flip-flop's state and the pins that the characteriser clocks and constrains
 SEQUENTIAL = {"clock": "CLK", "data": "D", "state": ("IQ", "IQN"), "outputs": {"Q": "IQ", "Q_N": "IQN"}}
-# Runs a corner: leakage, one a clock arc and slew, one for the input capacitances, and one a
-# point of each 4 by 4 setup and hold table
-CHARACTERISATION_RUNS = 48
+# Runs a corner: leakage, one a clock arc and slew, one for the input capacitances, one a
+# point of each 4 by 4 setup and hold table, and one a clock slew for the pulse widths
+CHARACTERISATION_RUNS = 52
 
 # Sizes: the storage loops at the minimum; the clock pair, which drives every pass gate and
 # clocked inverter, and the slave inverter on the path to Q as wide as the outputs, since Q
@@ -193,3 +193,37 @@ def layout() -> Canvas:
         right = WIDTH - SIDE_CLEARANCE if last == len(xs) - 1 else xs[last] + VIA_REACH
         canvas.pin(net, "Metal2", left, y - half, right, y + half)
     return canvas
+
+
+def datasheet_sections() -> list[str]:
+    """The sizing and the way the constraints are measured, for the datasheet."""
+    rows = [
+        ["N_CLKN, P_CLKN, N_CLKP, P_CLKP", "the clock pair drives every pass gate and clocked inverter",
+         f"{DRIVER_N:.2f} / {DRIVER_P:.2f}"],
+        ["N_INV_S, P_INV_S", "the slave inverter lies on the path from CLK to Q", f"{DRIVER_N:.2f} / {DRIVER_P:.2f}"],
+        ["N_OUT_Q, P_OUT_Q, N_OUT_QN, P_OUT_QN", "the outputs drive a crossover pair's challenge and the next D",
+         f"{OUTPUT_N:.2f} / {OUTPUT_P:.2f}"],
+        ["all others", "the kit's minimum contacted width", f"{MINIMUM:.2f} / {MINIMUM:.2f}"],
+    ]
+    return [
+        "Sizing",
+        "------",
+        "",
+        "The storage loops and pass gates are at the minimum width. Every device is 0.13 um long.",
+        "",
+        *rst_table(["devices", "reason", "W NMOS / PMOS (um)"], rows),
+        "",
+        "Setup and hold",
+        "--------------",
+        "",
+        "The characteriser finds each table point by bisection, six steps or down to 2 ps, from a "
+        "bracket around the neighbouring point, with every probe of one point in one ngspice process. "
+        "A fast clock pulse first stores the complement of the level that the probe must store, so "
+        "that a right probe is always a change. A probe is right when Q has passed its midpoint at "
+        "the clean clock-to-Q delay plus 10% after the clock's midpoint, so the tables bound a "
+        "push-out of 10%. A bracket whose two ends give the same verdict stops the run.",
+        "",
+        "A chain of relay_srbit abutted Q to D, with a slice pitch of Metal2 between bits, shifts at "
+        "tt and ss with no hold violation, since Q moves far later after the clock than any hold in "
+        "the tables. ``tests/models/test_srbit_chain.py`` runs that chain on the extracted netlist.",
+    ]

@@ -46,6 +46,8 @@ class Job:
             return f"setup_{self.point[0]}_{self.point[1]}"
         if self.kind == "constraint":
             return f"{self.check}_{self.point[0]}_{self.point[1]}"
+        if self.kind == "pulse":
+            return f"pulse_{self.slew}"
         if self.kind == "capacitance":
             return "capacitance"
         return f"{self.arc.name}_slew{self.slew}"
@@ -100,12 +102,13 @@ def capacitance_pins(module) -> tuple[str, ...]:
 
 
 def needed_runs(module) -> int:
-    """Runs a corner: leakage, one an arc and slew, one for the inputs measured apart, and
-    one a point of each setup and hold table."""
+    """Runs a corner: leakage, one an arc and slew, one for the inputs measured apart, one a
+    point of each setup and hold table, and one a clock slew for the pulse widths."""
     slews, _ = liberty.kit_indices()
     if hasattr(module, "SEQUENTIAL"):
-        points = len(liberty.kit_constraint_indices()) ** 2
-        return 1 + len(module_arcs(module)) * len(slews) + 1 + len(flop.CHECKS) * points
+        constraint_slews = len(liberty.kit_constraint_indices())
+        return (1 + len(module_arcs(module)) * len(slews) + 1 + len(flop.CHECKS) * constraint_slews ** 2
+                + constraint_slews)
     constraint_slews = liberty.kit_constraint_indices() if setup_cases(module) else []
     precharged = 1 if getattr(module, "PRECHARGE_INPUTS", ()) else 0
     return 1 + len(module_arcs(module)) * len(slews) + precharged + len(constraint_slews) ** 2
@@ -132,6 +135,8 @@ def plan(names: list[str], corners: list[str]) -> list[Job]:
                 # Take every slew at once, since a clock arc has only the data's two levels
                 jobs += [Job(name, corner, "clock", arc, slew, tuple(range(len(arc.cases))))
                          for arc in arcs for slew in range(len(slews))]
+                jobs += [Job(name, corner, "pulse", slew=slew)
+                         for slew in range(len(liberty.kit_constraint_indices()))]
                 continue
             jobs += [Job(name, corner, "arc", arc, slew, tuple(range(len(arc.cases)))) for arc in arcs for slew in ends]
     return jobs
@@ -193,6 +198,12 @@ def leakage_deck(cell: str, circuit: Circuit, corner: spice.Corner) -> tuple[str
     return "\n".join(lines) + "\n", states
 
 
+def judged_output(module) -> str:
+    """The flip-flop's output that follows its state, which the constraint searches judge."""
+    sequential = module.SEQUENTIAL
+    return next(pin for pin, held in sequential["outputs"].items() if held == sequential["state"][0])
+
+
 def run_job(job: Job) -> dict:
     """Run one job in its own folder and return its figures."""
     module = cells.generator(job.cell)
@@ -235,12 +246,17 @@ def run_job(job: Job) -> dict:
         constraint_slews = liberty.kit_constraint_indices()
         point = flop.Point(constraint_slews[job.point[0]] * liberty.TIME,
                            constraint_slews[job.point[1]] * liberty.TIME, dict(job.brackets))
-        judged = next(pin for pin, held in module.SEQUENTIAL["outputs"].items()
-                      if held == module.SEQUENTIAL["state"][0])
-        deck = flop.constraint_deck(job.cell, netlist(job.cell), corner, job.check, module.SEQUENTIAL, judged,
+        deck = flop.constraint_deck(job.cell, netlist(job.cell), corner, job.check, module.SEQUENTIAL,
+                                    judged_output(module),
                                     inputs, outputs, slews[0] * liberty.TIME, point, loads[0] * liberty.CAPACITANCE)
         result = spice.run(deck, folder)
         return {"job": job, "seconds": result.seconds, "constraint": flop.read_constraint(result.values, job.check)}
+    if job.kind == "pulse":
+        clock_slew = liberty.kit_constraint_indices()[job.slew] * liberty.TIME
+        deck = flop.pulse_deck(job.cell, netlist(job.cell), corner, module.SEQUENTIAL, judged_output(module),
+                               inputs, outputs, slews[0] * liberty.TIME, clock_slew, loads[0] * liberty.CAPACITANCE)
+        result = spice.run(deck, folder)
+        return {"job": job, "seconds": result.seconds, "pulse": flop.read_pulses(result.values)}
     if job.kind == "clock":
         deck, windows = flop.clock_deck(job.cell, netlist(job.cell), corner, job.chosen(), module.SEQUENTIAL,
                                         inputs, outputs, slews[job.slew] * liberty.TIME,
@@ -466,6 +482,9 @@ def flop_cell(module, cell: dict, arcs: list[Arc], results: dict, done: list[dic
                                          for row in range(size)] for edge in flop.EDGES}
         constraints.append({"related": sequential["clock"], "type": flop.TIMING_TYPES[check], "tables": tables})
     cell["constraints"] = {sequential["data"]: constraints}
+    found = {item["job"].slew: item["pulse"] for item in done if item["job"].kind == "pulse"}
+    cell["pulses"] = {sequential["clock"]: {pulse: [found[slew][pulse]["value"] for slew in range(size)]
+                                           for pulse in flop.PULSES}}
     return cell
 
 
@@ -483,6 +502,8 @@ def report(item: dict) -> str:
                 f"side state {found['state']})")
     elif job.kind == "constraint":
         said = ", ".join(f"data {edge} {item['constraint'][edge]['value'] * 1e12:.1f} ps" for edge in flop.EDGES)
+    elif job.kind == "pulse":
+        said = ", ".join(f"{pulse} {item['pulse'][pulse]['value'] * 1e12:.1f} ps" for pulse in flop.PULSES)
     else:
         said = f"{len(job.cases)} side states"
     return f"{job.corner} {job.cell} {job.name}: {said}: {item['seconds']:.1f} s"

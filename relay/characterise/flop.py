@@ -230,3 +230,123 @@ def read_constraint(values: dict[str, float], check: str) -> dict[str, dict]:
             raise BracketError(f"{check} of the data's {edge}: both ends of the bracket are {verdict}")
         found[edge] = {"value": value, "width": width, "reference": reference}
     return found
+
+
+# Clock pulses: the high pulse lets the slave take the data, the low pulse the master
+PULSES = ("high", "low")
+PULSE_BRACKET = (5e-12, 0.6e-9)
+DATA_LEVELS = (1, 0)
+
+
+def pulse_bracket(clock_slew: float) -> tuple[float, float]:
+    """Bracket of the narrowest pulse (50% to 50%), wider by the clock's ramp, since a pulse
+    shorter than its ramp never reaches the far rail."""
+    low, high = PULSE_BRACKET
+    return low, high + ramp_time(clock_slew)
+
+
+def pulse_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, judged: str, inputs: list[str],
+               outputs: list[str], fast_slew: float, clock_slew: float, load: float) -> str:
+    """Write a deck that bisects the narrowest high and low clock pulse at one clock slew, for
+    both data levels.
+
+    A high pulse must let the slave take the data that the master holds. A low pulse, from a
+    clock that rests high, must let the master take new data before the rising edge passes it
+    on. A pulse narrower than its ramp is a triangle that still crosses the midpoint twice, the
+    width apart. A probe is right when the judged output has passed its midpoint at the clean
+    delay plus 10% after the clock's rising midpoint, and is still there at the end.
+    """
+    clock, data = sequential["clock"], sequential["data"]
+    follows = sequential["outputs"][judged] == sequential["state"][0]
+    ports = ports_of(netlist, cell)
+    fast, ramp = ramp_time(fast_slew), ramp_time(clock_slew)
+    early, late = max(pulse_bracket(clock_slew)), min(pulse_bracket(clock_slew))
+    widest = early + REFERENCE_MARGIN
+    preset_fall = START + fast + PRESET_HIGH
+    data_move = preset_fall + fast + PRESET_LOW
+    pulse_at = data_move + fast + SETTLE
+    stop = pulse_at + widest + 2 * ramp + SETTLE
+    threshold = DELAY_THRESHOLD * corner.vdd
+    lines = [f"* {cell} narrowest {clock} pulses at slew {clock_slew * 1e9:.4g} ns, {corner.name}",
+             header(corner).rstrip(), f".include {netlist.resolve()}",
+             f".param width={widest:.6e}", f".param ramp={ramp:.6e}", ".param rest=0", ".param level=1",
+             ".param peak_time={min(ramp, (width + ramp) / 2)}", ".param flat={max(0, width - ramp)}",
+             ".param swing={vdd * peak_time / ramp}",
+             f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+             f"V{clock} {clock} 0 PWL(0 0 {START:.6e} 0 {START + fast:.6e} {{vdd}} {preset_fall:.6e} {{vdd}} "
+             f"{preset_fall + fast:.6e} {{rest*vdd}} {pulse_at:.6e} {{rest*vdd}} "
+             f"{{{pulse_at:.6e}+peak_time}} {{rest*vdd+(1-2*rest)*swing}} "
+             f"{{{pulse_at:.6e}+peak_time+flat}} {{rest*vdd+(1-2*rest)*swing}} "
+             f"{{{pulse_at:.6e}+2*peak_time+flat}} {{rest*vdd}})",
+             f"V{data} {data} 0 PWL(0 {{(1-level)*vdd}} {data_move:.6e} {{(1-level)*vdd}} "
+             f"{data_move + fast:.6e} {{level*vdd}})",
+             *[f"C{name} {name} 0 {load:.6e}" for name in outputs]]
+
+    # Find the clock's rising midpoint of each probe: the pulse's own for a high pulse, the
+    # edge that ends it for a low one
+    def probe(value: str, verdict: str, compare: str) -> list[str]:
+        return [f"alterparam width = {value}", "reset", f"tran 2e-12 {stop:.6e} 0 10e-12",
+                f"meas tran rising when v({clock})={threshold} rise=2", "let sample = rising + $reference",
+                f"meas tran level find v({judged}) at=$&sample",
+                f"meas tran last find v({judged}) at={stop - 2e-12:.6e}",
+                f"if (level {compare} {threshold:.6e}) & (last {compare} {threshold:.6e})",
+                f"set {verdict} = 1", "else", f"set {verdict} = 0", "end", "destroy all"]
+
+    controls = []
+    index = 0
+    for pulse in PULSES:
+        for level in DATA_LEVELS:
+            right = level if follows else 1 - level
+            compare = ">" if right else "<"
+            crossing = "rise=1" if right else "fall=1"
+            controls += [f"alterparam rest={0 if pulse == 'high' else 1}", f"alterparam level={level}",
+                         f"alterparam width = {widest:.9e}", "reset", f"tran 2e-12 {stop:.6e} 0 10e-12",
+                         f"meas tran rising when v({clock})={threshold} rise=2",
+                         f"meas tran reference_{index} trig v({clock}) val={threshold} rise=2 "
+                         f"targ v({judged}) val={threshold} td={pulse_at:.6e} {crossing}",
+                         f"print reference_{index}",
+                         f"let allowed = reference_{index} * {1 + PUSH_OUT}", "set reference = $&allowed",
+                         "destroy all", f"set early = {early:.9e}", f"set late = {late:.9e}",
+                         *probe("$early", "early_right", compare), *probe("$late", "late_right", compare),
+                         f"let early_right_{index} = $early_right", f"let late_right_{index} = $late_right",
+                         f"print early_right_{index} late_right_{index}",
+                         f"if (early_right_{index} = 1) & (late_right_{index} = 0)",
+                         f"repeat {STEPS}",
+                         "let gap = $early - ($late)",
+                         f"if gap > {RESOLUTION:.3e}",
+                         "let middle = ($early + $late) / 2",
+                         "set probed = $&middle",
+                         *probe("$probed", "right", compare),
+                         "if $right = 1", "set early = $probed", "else", "set late = $probed", "end",
+                         "end", "end", "end",
+                         f"let value_{index} = $early", f"let width_{index} = $early - ($late)",
+                         f"print value_{index} width_{index}"]
+            index += 1
+    lines += [".control", *controls, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_pulses(values: dict[str, float]) -> dict[str, dict]:
+    """Take each pulse's narrowest width over both data levels; a bracket whose two ends agree, or a
+    reference capture that came before the clock, is an error."""
+    found = {}
+    index = 0
+    for pulse in PULSES:
+        widths = []
+        for level in DATA_LEVELS:
+            keys = [f"{kind}_{index}" for kind in ("reference", "early_right", "late_right", "value", "width")]
+            missing = [key for key in keys if key not in values]
+            if missing:
+                raise ValueError(f"{pulse} pulse with data {level}: no {', '.join(missing)} in the run")
+            reference, early_right, late_right, value, width = (values[key] for key in keys)
+            if not reference > 0:
+                raise ValueError(f"{pulse} pulse with data {level}: the reference capture took "
+                                 f"{reference * 1e12:.1f} ps")
+            if bool(early_right) == bool(late_right):
+                verdict = "right" if early_right else "wrong"
+                raise BracketError(f"{pulse} pulse with data {level}: both ends of the bracket are {verdict}")
+            widths.append((value, width, level))
+            index += 1
+        value, width, level = max(widths)
+        found[pulse] = {"value": value, "width": width, "level": level}
+    return found

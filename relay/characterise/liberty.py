@@ -98,7 +98,8 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
     or the tables of one output edge only. A cell may also give dont_use, side_loads
     {pin: ((what, farads), ...)} and constraints {pin: [{related, type, tables}]}, whose
     tables (seconds) run over constraint_slews for the pin (rows) and the related clock.
-    A flip-flop also gives flop (its clock, data and state names), and its arcs a type.
+    A flip-flop also gives flop (its clock, data and state names), its arcs a type, and pulses
+    {clock: {high, low: [seconds over constraint_slews]}}, the narrowest pulses.
     """
     name = corner.library
     constrained = any(cell.get("constraints") for cell in cells)
@@ -152,6 +153,11 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
         f'    index_2 ("{_numbers(loads)}");',
         "  }",
     ]
+    if any(cell.get("pulses") for cell in cells):
+        lines += ["  lu_table_template (pulse_4) {",
+                  "    variable_1 : related_pin_transition;",
+                  f'    index_1 ("{_numbers(constraint_slews)}");',
+                  "  }"]
     if constrained:
         lines += ["  lu_table_template (constraint_4x4) {",
                   "    variable_1 : constrained_pin_transition;",
@@ -185,6 +191,14 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
                 lines.append('      nextstate_type : "data";')
             lines += [f"      capacitance : {farads / CAPACITANCE:.6g};",
                       f"      max_transition : {slews[-1]:.6g};"]
+            pulses = cell.get("pulses", {}).get(pin)
+            if pulses:
+                lines += ["      timing () {", f'        related_pin : "{pin}";', "        timing_type : min_pulse_width;"]
+                for kind, pulse in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                    values = ", ".join(f"{value / TIME:.6g}" for value in pulses[pulse])
+                    lines += [f"        {kind} (pulse_4) {{", f'          index_1 ("{_numbers(constraint_slews)}");',
+                              f'          values ("{values}");', "        }"]
+                lines.append("      }")
             for constraint in cell.get("constraints", {}).get(pin, []):
                 lines += ["      timing () {", f'        related_pin : "{constraint["related"]}";',
                           f"        timing_type : {constraint['type']};"]
@@ -286,6 +300,14 @@ def _constraints(found, row: int = 1,
                 continue
             for edge in ("rise_constraint", "fall_constraint"):
                 for table in timing.get_groups(edge):
+                    if kind == "min_pulse_width":
+                        # Read a pulse width's one index as the clock's slew
+                        value = float(table.get_array("values")[0][column])
+                        pin_slew = related_slew = float(table.get_array("index_1")[0][column])
+                        key = (str(pin.args[0]).strip('"'), str(timing["related_pin"]).strip('"'), kind,
+                               "high" if edge.startswith("rise") else "low")
+                        constraints[key] = (value, pin_slew, related_slew)
+                        continue
                     value = float(table.get_array("values")[row][column])
                     pin_slew = float(table.get_array("index_1")[0][row])
                     related_slew = float(table.get_array("index_2")[0][column])
