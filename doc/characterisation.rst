@@ -163,6 +163,59 @@ point from the point to its left, with a bracket of 40 ps plus a quarter of the
 difference in ramp time on each side. The points run in waves, one diagonal of
 the table at a time.
 
+Flip-flops
+----------
+
+A cell that states ``SEQUENTIAL`` is a positive-edge flip-flop, relay_srbit so
+far. Its Liberty has an ``ff`` group, its clock is marked ``clock : true``,
+and its outputs carry ``rising_edge`` arcs from the clock.
+
+Clock arcs
+~~~~~~~~~~
+
+Each clock arc runs at every slew of the index at once, since it has only the
+data's two levels as side states. In each transient a fast clock pulse first
+stores the complement of the data level, the data then moves to its level at
+the fastest slew, and the clock rises at the table's slew 1.5 ns later. Both
+outputs carry the swept load, as sign-off loads them.
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+Setup is the data's 50% time before the clock's, and hold its 50% time after
+the clock's, each for a rising and a falling data edge. Each table point is
+one ngspice process that searches both data edges.
+
+- A fast clock pulse first stores the level that a wrong probe leaves, so that
+  a right probe is always a change at Q.
+- A reference capture with the data far outside the bracket gives the clean
+  clock-to-Q delay.
+- A probe is right when Q has passed its midpoint at the clean delay plus 10%
+  after the clock's midpoint. The tables therefore bound a push-out of 10%,
+  and a capture that is later still counts as a failure.
+- The search probes both ends of its bracket and then halves it six times, or
+  until it is 2 ps wide, and the Liberty takes the safe end.
+- A bracket whose two ends agree, or a reference capture that comes before
+  the clock, stops the characteriser with an error.
+
+The first point's bracket runs from 0.2 ns late to 0.5 ns early for setup and
+from 0.4 ns early to 0.3 ns late for hold. Every other point grows from a
+neighbour, as the Domino setup does, and the first wave runs beside the first
+arcs, since it needs no neighbour.
+
+Pulse widths
+~~~~~~~~~~~~
+
+The narrowest high pulse must let the slave take the data that the master
+holds, and the narrowest low pulse, from a clock that rests high, must let the
+master take new data before the rising edge passes it on. One run at each
+clock slew of the constraint index searches both pulses at both data levels,
+and the Liberty takes the wider level of each as ``min_pulse_width`` on the
+clock. A pulse narrower than its ramp is drawn as a triangle that still crosses
+the midpoint twice, the width apart. A probe is right when Q has passed its
+midpoint at the clean delay plus 10% after the clock's rising midpoint and is
+still there at the end.
+
 Behind a real driver
 --------------------
 
@@ -178,6 +231,8 @@ cell          inputs      arcs
 relay_swap2   A, X        A to Y, X to Y
 relay_fa_tg   A, B, CI_N  A, B and CI_N to CO and to S
 relay_fa_dom  none        its inputs reach gates only
+relay_arb     GX          GX to G and to Q, through the filter's PMOS
+relay_srbit   none        its inputs reach gates only
 ============  ==========  ===========================================
 
 ``make driven-path`` measures these arcs behind the kit's ``sg13g2_inv_1`` at
@@ -256,8 +311,9 @@ Limits and failures
 
 Each cell states how many ngspice runs it may take at one corner, as
 ``CHARACTERISATION_RUNS`` in its generator. A run is the leakage deck, one arc
-at one slew, the capacitance of the inputs set in precharge, or one point of
-a setup table. The characteriser refuses a cell
+at one slew, the capacitance of the inputs set in precharge or of a
+flip-flop's inputs, one point of a setup or hold table, or the pulse widths at
+one clock slew. The characteriser refuses a cell
 that needs more. It prints the runs and the core-seconds of every cell when it
 ends, in all and at each corner.
 
@@ -269,6 +325,10 @@ relay_swap2   leakage and 3 arcs at 7 slews                     22
 relay_fa_tg   leakage and 6 arcs at 7 slews                     43
 relay_fa_dom  leakage, 9 arcs at 7 slews, the capacitance of A   81
               and B, and a 4 by 4 setup table
+relay_arb     leakage and 4 arcs at 7 slews                     29
+relay_srbit   leakage, 2 clock arcs at 7 slews, the             52
+              capacitance of D and CLK, 4 by 4 setup and hold
+              tables, and the pulse widths at 4 clock slews
 ============  ================================================  ======
 
 A run fails loudly. An ngspice error line, a non-zero exit, a measure that did
@@ -279,5 +339,6 @@ Not in the Liberty yet
 ----------------------
 
 The libraries hold no internal power on input pins, so the energy of an input
-that switches no output is not modelled. Hold tables and the setup of
-relay_srbit wait for the first sequential cell.
+that switches no output is not modelled. This includes the clock of
+relay_srbit while its data stays, which charges the clock pair and the pass
+gates on every edge.
