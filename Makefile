@@ -6,6 +6,7 @@ BIN := $(VENV)/bin
 # Run the working tree's package, so that a planted fault in a copy of the tree takes effect
 RELAY := env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.cli
 CELLS = $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -c 'from relay.cells import BUILT; print(*BUILT)')
+ARRAYS = relay_arb_pair
 CONFIG := signoff/relay.toml
 TIMED := tools/timed
 
@@ -21,15 +22,20 @@ $(VENV)/installed:
 	$(TIMED) setup sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet --no-cache-dir -e ".[test]"'
 	touch $@
 
-# Draw every built cell into build/, and gather the views that [[rebuilt]] compares
+# Draw every built cell and the arbiter pair into build/, and gather the views that [[rebuilt]] compares
 cells: setup
 	$(TIMED) cells $(RELAY) slice $(CELLS)
+	$(TIMED) tile $(RELAY) tile --arbiter
 	mkdir -p build/cdl build/lef build/verilog build/doc
 	for cell in $(CELLS); do \
 	  cp build/$$cell/$$cell.cdl build/cdl/ && \
 	  cp build/$$cell/$$cell.lef build/lef/ && \
 	  cp build/$$cell/$$cell.v build/verilog/ && \
 	  cp build/$$cell/$$cell.rst build/doc/ || exit 1; \
+	done
+	for cell in $(ARRAYS); do \
+	  cp build/$$cell/$$cell.cdl build/cdl/ && \
+	  cp build/$$cell/$$cell.lef build/lef/ || exit 1; \
 	done
 
 # Copy the rebuilt views over the committed ones, after a change to a generator
@@ -39,9 +45,9 @@ views: cells
 	cp build/verilog/*.v verilog/
 	cp build/doc/*.rst doc/cells/
 
-# Extract every built cell with signoff, for characterisation and the benches
+# Extract every built cell and array cell with signoff, for characterisation and the benches
 extract: cells
-	$(TIMED) extract signoff extract $(CONFIG) $(CELLS)
+	$(TIMED) extract signoff extract $(CONFIG) $(CELLS) $(ARRAYS)
 
 # Characterise every built cell at tt and ss on its extracted netlist, into build/lib/
 characterise: extract

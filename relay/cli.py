@@ -32,6 +32,16 @@ def slice_command(arguments) -> int:
     return 0
 
 
+def tile_command(arguments) -> int:
+    from relay import tile
+
+    if not arguments.arbiter:
+        return fail("tile: give --arbiter; the arbiter pair is the only array cell built yet")
+    paths = tile.arbiter(Path(arguments.out))
+    print(f"relay tile: {tile.ARBITER_PAIR} -> {paths['gds'].parent}/")
+    return 0
+
+
 def characterise_command(arguments) -> int:
     from relay import characterise, spice
 
@@ -51,14 +61,26 @@ def characterise_command(arguments) -> int:
     return 0
 
 
+class Parser(argparse.ArgumentParser):
+    """Report a bad argument in one line, as the commands' own checks do."""
+
+    def error(self, message: str):
+        command = self.prog.removeprefix("relay").strip()
+        sys.exit(fail(f"{command}: {message}" if command else message))
+
+
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="relay", description="relay-carry cell generators")
+    parser = Parser(prog="relay", description="relay-carry cell generators")
     commands = parser.add_subparsers(dest="command", required=True)
     slice_parser = commands.add_parser("slice", help="write the layout and views of cells to build/NAME/")
     slice_parser.add_argument("names", nargs="*", help="cell names, with or without the relay_ prefix")
     slice_parser.add_argument("--all", action="store_true", help="every built cell")
     slice_parser.add_argument("--out", default=str(OUT), help="output folder (default build)")
     slice_parser.set_defaults(handler=slice_command)
+    tile_parser = commands.add_parser("tile", help="write the views of an array cell to build/NAME/")
+    tile_parser.add_argument("--arbiter", action="store_true", help="the relay_arb pair, relay_arb_pair")
+    tile_parser.add_argument("--out", default=str(OUT), help="output folder, holding relay_arb's build (default build)")
+    tile_parser.set_defaults(handler=tile_command)
     characterise_parser = commands.add_parser("characterise", help="write Liberty for every cell and corner")
     characterise_parser.add_argument("--cells", nargs="*", help="cells to characterise (default every built cell)")
     characterise_parser.add_argument("--corners", nargs="*", default=["tt", "ss"], help="corners (default tt ss)")

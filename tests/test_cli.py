@@ -135,3 +135,22 @@ def test_readme_names_the_python_it_needs():
     print(f"pyproject requires {needed}")
     assert needed == ">=3.11,<3.12"
     assert "Python 3.11" in (ROOT / "README.md").read_text()
+
+
+@pytest.mark.parametrize("arguments", [[], ["--bits", "8"], ["--arbiter", "--mix", "dom,tg"], ["--arbiter", "--out"]])
+def test_tile_with_bad_arguments_fails_in_one_line(arguments, tmp_path):
+    result = run("tile", *arguments) if "--out" in arguments else run("tile", *arguments, "--out", str(tmp_path))
+    assert one_line_error(result)
+    assert result.stderr.startswith("relay: ")
+
+
+def test_tile_where_a_file_stands_for_the_build_folder_fails_in_one_line(tmp_path):
+    blocker = tmp_path / "build"
+    blocker.write_text("not a folder\n")
+    assert one_line_error(run("tile", "--arbiter", "--out", str(blocker)))
+
+
+def test_tile_writes_the_pair_views(tmp_path):
+    assert cli.main(["tile", "--arbiter", "--out", str(tmp_path)]) == 0
+    for kind in ("gds", "cdl", "lef"):
+        assert (tmp_path / "relay_arb_pair" / f"relay_arb_pair.{kind}").is_file()
