@@ -10,7 +10,7 @@ ARRAYS = relay_arb_pair
 CONFIG := signoff/relay.toml
 TIMED := tools/timed
 
-.PHONY: all setup cells views extract characterise liberty driven-path models block block-kit pin-access density test unit signoff pending clean
+.PHONY: all setup cells views extract characterise liberty driven-path arbiter models block block-kit pin-access density test unit signoff pending clean
 
 # Main job: every built cell's layout and views
 all: cells
@@ -61,6 +61,11 @@ liberty: characterise
 # into the table that the datasheets read
 driven-path: extract
 	$(TIMED) driven-path env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.characterise.driven --out doc/driven_path.csv
+
+# Run the arbiter resolution bench on the extracted pair at tt and ss, into the table that
+# relay_arb's datasheet reads
+arbiter: extract
+	$(TIMED) arbiter env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.arbiter --out doc/arbiter_resolution.csv
 
 # Place and route the block that uses every row cell on the platform's tracks, into build/block/
 block: cells
