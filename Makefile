@@ -6,10 +6,11 @@ BIN := $(VENV)/bin
 # Run the working tree's package, so that a planted fault in a copy of the tree takes effect
 RELAY := env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.cli
 CELLS = $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -c 'from relay.cells import BUILT; print(*BUILT)')
+ARRAYS = relay_arb_pair
 CONFIG := signoff/relay.toml
 TIMED := tools/timed
 
-.PHONY: all setup cells views extract characterise liberty driven-path models block block-kit pin-access density test unit signoff pending clean
+.PHONY: all setup cells views extract characterise liberty driven-path arbiter models block block-kit pin-access density test unit signoff pending clean
 
 # Main job: every built cell's layout and views
 all: cells
@@ -21,15 +22,20 @@ $(VENV)/installed:
 	$(TIMED) setup sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet --no-cache-dir -e ".[test]"'
 	touch $@
 
-# Draw every built cell into build/, and gather the views that [[rebuilt]] compares
+# Draw every built cell and the arbiter pair into build/, and gather the views that [[rebuilt]] compares
 cells: setup
 	$(TIMED) cells $(RELAY) slice $(CELLS)
+	$(TIMED) tile $(RELAY) tile --arbiter
 	mkdir -p build/cdl build/lef build/verilog build/doc
 	for cell in $(CELLS); do \
 	  cp build/$$cell/$$cell.cdl build/cdl/ && \
 	  cp build/$$cell/$$cell.lef build/lef/ && \
 	  cp build/$$cell/$$cell.v build/verilog/ && \
 	  cp build/$$cell/$$cell.rst build/doc/ || exit 1; \
+	done
+	for cell in $(ARRAYS); do \
+	  cp build/$$cell/$$cell.cdl build/cdl/ && \
+	  cp build/$$cell/$$cell.lef build/lef/ || exit 1; \
 	done
 
 # Copy the rebuilt views over the committed ones, after a change to a generator
@@ -39,9 +45,9 @@ views: cells
 	cp build/verilog/*.v verilog/
 	cp build/doc/*.rst doc/cells/
 
-# Extract every built cell with signoff, for characterisation and the benches
+# Extract every built cell and array cell with signoff, for characterisation and the benches
 extract: cells
-	$(TIMED) extract signoff extract $(CONFIG) $(CELLS)
+	$(TIMED) extract signoff extract $(CONFIG) $(CELLS) $(ARRAYS)
 
 # Characterise every built cell at tt and ss on its extracted netlist, into build/lib/
 characterise: extract
@@ -55,6 +61,11 @@ liberty: characterise
 # into the table that the datasheets read
 driven-path: extract
 	$(TIMED) driven-path env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.characterise.driven --out doc/driven_path.csv
+
+# Run the arbiter resolution bench on the extracted pair at tt and ss, into the table that
+# relay_arb's datasheet reads
+arbiter: extract
+	$(TIMED) arbiter env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.arbiter --out doc/arbiter_resolution.csv
 
 # Place and route the block that uses every row cell on the platform's tracks, into build/block/
 block: cells
