@@ -219,9 +219,10 @@ def datasheet_sections() -> list[str]:
         "",
         "Two cells make the latch. Place side 1 at R0 and side 2 turned by 180 degrees in the row "
         "above, so that the two share the VDD rail. Run two vertical Metal2 wires through both rows, "
-        f"one at x = {first:.2f} um of the pair from side 1's G to side 2's GX, and one at "
-        f"x = {second:.2f} um from side 2's G to side 1's GX. In its own coordinates each side then "
-        "takes its Via1s where the table says.",
+        f"one over side 1's x = {first:.2f} um from its G to side 2's GX, and one over side 1's "
+        f"x = {second:.2f} um from side 2's G to side 1's GX. Measured from each side's own origin, "
+        "each then takes its Via1s where the table says. The array cell relay_arb_pair draws the "
+        "latch so, with a relay_tap at each end of each row.",
         "",
         *rst_table(["pin", "bar centre y (um)", "Via1 at x (um)"], rows),
         "",
