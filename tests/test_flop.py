@@ -296,3 +296,10 @@ def test_sta_reads_flop_liberty(tmp_path):
     assert finished.returncode == 0
     assert "Warning" not in output and "Error" not in output
     assert "Reg Clk to Q" in output and "setup" in output and "hold" in output
+
+
+@pytest.mark.parametrize("time, expected", [(7.686e-9, 7.7e-9), (7.7e-9, 7.7e-9), (7.7001e-9, 7.8e-9)])
+def test_stop_rounds_up_to_the_grid(time, expected):
+    rounded = flop.round_stop(time)
+    print(f"stop {time * 1e9:.4f} ns rounds to {rounded * 1e9:.4f} ns")
+    assert rounded == pytest.approx(expected)

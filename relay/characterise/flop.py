@@ -1,5 +1,6 @@
 """Flip-flop arcs, setup and hold."""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -26,6 +27,16 @@ FIRST_BRACKETS = {"setup": (-0.2e-9, 0.5e-9), "hold": (-0.4e-9, 0.3e-9)}
 CHECKS = ("setup", "hold")
 TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising"}
 EDGES = ("rise", "fall")
+
+
+# Stop times are whole multiples of this, since ngspice at times fails its last step with
+# "timestep too small" when a stop time falls between its steps
+STOP_GRID = 0.1e-9
+
+
+def round_stop(time: float) -> float:
+    """Round a transient's stop time up to the stop grid."""
+    return math.ceil(round(time / STOP_GRID, 6)) * STOP_GRID
 
 
 @dataclass(frozen=True)
@@ -153,7 +164,7 @@ def constraint_deck(cell: str, netlist: Path, corner: Corner, check: str, sequen
     hold_move = preset_fall + fast + PRESET_LOW
     clock_mid = hold_move + fast + SETTLE + pin_ramp + span + clock_ramp / 2
     clock_at = clock_mid - clock_ramp / 2
-    stop = clock_mid + clock_ramp / 2 + SETTLE
+    stop = round_stop(clock_mid + clock_ramp / 2 + SETTLE)
     threshold = DELAY_THRESHOLD * corner.vdd
     lines = [f"* {cell} {check} of {data} on {clock}, {data} slew {point.pin_slew * 1e9:.4g} ns, "
              f"{clock} slew {point.clock_slew * 1e9:.4g} ns, {corner.name}",
@@ -265,7 +276,7 @@ def pulse_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, judge
     preset_fall = START + fast + PRESET_HIGH
     data_move = preset_fall + fast + PRESET_LOW
     pulse_at = data_move + fast + SETTLE
-    stop = pulse_at + widest + 2 * ramp + SETTLE
+    stop = round_stop(pulse_at + widest + 2 * ramp + SETTLE)
     threshold = DELAY_THRESHOLD * corner.vdd
     lines = [f"* {cell} narrowest {clock} pulses at slew {clock_slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
