@@ -303,3 +303,18 @@ def test_stop_rounds_up_to_the_grid(time, expected):
     rounded = flop.round_stop(time)
     print(f"stop {time * 1e9:.4f} ns rounds to {rounded * 1e9:.4f} ns")
     assert rounded == pytest.approx(expected)
+
+
+# Leakage
+
+def test_leakage_settles_every_latch(tmp_path):
+    """An operating point without the nodeset left a latch of the extracted cell mid-loop, at 11.65 uW at ss."""
+    netlist = srbit_netlist(tmp_path)
+    for name in ("tt", "ss"):
+        text, states = flop.leakage_deck("relay_srbit", netlist, spice.corner(name), SEQUENTIAL, INPUTS, OUTPUTS)
+        assert text.count("v(x1.") == len(SEQUENTIAL["nodes"])
+        result = spice.run(text, tmp_path / name)
+        leaks = [result.values[f"leak_{index}"] for index in range(len(states))]
+        print(f"{name}: " + ", ".join(f"{state} {leak * 1e12:.0f} pW" for state, leak in zip(states, leaks)))
+        assert all(0 < leak < 5 * min(leaks) for leak in leaks)
+        assert max(leaks) < 10e-9

@@ -16,8 +16,10 @@ SUMMARY = ("Challenge register bit: a positive-edge D flip-flop with Q and Q_N, 
            "transmission-gate master and slave with clocked feedback inverters and a local "
            "clock pair, so that a chain of them abutted Q to D shifts with no hold violation.")
 LIBERTY_FUNCTION = {"Q": "IQ", "Q_N": "IQN"}
-# The flip-flop's state and the pins that the characteriser clocks and constrains
-SEQUENTIAL = {"clock": "CLK", "data": "D", "state": ("IQ", "IQN"), "outputs": {"Q": "IQ", "Q_N": "IQN"}}
+# The flip-flop's state, the pins that the characteriser clocks and constrains, and its storage
+# nodes, each true if it holds the stored data and false if it holds the complement
+SEQUENTIAL = {"clock": "CLK", "data": "D", "state": ("IQ", "IQN"), "outputs": {"Q": "IQ", "Q_N": "IQN"},
+              "nodes": {"m": False, "mb": True, "s": True, "sb": False}}
 # Runs a corner: leakage, one a clock arc and slew, one for the input capacitances, one a
 # point of each 4 by 4 setup and hold table, and one a clock slew for the pulse widths
 CHARACTERISATION_RUNS = 52

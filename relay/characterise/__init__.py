@@ -212,7 +212,10 @@ def run_job(job: Job) -> dict:
     corner = spice.corner(job.corner)
     folder = WORK / job.corner / job.cell / job.name
     if job.kind == "leakage":
-        deck, states = leakage_deck(job.cell, circuit, corner)
+        if hasattr(module, "SEQUENTIAL"):
+            deck, states = flop.leakage_deck(job.cell, netlist(job.cell), corner, module.SEQUENTIAL, inputs, outputs)
+        else:
+            deck, states = leakage_deck(job.cell, circuit, corner)
         result = spice.run(deck, folder)
         leakage = {}
         for index, state in enumerate(states):

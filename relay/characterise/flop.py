@@ -361,3 +361,34 @@ def read_pulses(values: dict[str, float]) -> dict[str, dict]:
         value, width, level = max(widths)
         found[pulse] = {"value": value, "width": width, "level": level}
     return found
+
+
+def leakage_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, inputs: list[str],
+                 outputs: list[str]) -> tuple[str, list[dict]]:
+    """Write a deck that finds the standing power of every input state of a flip-flop.
+
+    A bare operating point may leave a latch in the middle of its loop, which then draws
+    microamperes, so each operating point starts from a nodeset of the storage nodes at the
+    levels that the data stores, and the latches settle there. A transient would do as well
+    only after tens of nanoseconds, while the floating stack nodes of the clocked inverters
+    drift.
+    """
+    data = sequential["data"]
+    ports = ports_of(netlist, cell)
+    levels = {True: f"level_{data}*vdd", False: f"(1-level_{data})*vdd"}
+    nodeset = " ".join(f"v(x1.{node})={{{levels[follows]}}}" for node, follows in sequential["nodes"].items())
+    lines = [f"* {cell} leakage, {corner.name}", header(corner).rstrip(), f".include {netlist.resolve()}",
+             *[f".param level_{name}=0" for name in inputs],
+             f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+             *[f"V{name} {name} 0 {{level_{name}*vdd}}" for name in inputs],
+             *[f"C{name} {name} 0 1f" for name in outputs],
+             f".nodeset {nodeset}", ".control"]
+    states = []
+    for index in range(2 ** len(inputs)):
+        state = {name: (index >> (len(inputs) - 1 - bit)) & 1 for bit, name in enumerate(inputs)}
+        states.append(state)
+        power = [f"-{corner.vdd}*i(VVDD)"] + [f"-{corner.vdd}*i(V{name})" for name in inputs if state[name]]
+        lines += [*[f"alterparam level_{name}={level}" for name, level in state.items()], "reset", "op",
+                  f"let leak_{index} = {' + '.join(power)}", f"print leak_{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", states
