@@ -257,6 +257,8 @@ relay_swap2   tt      -18.2% to -26.5%      -30.8% to -36.5%
 relay_swap2   ss      -17.8% to -26.4%      -30.7% to -36.5%
 relay_fa_tg   tt      -6.7% to +4.5%        -4.3% to +2.7%
 relay_fa_tg   ss      -6.7% to +4.0%        -4.2% to +2.5%
+relay_arb     tt      -1.3% to +5.3%        -0.9% to +1.7%
+relay_arb     ss      -1.2% to +5.4%        -0.8% to +1.7%
 ============  ======  ====================  ====================
 
 For relay_swap2, timing from the Liberty behind a kit inverter is 18 to 27%
@@ -264,7 +266,9 @@ short of ngspice at 23.4 fF and 31 to 37% short at 100 fF, at both corners,
 because the driver charges Y through the pass gate. For relay_fa_tg, every
 arc's path lies within 7% of ngspice at both corners, because its pass gates
 feed internal nodes whose charge the pin capacitance already holds. The worst
-fa_tg arc is A to S falling, at -6.7%.
+fa_tg arc is A to S falling, at -6.7%. relay_arb's GX feeds only the filter's
+node f through its PMOS, so its arcs lie within 5.4% of ngspice, and the
+Liberty errs on the slow side where it errs most.
 
 Most of relay_swap2's error lies after the pin's 50% point. The inverter
 reaches half the swing almost on time, and then the load behind the pass gate
