@@ -10,11 +10,16 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 | relay_tap | NWell and substrate tie, one in every slice | drawn, clean in drc, abutment, lvs, pex and lef |
 | relay_fa_tg | transmission-gate full adder on the complemented carry, CO = (A xor B) ? CI : A | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | relay_fa_dom | footed n-Domino full adder with keepers, whose carry evaluates on CLK and brings its dynamic node out as CO_N, and whose sum evaluates on CLKS | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
-| relay_srbit | challenge register bit, a positive-edge D flip-flop with Q and Q_N | drawn, clean in drc, abutment, lvs, pex, lef and original, and not yet characterised |
+| relay_arb | one side of the arbiter latch, G = !(R & GX), with a metastability filter and buffer to Q = !G & GX | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
+| relay_srbit | challenge register bit, a positive-edge D flip-flop with Q and Q_N | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 
-relay_swap2, relay_tap, relay_fa_tg and relay_fa_dom are characterised at tt and ss and pass sign-off's arcs check. Their Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg and relay_fa_dom are `dont_use`, since only the tiler places them.
+| array cell | contents | status |
+|---|---|---|
+| relay_arb_pair | the arbiter latch, two relay_arb turned about their shared VDD rail with a relay_tap at each row end | clean in drc, lvs, pex, lef and original; the arbiter resolution bench measures it |
 
-The other five cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
+Every row cell is characterised at tt and ss and passes sign-off's arcs check. The Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg, relay_fa_dom and relay_arb are `dont_use`, since only the tiler places them.
+
+The other four cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
 
 ## Setting up and running
 
@@ -41,6 +46,7 @@ Two commands do everything on a fresh machine.
 | `make block-kit` | routes the same block on the kit tech LEF's tracks into `build/block_kit/` |
 | `make pin-access` | places every row cell at every site and flip on both track sets and finds each pin's access |
 | `make driven-path` | measures the error of each pass-gate arc behind a kit inverter into `doc/driven_path.csv` |
+| `make arbiter` | runs the arbiter resolution bench on the extracted pair at tt and ss into `doc/arbiter_resolution.csv` |
 | `make density` | runs the kit's density deck on the routed block and checks that it takes the die for the chip |
 
 ## The relay command
@@ -49,7 +55,11 @@ Two commands do everything on a fresh machine.
 
 `relay characterise` writes the Liberty of every built cell at tt and ss into `build/lib/`; the characterisation guide in `doc/characterisation.rst` says how.
 
+`relay tile --arbiter` writes the layout, CDL and LEF of the arbiter pair to `build/relay_arb_pair/`, from the layouts of relay_arb and relay_tap.
+
 After you change a generator, `make views` copies the rebuilt CDL, LEF, Verilog and datasheets over the committed ones in `cdl/`, `lef/`, `verilog/` and `doc/cells/`. Sign-off compares the committed LEF, CDL and Verilog with the rebuilt ones, so a generator change that is not copied fails.
+
+A datasheet gives the driven-path error of every input that reaches a pass gate, so `relay slice` stops on a characterised cell that has no rows in `doc/driven_path.csv`. For such a new cell, commit its Liberty, run `env PYTHONPATH=. .venv/bin/python -m relay.characterise.driven` once (it reads the extracted netlists and `lib/`, as `make driven-path` does without first rebuilding the cells), and then `make views`.
 
 ## Sign-off
 
