@@ -1,4 +1,4 @@
-// relay_arb: functional model written by relay slice relay_arb
+// relay_arb: functional model written by relay slice relay_arb, delays from lib/relay_typ_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module relay_arb (R, GX, G, Q);
@@ -8,5 +8,11 @@ module relay_arb (R, GX, G, Q);
   output Q;
   assign G = ~(R & GX);
   assign Q = R & GX;
+  specify
+    (GX => G) = (0.2552, 0.1805);
+    (GX => Q) = (0.4753, 0.4955);
+    (R => G) = (0.2615, 0.1838);
+    (R => Q) = (0.4786, 0.5370);
+  endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// relay_srbit: functional model written by relay slice relay_srbit
+// relay_srbit: functional model written by relay slice relay_srbit, delays from lib/relay_typ_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module relay_srbit (D, CLK, Q, Q_N);
@@ -10,5 +10,9 @@ module relay_srbit (D, CLK, Q, Q_N);
   always @(posedge CLK) IQ <= D;
   assign Q = IQ;
   assign Q_N = ~IQ;
+  specify
+    (posedge CLK => (Q +: D)) = (0.4422, 0.3890);
+    (posedge CLK => (Q_N -: D)) = (0.3715, 0.4245);
+  endspecify
 endmodule
 `endcelldefine
