@@ -812,7 +812,8 @@ def test_pass_inputs_of_the_cells():
 
     found = {name: driven.pass_inputs(cells.generator(name).circuit()) for name in driven.SEARCHED}
     print(f"inputs on a pass-gate terminal: {found}")
-    assert found == {"relay_swap2": ["A", "X"], "relay_fa_tg": ["A", "B", "CI_N"], "relay_fa_dom": []}
+    assert found == {"relay_swap2": ["A", "X"], "relay_fa_tg": ["A", "B", "CI_N"], "relay_fa_dom": [],
+                     "relay_arb": ["GX"], "relay_srbit": []}
 
 
 def test_driven_arcs_of_the_cells():
@@ -822,7 +823,7 @@ def test_driven_arcs_of_the_cells():
     print(f"driven arcs: {found}")
     assert found == {"relay_swap2": ["A_Y", "X_Y"],
                      "relay_fa_tg": ["A_CO", "A_S", "B_CO", "B_S", "CI_N_CO", "CI_N_S"],
-                     "relay_fa_dom": []}
+                     "relay_fa_dom": [], "relay_arb": ["GX_G", "GX_Q"], "relay_srbit": []}
 
 
 def test_look_up_at_points_between_and_beyond():

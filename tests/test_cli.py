@@ -14,7 +14,7 @@ def run(*arguments):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("name", ["nope", "relay_clk2", "arb"])
+@pytest.mark.parametrize("name", ["nope", "relay_clk2", "glitch"])
 def test_slice_refuses_an_unknown_or_unbuilt_cell(name, tmp_path):
     result = run("slice", name, "--out", str(tmp_path))
     print(result.stderr)

@@ -31,7 +31,7 @@ DRIVER_SLEW = 0.0966e-9
 LOADS = (23.4e-15, 100e-15)
 
 # Cells whose inputs are searched for pass-gate terminals
-SEARCHED = ("relay_swap2", "relay_fa_tg", "relay_fa_dom", "relay_arb")
+SEARCHED = ("relay_swap2", "relay_fa_tg", "relay_fa_dom", "relay_arb", "relay_srbit")
 
 COLUMNS = ("cell", "related", "pin", "corner", "output_edge", "load_ff", "ngspice_pin_edge", "side_state",
            "ngspice_ps", "liberty_pin_edge", "liberty_ps", "error_pct", "driver_ngspice_ps", "driver_liberty_ps",
