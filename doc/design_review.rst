@@ -10,8 +10,9 @@ of work in which that test or run arrives.
 What runs now
 -------------
 
-relay_tap, relay_swap2, relay_fa_tg and relay_fa_dom are drawn and
-characterised at tt and ss. CI runs the unit tests, builds the cells, extracts
+relay_tap, relay_swap2, relay_fa_tg, relay_fa_dom, relay_arb and relay_srbit
+are drawn and characterised at tt and ss, and the array cell relay_arb_pair
+holds two relay_arb as the arbiter latch. CI runs the unit tests, builds the cells, extracts
 and characterises them, runs the benches that read the extracted netlists,
 places and routes the block, and then runs ``signoff run``. It prints the wall
 time of each stage.
@@ -35,18 +36,20 @@ models      the CI_N to CO rise of relay_fa_tg and the CI to CO rise of
             from the characteriser, the keeper fight, keeper hold,
             precharge and charge-sharing benches on the extracted netlists,
             and the driven-path errors behind a kit inverter
-drc         the four cells
-abutment    the four cells side by side in rows, and with the kit's cells
-lvs         the four cells, devices and ports
-pex         the wiring of the four cells
-lef         pins, size and metal cover of the four LEF abstracts
-original    relay_swap2, relay_fa_tg and relay_fa_dom against the kit's cells
-logic       relay_swap2 and relay_fa_tg against their Verilog models and
-            Liberty at tt and ss, and relay_fa_dom through its own vectors
+drc         the six row cells and relay_arb_pair
+abutment    the six row cells side by side in rows, and with the kit's cells
+lvs         the six row cells and relay_arb_pair, devices and ports
+pex         the wiring of the six row cells and relay_arb_pair
+lef         pins, size and metal cover of the LEF abstracts
+original    every cell with devices against the kit's cells
+logic       relay_swap2, relay_fa_tg, relay_arb and relay_srbit against their
+            Verilog models and Liberty at tt and ss, and relay_fa_dom
+            through its own vectors
 liberty     both libraries read by OpenSTA and Yosys, against the other views
 arcs        delays, slews, capacitance, leakage and energy of both libraries
             against fresh ngspice runs
-spec        the mobility ratio and the keeper shares, recorded
+spec        the mobility ratio, the keeper shares and the arbiter pair's
+            tau, recorded
 routed      the block in ``flow/block/``, placed and routed by OpenROAD on
             the platform's tracks, and again to detailed route on the kit
             tech LEF's tracks
@@ -60,8 +63,8 @@ faults      select and data of relay_swap2 swapped in the layout only, which
             which lvs catches
 ==========  ==================================================================
 
-There is no tiler, no twin and no skew bench yet. relay_arb and the ``relay
-race`` command do not exist yet either.
+There is no chain, no twin and no skew bench yet, and no ``relay race``
+command.
 
 Findings
 --------
@@ -142,11 +145,17 @@ Findings
        filter, used as a pair like relay_swap2. An arbiter resolution bench
        at ss gives tau and the window. ``relay race`` stops 3 ns after the
        later edge and prints "unresolved" when the arbiter has not decided.
-     - The resolution bench at arrival differences of 0, 1 fs and 1 ps,
-       with tau compared against a calculation from two points, comes with
-       relay_arb in step 4. The tie run of ``relay race``, which must print
-       "unresolved", comes in step 5. relay_arb and the arbiter row are
-       listed in signoff/pending.
+     - The arbiter bench (``benches/arbiter.sp``) runs on the extracted
+       relay_arb_pair at tt and ss for arrival differences of 0, 1 fs, 1 ps,
+       10 ps and 100 ps, and for 1 ps with the other side leading. A tie
+       prints whether it resolved within 3 ns, and the sign-off run that
+       measured the row gave tau as 62.0 ps at tt and 117.6 ps at ss.
+       ``tests/models/test_arbiter_bench.py`` takes tau from the 1 fs and
+       1 ps points and compares it with the fitted one. The two sides of
+       the pair are turned about its centre, so their crossing wires are
+       images of each other, which ``tests/models/test_arbiter_pair.py``
+       checks. The tie run of ``relay race``, which must print
+       "unresolved", comes in step 5.
    * - R6
      - Counting every measure that does not trigger as an error breaks each
        search. A setup probe of the kit's flip-flop at 100 ps reports a
@@ -157,10 +166,13 @@ Findings
        clock. Each bench declares the measures that may fail to trigger,
        and a bracket whose two ends agree is the error.
      - The setup search of relay_fa_dom's CI on CLKS judges each probe by
-       S's level 1.5 ns after CLKS. Unit tests raise an error on a bracket
-       whose two ends agree, on made-up levels and on a real ngspice run
-       right at both ends. The relay_srbit bisection must converge, with
-       relay_srbit in step 4, which is listed in signoff/pending.
+       S's level 1.5 ns after CLKS, and relay_srbit's setup, hold and pulse
+       width searches judge Q's level at the clean clock-to-Q delay plus
+       10%. Unit tests raise an error on a bracket whose two ends agree, on
+       made-up levels and on a real ngspice run right at both ends, and
+       check on the schematic that Q is right at each relay_srbit bound
+       and wrong just past it. The arbiter bench declares the tie's
+       measures as ones that may fail.
    * - R7
      - Characterisation overruns its budget. At 7 slews, with setup and hold
        tables of 7 by 7 and 10 bisection steps, the runs came to 39 to 69
@@ -225,9 +237,11 @@ Findings
        between the rows.
      - A unit test checks that the A and X bars each reach under both wire
        tracks and are of equal size, and drc and lvs of relay_swap2 cover
-       the bars as drawn. The match of the two extracted crossing wires
-       within 0.05 fF is measured when the twins are tiled in step 5, and
-       the skew rows are listed in signoff/pending.
+       the bars as drawn. relay_arb draws its G and GX bars the same way,
+       and in relay_arb_pair the two extracted crossing wires carry
+       2.50577 fF each, equal to the printed digit. The crossover pairs'
+       match within 0.05 fF is measured when the twins are tiled in step
+       5, and the skew rows are listed in signoff/pending.
    * - case 3
      - The die hangs relay_roen and relay_glitch on each chain's CO outside
        the twin. Unmatched wire there unbalances the race after the skew
