@@ -417,6 +417,7 @@ def figures_section(figures: dict[str, dict], source: str) -> list[str]:
             rows.append(row)
         header = ["arc"] + [f"{corner} {edge} (ps)" for corner in corners for edge in ("rise", "fall")]
         lines += rst_table(header, rows) + [""]
+    if first["inputs"]:
         rows = [[pin] + [f"{figures[corner]['inputs'][pin] * 1000:.2f}" for corner in corners]
                 for pin in first["inputs"]]
         lines += rst_table(["input"] + [f"{corner} capacitance (fF)" for corner in corners], rows) + [""]

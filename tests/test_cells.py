@@ -734,3 +734,63 @@ def test_arb_bars_take_a_via1_under_both_tracks(arb_gds, pin):
               f"other nets near {(enclosure.sized(spacing) & others).count()}")
         assert (enclosure - own).is_empty()
         assert (enclosure.sized(spacing) & others).is_empty()
+
+
+# relay_end
+
+def metal2_tracks(gds, y):
+    """The left and right ends of each Metal2 piece centred on height y, in um, left to right."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    metal2 = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(10, 0))).merged()
+    found = []
+    for polygon in metal2.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        if abs(box.center().y - y) < 1e-3:
+            found.append((round(box.left, 3), round(box.right, 3)))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("evaluation", [0.49, 0.40])
+def test_end_takes_the_carry_input_devices(evaluation):
+    from relay.cells import relay_end, relay_fa_dom
+
+    wanted = sorted((device.name, device.width, device.length)
+                    for device in relay_fa_dom.circuit(evaluation).devices if device.gate == "CI")
+    drawn = relay_end.circuit(evaluation).devices
+    print(f"W1 = {evaluation} um: relay_fa_dom's CI devices {wanted}")
+    assert sorted((device.name, device.width, device.length) for device in drawn) == wanted
+    assert all((device.gate, device.drain, device.source) == ("A", "VSS", "VSS") for device in drawn)
+
+
+def test_end_copies_the_carry_input_track(built):
+    """A's track is as long and as high as CI's in relay_fa_dom, and the grounded tracks beside it
+    run where B and A run beside CI there, as read from both layouts."""
+    from relay.cells import relay_fa_dom
+
+    own = template.STRIP_TRACKS[relay_fa_dom.TRACKS["CI"]]
+    (carry_left, carry_right), = metal2_tracks(built["relay_fa_dom"]["gds"], own)
+    (end_left, end_right), = metal2_tracks(built["relay_end"]["gds"], own)
+    print(f"CI track {carry_left} to {carry_right} um, A track {end_left} to {end_right} um")
+    assert end_right - end_left == pytest.approx(carry_right - carry_left)
+
+    for index in (relay_fa_dom.TRACKS["CI"] - 1, relay_fa_dom.TRACKS["CI"] + 1):
+        y = template.STRIP_TRACKS[index]
+        beside = [(max(left, carry_left), min(right, carry_right))
+                  for left, right in metal2_tracks(built["relay_fa_dom"]["gds"], y)
+                  if left < carry_right and right > carry_left]
+        copied = [(left - end_left + carry_left, right - end_left + carry_left)
+                  for left, right in metal2_tracks(built["relay_end"]["gds"], y)]
+        print(f"  y = {y}: beside CI {beside}, copied {copied}")
+        assert copied == [pytest.approx(stretch) for stretch in beside]
+
+
+@pytest.mark.parametrize("track, count", [(2, 2), (5, 0)])
+def test_end_refuses_a_side_it_cannot_copy(monkeypatch, track, count):
+    """Two nets beside CI on one track, or none, is a layout that relay_end does not copy."""
+    from relay.cells import relay_end, relay_fa_dom
+
+    monkeypatch.setitem(relay_fa_dom.TRACKS, "A", track)
+    print(f"relay_fa_dom's A moved to track {track}: expect {count} nets on one side")
+    with pytest.raises(ValueError, match=f"runs {count} nets beside CI"):
+        relay_end.shields()

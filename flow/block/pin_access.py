@@ -10,7 +10,7 @@ from pathlib import Path
 
 BLOCK = Path(__file__).resolve().parent
 ROOT = BLOCK.parents[1]
-CELLS = ("relay_tap", "relay_swap2", "relay_fa_tg", "relay_fa_dom", "relay_arb", "relay_srbit")
+CELLS = ("relay_tap", "relay_swap2", "relay_fa_tg", "relay_fa_dom", "relay_arb", "relay_srbit", "relay_end")
 # A kit cell rides along as a control, so that a broken track set fails on it too
 CONTROL = "sg13g2_inv_1"
 

@@ -2,7 +2,7 @@
 
 from importlib import import_module
 
-BUILT = ("relay_tap", "relay_swap2", "relay_fa_tg", "relay_fa_dom", "relay_arb", "relay_srbit")
+BUILT = ("relay_tap", "relay_swap2", "relay_fa_tg", "relay_fa_dom", "relay_arb", "relay_srbit", "relay_end")
 SPECIFIED = (
     "relay_fa_dom", "relay_fa_tg", "relay_swap2", "relay_arb", "relay_srbit",
     "relay_clk2", "relay_roen", "relay_glitch", "relay_tap", "relay_end",
