@@ -216,6 +216,25 @@ the midpoint twice, the width apart. A probe is right when Q has passed its
 midpoint at the clean delay plus 10% after the clock's rising midpoint and is
 still there at the end.
 
+Cells without outputs
+---------------------
+
+A cell with no outputs has no arcs. relay_tap has no signal pins either, so
+its Liberty holds only its area and leakage, with the footprint ``tap``,
+``dont_touch`` and ``dont_use``.
+
+relay_end has the input A and no output. One run raises and lowers A at the
+fastest slew with nothing but the supplies around it, as the run for a Domino
+cell's precharge inputs does, and A's capacitance is the mean charge of the
+two edges over the swing. The Liberty gives pin A with that capacitance and no
+timing, and marks the cell ``dont_use``, without the tap's footprint.
+
+Sign-off's logic and arcs checks note a cell with no output and simulate
+nothing of it, so they judge neither A's capacitance nor the cell's leakage.
+relay_end stands in for relay_fa_dom's CI at the end of a chain, so a test in
+``tests/models`` measures A again on the extracted netlist at tt and ss and
+requires it to lie within 10% of CI's capacitance in the committed Liberty.
+
 Behind a real driver
 --------------------
 
@@ -315,9 +334,9 @@ Limits and failures
 
 Each cell states how many ngspice runs it may take at one corner, as
 ``CHARACTERISATION_RUNS`` in its generator. A run is the leakage deck, one arc
-at one slew, the capacitance of the inputs set in precharge or of a
-flip-flop's inputs, one point of a setup or hold table, or the pulse widths at
-one clock slew. The characteriser refuses a cell
+at one slew, the capacitance of the inputs set in precharge, of a flip-flop's
+inputs or of the inputs of a cell with no outputs, one point of a setup or
+hold table, or the pulse widths at one clock slew. The characteriser refuses a cell
 that needs more. It prints the runs and the core-seconds of every cell when it
 ends, in all and at each corner.
 
@@ -333,6 +352,7 @@ relay_arb     leakage and 4 arcs at 7 slews                     29
 relay_srbit   leakage, 2 clock arcs at 7 slews, the             52
               capacitance of D and CLK, 4 by 4 setup and hold
               tables, and the pulse widths at 4 clock slews
+relay_end     leakage and the capacitance of A                  2
 ============  ================================================  ======
 
 A run fails loudly. An ngspice error line, a non-zero exit, a measure that did

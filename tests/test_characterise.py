@@ -1057,3 +1057,104 @@ def test_driven_command_fails_in_one_line(monkeypatch, tmp_path, capsys, argumen
     error = capsys.readouterr().err
     assert status == 1 and message in error and len(error.strip().splitlines()) == 1
     assert not (tmp_path / "table.csv").exists()
+
+
+# Cells with an input and no outputs
+
+LOADS = CASES / "characterise_load.spice"
+LOAD_CAPACITANCE = 5e-15
+
+
+def write_load_library(path, indices):
+    slews, loads = indices
+    cell = {"name": "relay_case_load", "area": 34.5, "leakage": {"!A": -0.0, "A": 2.6e-11},
+            "inputs": {"A": 4.95e-15}, "outputs": {}, "dont_use": True}
+    liberty.write(path, spice.corner("tt"), [cell], slews, loads, characterise.GENERATOR)
+
+
+def test_load_cell_writes_its_input_and_no_timing(indices, tmp_path):
+    path = tmp_path / "relay_case_load.lib"
+    write_load_library(path, indices)
+    text = path.read_text()
+    cell = parse_liberty(text).get_groups("cell")[0]
+    pins = {str(pin.args[0]).strip('"'): pin for pin in cell.get_groups("pin")}
+    print(f"wrote {path.name}: pins {sorted(pins)}, dont_use {cell['dont_use']}")
+    assert sorted(pins) == ["A"]
+    assert str(pins["A"]["direction"]).strip('"') == "input"
+    assert float(pins["A"]["capacitance"]) == pytest.approx(0.00495)
+    assert pins["A"].get_groups("timing") == [] and pins["A"].get_groups("internal_power") == []
+    assert str(cell["dont_use"]) == "true"
+    assert "cell_footprint" not in text and "dont_touch" not in text
+    assert "value : 0;" in text and "-0" not in text
+
+
+def test_sta_reads_a_load_cell(indices, tmp_path):
+    path = tmp_path / "relay_case_load.lib"
+    write_load_library(path, indices)
+    status, output = run_sta(tmp_path, path)
+    print(f"sta exited {status}:\n{output}")
+    assert status == 0
+    assert "Error" not in output and "Warning" not in output
+    assert f"cell {spice.corner('tt').library}/relay_case_load" in output
+
+
+def test_tap_keeps_its_footprint(indices, tmp_path):
+    slews, loads = indices
+    path = tmp_path / "relay_case_tap.lib"
+    cell = {"name": "relay_case_tap", "area": 3.6, "leakage": {"1": 0.0}, "inputs": {}, "outputs": {}}
+    liberty.write(path, spice.corner("tt"), [cell], slews, loads, characterise.GENERATOR)
+    found = parse_liberty(path.read_text()).get_groups("cell")[0]
+    print(f"wrote {path.name}: footprint {found['cell_footprint']}")
+    assert str(found["cell_footprint"]).strip('"') == "tap"
+    assert str(found["dont_touch"]) == "true" and str(found["dont_use"]) == "true"
+    assert found.get_groups("pin") == []
+
+
+def test_load_cell_plans_leakage_and_its_capacitance():
+    from relay.cells import relay_end, relay_tap
+
+    pins = {name: characterise.capacitance_pins(cells.generator(name))
+            for name in ("relay_end", "relay_tap", "relay_swap2")}
+    pins["relay_fa_dom"] = characterise.capacitance_pins(relay_fa_dom)
+    print(f"pins measured apart: {pins}")
+    assert pins == {"relay_end": ("A",), "relay_tap": (), "relay_swap2": (), "relay_fa_dom": ("A", "B")}
+    assert characterise.needed_runs(relay_end) == relay_end.CHARACTERISATION_RUNS == 2
+    assert characterise.needed_runs(relay_tap) == relay_tap.CHARACTERISATION_RUNS == 1
+
+    jobs = characterise.plan(["relay_end"], ["tt", "ss"])
+    print(f"relay_end first jobs: {[(job.corner, job.kind) for job in jobs]}")
+    assert [(job.corner, job.kind) for job in jobs] == [("tt", "leakage"), ("tt", "capacitance"),
+                                                         ("ss", "leakage"), ("ss", "capacitance")]
+
+
+def test_load_cell_stating_one_run_is_refused(monkeypatch):
+    from relay.cells import relay_end
+
+    monkeypatch.setattr(relay_end, "CHARACTERISATION_RUNS", 1)
+    print("relay_end stating 1 run: expect refusal")
+    with pytest.raises(RuntimeError, match="needs 2"):
+        characterise.plan(["relay_end"], ["tt"])
+
+
+def test_load_cell_takes_its_capacitance_run(indices):
+    loads = [load * liberty.CAPACITANCE for load in indices[1]]
+    done = [{"job": characterise.Job("relay_end", "tt", "leakage"), "leakage": {"!A": 0.0, "A": 2.6e-11}},
+            {"job": characterise.Job("relay_end", "tt", "capacitance"), "capacitance": {"A": 4.95e-15}}]
+    cell = characterise.build_cell("relay_end", spice.corner("tt"), done, loads)
+    print(f"relay_end: inputs {cell['inputs']}, outputs {cell['outputs']}, dont_use {cell['dont_use']}")
+    assert cell["inputs"] == {"A": 4.95e-15} and cell["outputs"] == {} and cell["dont_use"]
+
+    print("without its capacitance run: expect ValueError")
+    with pytest.raises(ValueError, match="input A"):
+        characterise.build_cell("relay_end", spice.corner("tt"), done[:1], loads)
+
+
+def test_load_capacitance_matches_the_capacitor(indices, tmp_path):
+    slews, _ = indices
+    corner = spice.corner("tt")
+    text = deck.capacitance_deck("relay_case_load", LOADS, corner, ("A",), ["A"], [], slews[0] * liberty.TIME, {})
+    assert not [line for line in text.splitlines() if line.startswith("C")]
+    result = spice.run(text, tmp_path)
+    found = deck.read_capacitance(result.values, ("A",), corner.vdd)["A"]
+    print(f"relay_case_load A: {found * 1e15:.3f} fF against {LOAD_CAPACITANCE * 1e15:.1f} fF drawn")
+    assert found == pytest.approx(LOAD_CAPACITANCE, rel=0.01)

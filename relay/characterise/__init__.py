@@ -94,10 +94,11 @@ def setup_cases(module):
 
 
 def capacitance_pins(module) -> tuple[str, ...]:
-    """Inputs whose capacitance has a run of its own: a Domino cell's, set in precharge, and
-    every input of a flip-flop, whose data has no arc."""
-    if hasattr(module, "SEQUENTIAL"):
-        return tuple(interface(module.circuit())[0])
+    """Inputs whose capacitance has a run of its own: a Domino cell's, set in precharge, every
+    input of a flip-flop, whose data has no arc, and every input of a cell with no outputs."""
+    inputs, outputs = interface(module.circuit())
+    if hasattr(module, "SEQUENTIAL") or not outputs:
+        return tuple(inputs)
     return tuple(getattr(module, "PRECHARGE_INPUTS", ()))
 
 
@@ -110,8 +111,8 @@ def needed_runs(module) -> int:
         return (1 + len(module_arcs(module)) * len(slews) + 1 + len(flop.CHECKS) * constraint_slews ** 2
                 + constraint_slews)
     constraint_slews = liberty.kit_constraint_indices() if setup_cases(module) else []
-    precharged = 1 if getattr(module, "PRECHARGE_INPUTS", ()) else 0
-    return 1 + len(module_arcs(module)) * len(slews) + precharged + len(constraint_slews) ** 2
+    apart = 1 if capacitance_pins(module) else 0
+    return 1 + len(module_arcs(module)) * len(slews) + apart + len(constraint_slews) ** 2
 
 
 def plan(names: list[str], corners: list[str]) -> list[Job]:
@@ -441,17 +442,16 @@ def build_cell(name: str, corner: spice.Corner, done: list[dict], loads: list[fl
             "side_loads": getattr(module, "SIDE_LOADS", None), "constraints": {}}
     if hasattr(module, "SEQUENTIAL"):
         return flop_cell(module, cell, arcs, results, done, loads, corner.vdd)
-    if outputs:
-        precharged = next((item["capacitance"] for item in done if item["job"].kind == "capacitance"), {})
-        cell["inputs"] = {pin: precharged[pin] if pin in precharged
-                          else input_capacitance(pin, arcs, results, corner.vdd) for pin in inputs}
-        for pin in outputs:
-            cell["outputs"][pin] = {
-                "function": module.LIBERTY_FUNCTION[pin],
-                "arcs": [{"related": arc.related, "sense": arc.sense,
-                          "tables": arc_tables(module.behaviour, results[arc.name], loads, corner.vdd, sides)}
-                         for arc in arcs if arc.pin == pin],
-            }
+    apart = next((item["capacitance"] for item in done if item["job"].kind == "capacitance"), {})
+    cell["inputs"] = {pin: apart[pin] if pin in apart else input_capacitance(pin, arcs, results, corner.vdd)
+                      for pin in inputs}
+    for pin in outputs:
+        cell["outputs"][pin] = {
+            "function": module.LIBERTY_FUNCTION[pin],
+            "arcs": [{"related": arc.related, "sense": arc.sense,
+                      "tables": arc_tables(module.behaviour, results[arc.name], loads, corner.vdd, sides)}
+                     for arc in arcs if arc.pin == pin],
+        }
     found = {item["job"].point: item["setup"]["setup"] for item in done if item["job"].kind == "setup"}
     if found:
         stated = module.CHARACTERISATION_SETUP

@@ -168,16 +168,17 @@ def write(path: Path, corner: Corner, cells: list[dict], slews: list[float], loa
     for cell in cells:
         lines += [f"  cell ({cell['name']}) {{", f"    area : {cell['area']:.4f};"]
         leakage = cell["leakage"]
-        if not cell["outputs"]:
+        if not cell["outputs"] and not cell["inputs"]:
             lines += ['    cell_footprint : "tap";', "    dont_touch : true;", "    dont_use : true;"]
         elif cell.get("dont_use"):
             lines.append("    dont_use : true;")
         mean = sum(leakage.values()) / len(leakage)
         lines.append(f"    cell_leakage_power : {mean / LEAKAGE:.6g};")
         for when, watts in leakage.items():
+            # Write a state that draws no current at all as 0, where ngspice gives -0
             if when != "1":
                 lines += ["    leakage_power () {", f'      when : "{when}";',
-                          f"      value : {watts / LEAKAGE:.6g};", "    }"]
+                          f"      value : {watts / LEAKAGE + 0.0:.6g};", "    }"]
         sequential = cell.get("flop")
         if sequential:
             state, inverted = sequential["state"]
