@@ -19,9 +19,12 @@ complemented carry of the next adder. A relay_fa_dom stage then adds bit 0 of
 A and B to the last carry, with its carry and sum clocks taken from two
 registered ports. A pair of relay_arb, each G wired to the other's GX by the
 router, decides whether the last carry of the chain or the Domino stage's CO
-rose first, so that the block holds every drawn row cell. The sums, the last
-carry, the Domino stage's outputs and the arbiter's outputs are registered
-again. The router draws this pair as it likes. The mirrored pair that the race
+rose first, so that the block holds every drawn row cell. A relay_end loads
+the last carry as it ends a chain. It drives nothing, so the Verilog marks it
+``keep`` for synthesis and ``flow/block/keep_end.tcl`` marks it dont_touch
+before the floorplan's dead-logic removal, and the flow stops if the netlist
+holds none. The sums, the last carry, the Domino stage's outputs and the
+arbiter's outputs are registered again. The router draws this pair as it likes. The mirrored pair that the race
 track uses is the array cell relay_arb_pair. OpenROAD's
 tapcell places relay_tap.
 

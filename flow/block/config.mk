@@ -3,7 +3,7 @@
 # Repository paths
 BLOCK_HOME := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RELAY_HOME := $(abspath $(BLOCK_HOME)/../..)
-RELAY_CELLS := relay_fa_dom relay_fa_tg relay_swap2 relay_arb relay_srbit relay_tap
+RELAY_CELLS := relay_fa_dom relay_fa_tg relay_swap2 relay_arb relay_srbit relay_tap relay_end
 
 # Design
 export DESIGN_NAME = relay_block
@@ -39,6 +39,8 @@ export SYNTH_HIERARCHICAL = 0
 # Leave 20 um around the 100 um core for the kit's power ring
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
+# Keep relay_end, which drives nothing, from the floorplan's dead-logic removal
+export PRE_FLOORPLAN_TCL = $(BLOCK_HOME)/keep_end.tcl
 export TAPCELL_TCL = $(BLOCK_HOME)/tapcell.tcl
 
 # Place

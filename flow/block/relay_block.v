@@ -6,7 +6,8 @@
 // The challenge bits shift in through a chain of relay_srbit. A relay_fa_dom
 // stage takes the last carry, with its carry and sum clocks from registered
 // ports, and a relay_arb pair decides whether the chain's carry or the Domino
-// stage's carry rose first. OpenROAD's tapcell adds relay_tap.
+// stage's carry rose first. A relay_end loads the last carry as a chain's end
+// cap does. OpenROAD's tapcell adds relay_tap.
 module relay_block (
   input  wire       clk,
   input  wire       rst_n,
@@ -105,6 +106,9 @@ module relay_block (
     .A(a_q[0]), .B(b_q[0]), .CI(carry[4]), .CLK(evaluate_q), .CLKS(evaluate_sum_q),
     .CO(domino_carry), .CO_N(domino_carry_n), .S(domino_sum)
   );
+
+  // End cap on the last carry, kept by synthesis although it drives nothing
+  (* keep *) relay_end end_cap (.A(carry[4]));
 
   // Arbiter pair: each side's G drives the other side's GX
   relay_arb arbiter0 (.R(carry[4]), .GX(latch[1]), .G(latch[0]), .Q(decided[0]));
