@@ -12,14 +12,15 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 | relay_fa_dom | footed n-Domino full adder with keepers, whose carry evaluates on CLK and brings its dynamic node out as CO_N, and whose sum evaluates on CLKS | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | relay_arb | one side of the arbiter latch, G = !(R & GX), with a metastability filter and buffer to Q = !G & GX | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | relay_srbit | challenge register bit, a positive-edge D flip-flop with Q and Q_N | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
+| relay_end | end cap of a chain, a copy of relay_fa_dom's CI input that loads the last stage like one more slice | drawn, clean in drc, abutment, lvs, pex, lef and original |
 
 | array cell | contents | status |
 |---|---|---|
 | relay_arb_pair | the arbiter latch, two relay_arb turned about their shared VDD rail with a relay_tap at each row end | clean in drc, lvs, pex, lef and original; the arbiter resolution bench measures it |
 
-Every row cell is characterised at tt and ss and passes sign-off's arcs check. The Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg, relay_fa_dom and relay_arb are `dont_use`, since only the tiler places them.
+Every row cell but relay_end is characterised at tt and ss and passes sign-off's arcs check, and relay_end comes into the committed Liberty with the next full characterisation. The Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg, relay_fa_dom, relay_arb and relay_end are `dont_use`, since only the tiler places them.
 
-The other four cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
+The other three cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
 
 ## Setting up and running
 
