@@ -33,6 +33,39 @@ VIA = 0.19
 VIA_METAL = 0.05
 
 
+# Chains: the mixes that relay tile --mix takes, by the suffix of the array cell's name. Stages
+# cycle through a mix's adders from bit 0, so a mixed chain runs dom, tg, dom, tg
+MIXES = {"mix": ("dom", "tg"), "dom": ("dom",)}
+MIX_ARGUMENTS = {",".join(stages): suffix for suffix, stages in MIXES.items()}
+LEAST_BITS = 2
+CHAIN_GENERATOR = "relay tile --bits {bits} --mix {mix}"
+
+
+def chain_name(bits: int, mix: str) -> str:
+    return f"relay_chain{bits}_{mix}"
+
+
+def chain_ports(bits: int) -> list[views.Port]:
+    """Return a chain's ports in the order that its CDL, LEF and Verilog share.
+
+    CI is the true carry into bit 0, CO the last adder's true carry out and Y the last
+    relay_swap2's output. Bit k has its own A{k}, B{k} and S{k}; CLK and CLKS clock every
+    Domino stage.
+    """
+    return [
+        views.Port("CI", "input"),
+        *[views.Port(f"A{bit}", "input") for bit in range(bits)],
+        *[views.Port(f"B{bit}", "input") for bit in range(bits)],
+        views.Port("CLK", "input"),
+        views.Port("CLKS", "input"),
+        *[views.Port(f"S{bit}", "output") for bit in range(bits)],
+        views.Port("CO", "output"),
+        views.Port("Y", "output"),
+        views.Port("VDD", "inout"),
+        views.Port("VSS", "inout"),
+    ]
+
+
 def arbiter_ports() -> list[views.Port]:
     return [views.Port("R1", "input"), views.Port("R2", "input"), views.Port("Q1", "output"),
             views.Port("Q2", "output"), views.Port("VDD", "inout"), views.Port("VSS", "inout")]
