@@ -6,7 +6,10 @@ BIN := $(VENV)/bin
 # Run the working tree's package, so that a planted fault in a copy of the tree takes effect
 RELAY := env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.cli
 CELLS = $(shell PYTHONPATH=$(CURDIR) $(PYTHON) -c 'from relay.cells import BUILT; print(*BUILT)')
-ARRAYS = relay_arb_pair
+# Chains of each mix at each length, named relay_chainN_mix for --mix dom,tg and relay_chainN_dom for --mix dom
+CHAIN_BITS = 8 16 32
+CHAINS = $(foreach bits,$(CHAIN_BITS),relay_chain$(bits)_mix relay_chain$(bits)_dom)
+ARRAYS = relay_arb_pair $(CHAINS)
 CONFIG := signoff/relay.toml
 TIMED := tools/timed
 
@@ -22,10 +25,13 @@ $(VENV)/installed:
 	$(TIMED) setup sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install --quiet --no-cache-dir -e ".[test]"'
 	touch $@
 
-# Draw every built cell and the arbiter pair into build/, and gather the views that [[rebuilt]] compares
+# Draw every built cell, the arbiter pair and the chains into build/, and gather the views that
+# [[rebuilt]] compares
 cells: setup
 	$(TIMED) cells $(RELAY) slice $(CELLS)
 	$(TIMED) tile $(RELAY) tile --arbiter
+	$(TIMED) chains sh -c 'for bits in $(CHAIN_BITS); do for mix in dom,tg dom; do \
+	  $(RELAY) tile --bits $$bits --mix $$mix || exit 1; done; done'
 	mkdir -p build/cdl build/lef build/verilog build/doc
 	for cell in $(CELLS); do \
 	  cp build/$$cell/$$cell.cdl build/cdl/ && \

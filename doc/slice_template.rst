@@ -263,7 +263,48 @@ Metal3
 
 No row cell draws Metal3. Thanks to the pin bars described above, a crossing
 wire needs no Metal3 jog to pass from one row of a twin to the other. Metal3 is
-left to the tiler, which comes in step 5 of the architecture's order of work.
+left to the tiler.
+
+The architecture reserves Metal3 for the jogs of the crossing wires. A single
+chain uses it for its carry links and clock buses as well, because a
+horizontal Metal2 wire cannot cross relay_swap2. Its shields, challenge track
+and wire tracks fill the Metal2 between 1.46 um and 3.34 um of the cell from
+the VSS rail nearly to the VDD rail, and relay_swap2's Y is closed in by A's
+and X's straps in Metal1. The next section gives the runs. Since the jogs are
+no longer needed, nothing else claims Metal3 in a row.
+
+Chains
+------
+
+``relay tile --bits N --mix dom,tg`` abuts N slices between two relay_tap
+cells. Each slice holds its adder at its left edge, then relay_swap2, then
+relay_tap. relay_fa_tg is padded to relay_fa_dom's 19.20 um by six relay_tap
+cells after it, which keeps the row's wells, implants and ties continuous, so
+every chain has the bit pitch of 24.96 um. relay_end follows the last slice
+once it is built.
+
+Each slice is wired in the tiler's own top cell, on these heights.
+
+=========================  ===========  ==========================================
+run                        y (um)       layers
+=========================  ===========  ==========================================
+CLK bus                    0.62         Metal3, a Via2 on every relay_fa_dom's CLK
+CLKS bus                   1.04         Metal3, a Via2 on every relay_fa_dom's CLKS
+Y to the next carry in     1.88         Metal3 along ``CARRY_IN_TRACK``
+CO_N to relay_swap2        2.72         Metal3, from relay_fa_dom's CO_N
+CO to relay_swap2          3.14         Metal3 along ``CARRY_OUT_TRACK``
+=========================  ===========  ==========================================
+
+The carry out rises from the end of the adder's pin nearer relay_swap2 through
+a Via2 and comes down on wire1 to a Via1 on A's tab. wire2 joins X's tab to
+A's, so that the carry sees both pass-gate terminals as it will in a twin. Y
+leaves through a Via1 and Via2 stack on wire1 below A's stub and runs to the
+near end of the next adder's carry-in pin. The stack sits 0.01 um left of
+wire1, so that its Metal1 pad keeps 0.18 um from the pad of C's Via1 (rule
+M1.b). A short Metal2 bridge at the foot of the challenge track ties C to the
+left shield, and so to VSS. Each Via1 on a tab has a Metal1 pad as wide as the
+via's end enclosure and as tall as the tab's bar and end, which already lie at
+spacing from the rails.
 
 Boundary
 --------
@@ -301,8 +342,9 @@ bit pitch             24.96       the wider full adder plus relay_swap2 plus
 than the 13.44 um target, because its long keepers and its two clocked sections
 need 43 columns, so the bit pitch follows it. Both full adders are padded to
 the one width in a chain, so that mixed and all-Domino chains of equal length
-have carry wires of equal length. The tiler will pad the slice of relay_fa_tg,
-and ``signoff/pending`` lists that until it does.
+have one bit pitch. The tiler pads relay_fa_tg with six relay_tap cells, as the
+chains section above says. The carry wires are not of equal length, since the
+adders bring out their carry pins at different places.
 
 Rule LU.a allows no P+ Activ in NWell farther than 20 um from an NWell tie.
 With a relay_tap in every slice, no point of a chain is more than half a pitch

@@ -35,10 +35,25 @@ def slice_command(arguments) -> int:
 def tile_command(arguments) -> int:
     from relay import tile
 
-    if not arguments.arbiter:
-        return fail("tile: give --arbiter; the arbiter pair is the only array cell built yet")
-    paths = tile.arbiter(Path(arguments.out))
-    print(f"relay tile: {tile.ARBITER_PAIR} -> {paths['gds'].parent}/")
+    chain = arguments.bits is not None or arguments.mix is not None
+    if arguments.arbiter == chain:
+        return fail("tile: give --arbiter, or --bits N and --mix for a chain")
+    if arguments.arbiter:
+        paths = tile.arbiter(Path(arguments.out))
+        print(f"relay tile: {tile.ARBITER_PAIR} -> {paths['gds'].parent}/")
+        return 0
+
+    # Check the chain's arguments before anything is drawn
+    mixes = " or ".join(tile.MIX_ARGUMENTS)
+    if arguments.bits is None or arguments.mix is None:
+        return fail(f"tile: a chain takes both --bits N and --mix {mixes}")
+    bits = arguments.bits.strip()
+    if not bits.isdigit() or int(bits) < tile.LEAST_BITS:
+        return fail(f"tile: --bits takes a whole number from {tile.LEAST_BITS}, not {arguments.bits}")
+    if arguments.mix not in tile.MIX_ARGUMENTS:
+        return fail(f"tile: unknown mix {arguments.mix}; give --mix {mixes}")
+    paths = tile.chain(int(bits), tile.MIX_ARGUMENTS[arguments.mix], Path(arguments.out))
+    print(f"relay tile: {paths['gds'].stem} -> {paths['gds'].parent}/")
     return 0
 
 
@@ -79,7 +94,9 @@ def main(argv: list[str] | None = None) -> int:
     slice_parser.set_defaults(handler=slice_command)
     tile_parser = commands.add_parser("tile", help="write the views of an array cell to build/NAME/")
     tile_parser.add_argument("--arbiter", action="store_true", help="the relay_arb pair, relay_arb_pair")
-    tile_parser.add_argument("--out", default=str(OUT), help="output folder, holding relay_arb's build (default build)")
+    tile_parser.add_argument("--bits", help="bits of a chain, from 2")
+    tile_parser.add_argument("--mix", help="adders of a chain: dom,tg (relay_chainN_mix) or dom (relay_chainN_dom)")
+    tile_parser.add_argument("--out", default=str(OUT), help="output folder (default build)")
     tile_parser.set_defaults(handler=tile_command)
     characterise_parser = commands.add_parser("characterise", help="write Liberty for every cell and corner")
     characterise_parser.add_argument("--cells", nargs="*", help="cells to characterise (default every built cell)")

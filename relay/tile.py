@@ -1,12 +1,13 @@
 """Array cells built from row cells."""
 
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
-from relay import template, views
-from relay.cells import relay_arb, relay_tap
+from relay import cells, template, views
+from relay.cells import relay_arb, relay_fa_dom, relay_fa_tg, relay_swap2, relay_tap
 
 ARBITER_PAIR = "relay_arb_pair"
 ARBITER_GENERATOR = "relay tile --arbiter"
@@ -24,8 +25,10 @@ CENTRE = (PAIR_WIDTH / 2, template.ROW_HEIGHT)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 VIA1 = (19, 0)
-PIN_LAYERS = {"Metal1": (8, views.PIN_DATATYPE), "Metal2": (10, views.PIN_DATATYPE)}
-LABEL_LAYERS = {"Metal1": (8, views.LABEL_DATATYPE), "Metal2": (10, views.LABEL_DATATYPE)}
+PIN_LAYERS = {"Metal1": (8, views.PIN_DATATYPE), "Metal2": (10, views.PIN_DATATYPE),
+              "Metal3": (30, views.PIN_DATATYPE)}
+LABEL_LAYERS = {"Metal1": (8, views.LABEL_DATATYPE), "Metal2": (10, views.LABEL_DATATYPE),
+                "Metal3": (30, views.LABEL_DATATYPE)}
 
 # Via1 and its Metal2 end enclosure, as the row cells draw them (rules V1.a, M2.c1). The sides'
 # G and GX bars hold the Metal1 enclosure themselves
@@ -127,18 +130,23 @@ def cross_tracks() -> tuple[float, float]:
     return tuple(round(offset + x, 3) for x in relay_arb.CROSS_TRACKS)
 
 
-def cell_pins(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[kdb.DBox]]:
-    """Return a cell's own pin shapes by the label on each."""
-    pins: dict[str, list[kdb.DBox]] = {}
+def labelled_pins(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[tuple[str, kdb.DBox]]]:
+    """Return a cell's own pin shapes, each with its metal, by the label on each."""
+    pins: dict[str, list[tuple[str, kdb.DBox]]] = {}
     for metal, number in PIN_LAYERS.items():
         labels = list(cell.shapes(layout.layer(*LABEL_LAYERS[metal])).each())
-        for shape in cell.shapes(layout.layer(*number)).each():
-            box = shape.dbox
+        for item in cell.shapes(layout.layer(*number)).each():
+            box = item.dbox
             names = {label.dtext.string for label in labels if box.contains(label.dtext.position())}
             if len(names) != 1:
                 raise ValueError(f"{cell.name}: a {metal} pin shape at {box} carries labels {sorted(names) or 'none'}")
-            pins.setdefault(names.pop(), []).append(box)
+            pins.setdefault(names.pop(), []).append((metal, box))
     return pins
+
+
+def cell_pins(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[kdb.DBox]]:
+    """Return a cell's own pin shapes by the label on each."""
+    return {name: [box for _, box in shapes] for name, shapes in labelled_pins(layout, cell).items()}
 
 
 def cross_wire(cell: kdb.Cell, layout: kdb.Layout, x: float, bottom: float, top: float) -> None:
@@ -242,4 +250,496 @@ def arbiter(out: Path) -> dict[str, Path]:
     missing = [str(path) for path in paths.values() if not path.is_file() or path.stat().st_size == 0]
     if missing:
         raise RuntimeError(f"{ARBITER_PAIR}: wrote no {', '.join(missing)}")
+    return paths
+
+
+# Chain slices: every adder is padded to relay_fa_dom's width with relay_tap fillers after it,
+# so that mixed and all-Domino chains of one length have one bit pitch
+ADDERS = {"dom": relay_fa_dom, "tg": relay_fa_tg}
+CARRY_IN = {"dom": "CI", "tg": "CI_N"}
+PADDED_ADDER = relay_fa_dom.WIDTH
+BIT_PITCH = template.bit_pitch(full_adder=PADDED_ADDER, swap2=relay_swap2.WIDTH, tap=relay_tap.WIDTH)
+CHAIN_OUTPUTS = ("gds", "cdl", "lef", "v", "rst")
+CLOCKS = ("CLK", "CLKS")
+
+# The end cap that gives the last relay_swap2 the load of an inner stage. Until relay_end is
+# built, a chain ends on its last slice's tap and the right end tap
+END_CAP = "relay_end"
+
+# Via2 and Metal3 of the carry links and clock buses, with the vias' enclosures (rules V1.c,
+# V1.c1, V2.c1, M3.c1). The Metal2 of Y's stack is long enough for the least area (rule M2.d)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA_SIDE = 0.01
+WIRE = template.TRACK_WIDTH
+ENDCAP = VIA / 2 + VIA_METAL
+STACK_LENGTH = 0.75
+METAL2_SPACE = views.METAL2_SPACE
+
+# Y's stack sits this far left of wire1, so that its Metal1 pad keeps 0.18 um from the pad of
+# C's Via1 (rule M1.b)
+STACK_SHIFT = -0.01
+
+# Via1 heights on relay_swap2's tabs, midway between each bar's inner edge and its tab's end
+TAB_TOP = template.ROW_HEIGHT - template.RAIL_WIDTH / 2 - relay_swap2.RAIL_SPACING
+TAB_BOTTOM = template.RAIL_WIDTH / 2 + relay_swap2.RAIL_SPACING
+A_PAD = (template.BAR_TOP - template.BAR_WIDTH / 2, TAB_TOP)
+X_PAD = (TAB_BOTTOM, template.BAR_BOTTOM + template.BAR_WIDTH / 2)
+A_VIA_Y = round(sum(A_PAD) / 2, 3)
+X_VIA_Y = round(sum(X_PAD) / 2, 3)
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    module: object
+    x: float
+    nets: dict[str, str]
+
+
+def check_chain(bits: int, mix: str) -> None:
+    if mix not in MIXES:
+        raise ValueError(f"unknown mix {mix}; mixes are {', '.join(MIX_ARGUMENTS)}")
+    if bits < LEAST_BITS:
+        raise ValueError(f"a chain takes {LEAST_BITS} bits or more, not {bits}")
+
+
+def chain_stages(bits: int, mix: str) -> list[str]:
+    """Return the adder kind of each bit, from bit 0."""
+    check_chain(bits, mix)
+    kinds = MIXES[mix]
+    return [kinds[bit % len(kinds)] for bit in range(bits)]
+
+
+def carry_out(stages: list[str], bit: int) -> str:
+    """Return the adder pin that drives relay_swap2: CO_N of a Domino stage before a TG stage."""
+    following = stages[bit + 1] if bit + 1 < len(stages) else None
+    return "CO_N" if stages[bit] == "dom" and following == "tg" else "CO"
+
+
+def fillers(kind: str) -> int:
+    """Return how many relay_tap pad an adder out to relay_fa_dom's width."""
+    count = (PADDED_ADDER - ADDERS[kind].WIDTH) / relay_tap.WIDTH
+    if abs(count - round(count)) > 1e-6:
+        raise ValueError(f"{ADDERS[kind].NAME} is not padded to {PADDED_ADDER} um by whole relay_tap cells")
+    return round(count)
+
+
+def end_cap():
+    """Return relay_end's generator once it is built, else None."""
+    return cells.generator(END_CAP) if END_CAP in cells.BUILT else None
+
+
+def slice_origin(bit: int) -> float:
+    return round(relay_tap.WIDTH + bit * BIT_PITCH, 3)
+
+
+def swap_origin(bit: int) -> float:
+    return round(slice_origin(bit) + PADDED_ADDER, 3)
+
+
+def chain_width(bits: int) -> float:
+    cap = end_cap()
+    return round(slice_origin(bits) + (cap.WIDTH if cap else 0) + relay_tap.WIDTH, 3)
+
+
+def stage_nets(stages: list[str], bit: int) -> dict[str, dict[str, str]]:
+    """Return the nets on the adder and relay_swap2 of one slice.
+
+    The carry into bit k is CI or stage{k-1}_y, and the last relay_swap2 drives Y. relay_swap2
+    takes the straight path: C on VSS, and X on A's net, so that the carry sees both pass-gate
+    terminals as in a twin.
+    """
+    last = bit == len(stages) - 1
+    kind = stages[bit]
+    carry = "CI" if bit == 0 else f"stage{bit - 1}_y"
+    adder = {"A": f"A{bit}", "B": f"B{bit}", CARRY_IN[kind]: carry, "S": f"S{bit}",
+             "CO": "CO" if last else f"stage{bit}_co", "VDD": "VDD", "VSS": "VSS"}
+    if kind == "dom":
+        adder.update({"CLK": "CLK", "CLKS": "CLKS", "CO_N": f"stage{bit}_co_n"})
+    driven = adder[carry_out(stages, bit)]
+    swap = {"A": driven, "X": driven, "C": "VSS", "Y": "Y" if last else f"stage{bit}_y", "VDD": "VDD", "VSS": "VSS"}
+    return {"adder": adder, "swap": swap}
+
+
+def chain_instances(bits: int, mix: str) -> list[Instance]:
+    """Return the row's instances from left to right, each with its x and its nets."""
+    stages = chain_stages(bits, mix)
+    supplies = {"VDD": "VDD", "VSS": "VSS"}
+    row = [Instance("tap_left", relay_tap, 0.0, supplies)]
+    for bit, kind in enumerate(stages):
+        origin = slice_origin(bit)
+        nets = stage_nets(stages, bit)
+        row.append(Instance(f"adder{bit}", ADDERS[kind], origin, nets["adder"]))
+        for number in range(fillers(kind)):
+            row.append(Instance(f"fill{bit}_{number}", relay_tap,
+                                round(origin + ADDERS[kind].WIDTH + number * relay_tap.WIDTH, 3), supplies))
+        row.append(Instance(f"swap{bit}", relay_swap2, swap_origin(bit), nets["swap"]))
+        row.append(Instance(f"tap{bit}", relay_tap, round(swap_origin(bit) + relay_swap2.WIDTH, 3), supplies))
+    cap = end_cap()
+    right = slice_origin(bits)
+    if cap:
+        row.append(Instance("end", cap, right, {"A": "Y", **supplies}))
+        right = round(right + cap.WIDTH, 3)
+    row.append(Instance("tap_right", relay_tap, right, supplies))
+    return row
+
+
+def chain_generator(bits: int, mix: str) -> str:
+    return CHAIN_GENERATOR.format(bits=bits, mix=",".join(MIXES[mix]))
+
+
+def write_chain_cdl(bits: int, mix: str, path: Path) -> None:
+    """Write the chain's schematic from the circuits of its row cells, with their subcircuits,
+    so that the file stands alone."""
+    name, generator = chain_name(bits, mix), chain_generator(bits, mix)
+    row = chain_instances(bits, mix)
+    modules = list(dict.fromkeys(instance.module for instance in row))
+    circuits = {module.NAME: module.circuit() for module in modules}
+    ports = chain_ports(bits)
+    with tempfile.TemporaryDirectory() as folder:
+        parts = []
+        for circuit in circuits.values():
+            part = Path(folder) / f"{circuit.name}.cdl"
+            views.write_cdl(circuit, part, f"{generator} (relay/cells/{circuit.name}.py)")
+            parts.append(part.read_text())
+    lines = [
+        f"* {name}: schematic written by {generator} (relay/tile.py) from the circuits of "
+        f"{', '.join(circuits)}, not from the layout",
+        *"".join(parts).splitlines(),
+        f".SUBCKT {name} {' '.join(port.name for port in ports)}",
+        "*.PININFO " + " ".join(f"{port.name}:{views.PIN_CODES[port.direction]}" for port in ports),
+    ]
+    for instance in row:
+        circuit = circuits[instance.module.NAME]
+        lines.append(f"X{instance.name} {' '.join(instance.nets[port] for port in circuit.port_names)} {circuit.name}")
+    lines.append(".ENDS")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def tied(net: str) -> str:
+    """Return a net as Verilog names it, with a tie to VSS as a constant low."""
+    return "1'b0" if net == "VSS" else net
+
+
+def write_chain_verilog(bits: int, mix: str, path: Path) -> None:
+    """Write the chain as a Verilog netlist of its row cells' modules, without the supplies."""
+    name, generator = chain_name(bits, mix), chain_generator(bits, mix)
+    row = chain_instances(bits, mix)
+    signals = [port for port in chain_ports(bits) if port.name not in views.SUPPLIES]
+    internal = sorted({net for instance in row for port, net in instance.nets.items()
+                       if port not in views.SUPPLIES and net not in views.SUPPLIES}
+                      - {port.name for port in signals})
+    lines = [
+        f"// {name}: netlist of row cells written by {generator} (relay/tile.py)",
+        "`timescale 1ns/1ps",
+        f"module {name} ({', '.join(port.name for port in signals)});",
+        *[f"  {port.direction} {port.name};" for port in signals],
+        *[f"  wire {net};" for net in internal],
+    ]
+    for instance in row:
+        circuit = instance.module.circuit()
+        connections = [f".{port}({tied(instance.nets[port])})"
+                       for port in circuit.port_names if port not in views.SUPPLIES]
+        lines.append(f"  {circuit.name} {instance.name} ({', '.join(connections)});")
+    lines += ["endmodule"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def shape(cell: kdb.Cell, layout: kdb.Layout, layer: tuple[int, int], left: float, bottom: float,
+          right: float, top: float) -> None:
+    cell.shapes(layout.layer(*layer)).insert(kdb.DBox(left, bottom, right, top))
+
+
+def via_square(cell: kdb.Cell, layout: kdb.Layout, layer: tuple[int, int], x: float, y: float) -> None:
+    shape(cell, layout, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+def segment(pins: dict[str, list[tuple[str, kdb.DBox]]], name: str, origin: float) -> kdb.DBox:
+    """Return a carry pin in the chain, which must be one horizontal Metal2 segment."""
+    shapes = pins.get(name, [])
+    if len(shapes) != 1 or shapes[0][0] != "Metal2" or shapes[0][1].height() > shapes[0][1].width():
+        raise ValueError(f"carry pin {name} is not one horizontal Metal2 segment")
+    return shapes[0][1].moved(origin, 0)
+
+
+def tab_via(cell: kdb.Cell, layout: kdb.Layout, x: float, y: float, pad: tuple[float, float]) -> None:
+    """Join a relay_swap2 bar's tab to Metal2 at (x, y). The Metal1 pad widens the tab to the
+    via's end enclosure and keeps the tab's own height, which lies at spacing from the rail."""
+    via_square(cell, layout, VIA1, x, y)
+    shape(cell, layout, METAL1, x - ENDCAP, pad[0], x + ENDCAP, pad[1])
+
+
+def carry_links(cell: kdb.Cell, layout: kdb.Layout, pins: dict[str, dict], stages: list[str], bit: int,
+                end_pin: kdb.DBox | None) -> dict[str, float]:
+    """Draw one slice's carry links and return their Metal3 lengths.
+
+    The adder's carry out rises through a Via2 to Metal3 and runs to wire1 over relay_swap2,
+    where a Metal2 stub takes it down to A's tab. wire2 joins X's tab to A's. Y leaves
+    through a Via1 and Via2 stack on wire1 below A's stub and runs on Metal3 along the carry-in
+    track to the next adder's carry in. C meets the shield beside it on Metal2.
+    """
+    kind = stages[bit]
+    origin, swap = slice_origin(bit), swap_origin(bit)
+    tracks = template.tracks(swap + relay_swap2.CHALLENGE_X)
+    named = {track.name: track.x for track in tracks if track.name != "shield"}
+    wire1, wire2, challenge = named["wire1"], named["wire2"], named["challenge"]
+    shield = min(track.x for track in tracks if track.name == "shield")
+    half = WIRE / 2
+    lengths = {}
+
+    # Tie X to A on wire2
+    tab_via(cell, layout, wire2, X_VIA_Y, X_PAD)
+    tab_via(cell, layout, wire2, A_VIA_Y, A_PAD)
+    shape(cell, layout, METAL2, wire2 - half, X_VIA_Y - ENDCAP, wire2 + half, A_VIA_Y + ENDCAP)
+
+    # Tie C to the left shield
+    shape(cell, layout, METAL2, shield, template.TRACK_BOTTOM, challenge, template.TRACK_BOTTOM + WIRE)
+
+    # Bring the carry out up to Metal3 and over to A's stub on wire1
+    out = segment(pins[ADDERS[kind].NAME], carry_out(stages, bit), origin)
+    out_x, out_y = round(out.right - ENDCAP, 3), round(out.center().y, 3)
+    stack_top = round(template.CARRY_IN_TRACK + STACK_LENGTH / 2, 3)
+    stub_bottom = round(stack_top + METAL2_SPACE, 3)
+    if out_y - ENDCAP < stub_bottom:
+        raise ValueError(f"{ADDERS[kind].NAME}'s carry out at y = {out_y} um lies below A's stub on wire1")
+    tab_via(cell, layout, wire1, A_VIA_Y, A_PAD)
+    shape(cell, layout, METAL2, wire1 - half, stub_bottom, wire1 + half, A_VIA_Y + ENDCAP)
+    for x in (out_x, wire1):
+        via_square(cell, layout, VIA2, x, out_y)
+    shape(cell, layout, METAL3, out_x - ENDCAP, out_y - half, wire1 + ENDCAP, out_y + half)
+    lengths["out"] = round(wire1 - out_x, 3)
+
+    # Take Y down the stack on wire1 and along Metal3 to the next carry in, or to the end cap
+    if bit + 1 < len(stages):
+        following = stages[bit + 1]
+        target = segment(pins[ADDERS[following].NAME], CARRY_IN[following], slice_origin(bit + 1))
+    elif end_pin is not None:
+        target = end_pin
+    else:
+        return lengths
+    y = template.CARRY_IN_TRACK
+    if abs(target.center().y - y) > 1e-6:
+        raise ValueError(f"carry in at y = {target.center().y} um is off the carry-in track at {y} um")
+    in_x = round(target.left + ENDCAP, 3)
+    stack = round(wire1 + STACK_SHIFT, 3)
+    via_square(cell, layout, VIA1, stack, y)
+    shape(cell, layout, METAL1, stack - VIA / 2 - VIA_SIDE, y - ENDCAP, stack + VIA / 2 + VIA_SIDE, y + ENDCAP)
+    shape(cell, layout, METAL2, stack - half, y - STACK_LENGTH / 2, stack + half, stack_top)
+    for x in (stack, in_x):
+        via_square(cell, layout, VIA2, x, y)
+    shape(cell, layout, METAL3, stack - ENDCAP, y - half, in_x + ENDCAP, y + half)
+    lengths["in"] = round(in_x - stack, 3)
+    return lengths
+
+
+def clock_buses(cell: kdb.Cell, layout: kdb.Layout, pins: dict[str, list[tuple[str, kdb.DBox]]],
+                stages: list[str]) -> dict[str, kdb.DBox]:
+    """Join CLK and CLKS of every Domino stage on a Metal3 bus along each pin's own track, and
+    return the buses."""
+    buses = {}
+    for name in CLOCKS:
+        centre = segment(pins, name, 0.0).center()
+        x, y = centre.x, centre.y
+        columns = [round(slice_origin(bit) + x, 3) for bit, kind in enumerate(stages) if kind == "dom"]
+        for column in columns:
+            via_square(cell, layout, VIA2, column, y)
+        buses[name] = kdb.DBox(columns[0] - ENDCAP, y - WIRE / 2, columns[-1] + ENDCAP, y + WIRE / 2)
+        cell.shapes(layout.layer(*METAL3)).insert(buses[name])
+    return buses
+
+
+def port_pins(row: list[Instance], bits: int) -> list[tuple[Instance, str, str]]:
+    """Return where each signal port but the clocks is labelled: on the first row cell pin on its net."""
+    ports = [port.name for port in chain_ports(bits) if port.name not in (*views.SUPPLIES, *CLOCKS)]
+    places = {}
+    for instance in row:
+        for pin, net in instance.nets.items():
+            if net in ports and net not in places:
+                places[net] = (instance, pin, net)
+    return [places[port] for port in ports]
+
+
+def draw_chain(bits: int, mix: str, path: Path) -> dict[str, float]:
+    """Draw the chain from the GDS that its row cells' generators write, as instances, with the
+    carry links and clock buses; return the Metal3 lengths of the carry links."""
+    name = chain_name(bits, mix)
+    stages = chain_stages(bits, mix)
+    row = chain_instances(bits, mix)
+    layout = kdb.Layout()
+    children = {}
+    with tempfile.TemporaryDirectory() as folder:
+        for module in dict.fromkeys(instance.module for instance in row):
+            gds = Path(folder) / f"{module.NAME}.gds"
+            module.layout().write_gds(gds)
+            children[module.NAME] = read_cell(layout, gds, module.NAME)
+    top = layout.create_cell(name)
+    pins = {cell_name: labelled_pins(layout, child) for cell_name, child in children.items()}
+
+    # Place the row
+    for instance in row:
+        top.insert(kdb.DCellInstArray(children[instance.module.NAME].cell_index(),
+                                      kdb.DTrans(kdb.DTrans.R0, instance.x, 0.0)))
+    width = chain_width(bits)
+    top.shapes(layout.layer(*template.BOUNDARY_LAYER)).insert(kdb.DBox(0, 0, width, template.ROW_HEIGHT))
+
+    # Link the carries and the clocks
+    cap = end_cap()
+    end_pin = None
+    if cap:
+        end = next(instance for instance in row if instance.module is cap)
+        end_pin = segment(pins[cap.NAME], "A", end.x)
+    lengths = [carry_links(top, layout, pins, stages, bit, end_pin) for bit in range(bits)]
+    buses = clock_buses(top, layout, pins[relay_fa_dom.NAME], stages)
+
+    # Label the clocks on their buses, the other ports on the row cells' own pins, and the rails
+    # on the left tap's
+    for clock, box in buses.items():
+        label_pin(top, layout, clock, "Metal3", box)
+    for instance, pin, port in port_pins(row, bits):
+        for metal, box in pins[instance.module.NAME][pin]:
+            label_pin(top, layout, port, metal, box.moved(instance.x, 0))
+    for rail in views.SUPPLIES:
+        for metal, box in pins[relay_tap.NAME][rail]:
+            label_pin(top, layout, rail, metal, box)
+
+    # Write without a timestamp, so that two builds give the same bytes
+    options = kdb.SaveLayoutOptions()
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return {kind: sum(link.get(kind, 0.0) for link in lengths) for kind in ("out", "in")}
+
+
+def write_chain_lef(bits: int, mix: str, gds: Path, path: Path) -> None:
+    """Write the chain's abstract from its own labels, with the row cells' pins taken as plain metal."""
+    name = chain_name(bits, mix)
+    layout = kdb.Layout()
+    top = read_cell(layout, gds, name)
+    for child in layout.each_cell():
+        if child.cell_index() != top.cell_index():
+            for number in (*PIN_LAYERS.values(), *LABEL_LAYERS.values()):
+                child.shapes(layout.layer(*number)).clear()
+    top.flatten(True)
+    circuit = views.Circuit(name, chain_ports(bits))
+    with tempfile.TemporaryDirectory() as folder:
+        flat = Path(folder) / f"{name}.gds"
+        layout.write(str(flat))
+        views.write_lef(flat, circuit, path, f"{chain_generator(bits, mix)} (relay/tile.py, drawn with klayout.db)",
+                        "BLOCK")
+
+
+def describe_stages(stages: list[str]) -> str:
+    """Say which adder each bit is, in one sentence."""
+    if len(set(stages)) == 1:
+        return f"Every bit is a {ADDERS[stages[0]].NAME}."
+    return ("The stages alternate from bit 0. Even bits are relay_fa_dom and odd bits relay_fa_tg, so "
+            f"the last bit, {len(stages) - 1}, is {ADDERS[stages[-1]].NAME}.")
+
+
+def write_chain_datasheet(bits: int, mix: str, lengths: dict[str, float], path: Path) -> None:
+    """Write the chain's datasheet in reStructuredText."""
+    name, generator = chain_name(bits, mix), chain_generator(bits, mix)
+    stages = chain_stages(bits, mix)
+    row = chain_instances(bits, mix)
+    width = chain_width(bits)
+    taps = sum(1 for instance in row if instance.module is relay_tap)
+    cap = end_cap()
+    meanings = {
+        "CI": "true carry into bit 0", "CLK": "carry clock of every Domino stage",
+        "CLKS": "sum clock of every Domino stage, rising after CLK", "CO": "true carry out of the last adder",
+        "Y": "output of the last relay_swap2" + (", which also drives relay_end" if cap else ""),
+        "VDD": "supply, the Metal1 rail along the top edge", "VSS": "ground, the Metal1 rail along the bottom edge",
+    }
+    ports = []
+    for port in chain_ports(bits):
+        meaning = meanings.get(port.name)
+        if meaning is None:
+            letter, bit = port.name[0], port.name[1:]
+            meaning = {"A": f"addend of bit {bit}", "B": f"addend of bit {bit}", "S": f"sum of bit {bit}"}[letter]
+        ports.append([port.name, port.direction, meaning])
+    ending = ("relay_end after the last slice gives the last relay_swap2 the load of an inner stage."
+              if cap else "relay_end is not built yet, so Y drives only its own wire.")
+    lines = [
+        f".. Generated by {generator} from relay/tile.py; edit the generator.",
+        "",
+        name,
+        "=" * len(name),
+        "",
+        f"A {bits}-bit ripple-carry chain of {'mixed Domino and transmission-gate' if mix == 'mix' else 'Domino'} "
+        "full adders, one side of the race track. Each bit is one slice, a full adder, a relay_swap2 on the "
+        "straight path and a relay_tap, and the carry runs from CI through every slice to CO and Y.",
+        "",
+        "Ports",
+        "-----",
+        "",
+        *views.rst_table(["port", "direction", "meaning"], ports),
+        "",
+        "Stages",
+        "------",
+        "",
+        describe_stages(stages) + " A Domino stage takes a true carry and hands its dynamic node CO_N to a "
+        "TG stage after it, or its CO to a Domino stage. Each relay_swap2 passes its A to Y, since C is tied "
+        "to VSS, and its X is wired to A so that the carry sees both pass-gate terminals, as in a twin.",
+        "",
+        "Clock the chain as you clock relay_fa_dom. Hold CLK and CLKS low to precharge, raise CLK, then "
+        "CI, and raise CLKS only once the last carry has settled.",
+        "",
+        "Size",
+        "----",
+        "",
+        *views.rst_table(["item", "value"], [
+            ["width", f"{width:.2f} um ({round(width / template.SITE_WIDTH)} sites)"],
+            ["height", f"{template.ROW_HEIGHT:.2f} um, one row"],
+            ["area", f"{width * template.ROW_HEIGHT:.1f} um2"],
+            ["bit pitch", f"{BIT_PITCH:.2f} um"],
+            ["relay_tap cells", str(taps)],
+            ["Metal3 from the adders' carry outs to relay_swap2", f"{lengths['out']:.2f} um in all"],
+            ["Metal3 from relay_swap2's Y to the next carry in", f"{lengths['in']:.2f} um in all"],
+        ]),
+        "",
+        f"The bit pitch is relay_fa_dom's {PADDED_ADDER:.2f} um plus relay_swap2 and relay_tap. "
+        f"relay_fa_tg, {relay_fa_tg.WIDTH:.2f} um wide, is padded to it by {fillers('tg')} relay_tap cells, so "
+        "that mixed and all-Domino chains of one length have one pitch and continuous rows. A relay_tap closes "
+        f"each end of the row. {ending} The wire lengths come from the drawing that {generator} writes.",
+        "",
+        "Layout",
+        "------",
+        "",
+        "Drawn with klayout.db from the GDS that the row cells' own generators write, placed as instances. "
+        "Each carry link rises from its Metal2 pin through a Via2 and runs on Metal3, because a horizontal "
+        "Metal2 wire cannot cross relay_swap2's shields. On relay_swap2 the carry out comes down wire1 to "
+        "A's tab, Y leaves through a Via1 and Via2 stack on wire1 below it, and wire2 joins X's tab to A's. "
+        "A Metal2 bridge ties C to the shield beside it. CLK and CLKS reach every Domino stage on Metal3 "
+        "buses along their own tracks.",
+        "",
+    ]
+    path.write_text("\n".join(lines))
+
+
+def chain(bits: int, mix: str, out: Path) -> dict[str, Path]:
+    """Write the layout, schematic, abstract, netlist and datasheet of a chain to out/NAME/."""
+    check_chain(bits, mix)
+    template.check_pitch(BIT_PITCH)
+    name = chain_name(bits, mix)
+    folder = out / name
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise OSError(f"can't make the output folder {folder}: {error.strerror}") from None
+    paths = {kind: folder / f"{name}.{kind}" for kind in CHAIN_OUTPUTS}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+
+    # Draw the layout, then write the schematic and netlist from the circuits and the abstract from the layout
+    lengths = draw_chain(bits, mix, paths["gds"])
+    write_chain_cdl(bits, mix, paths["cdl"])
+    write_chain_lef(bits, mix, paths["gds"], paths["lef"])
+    write_chain_verilog(bits, mix, paths["v"])
+    write_chain_datasheet(bits, mix, lengths, paths["rst"])
+
+    # Refuse a step that left any view out or empty
+    missing = [str(path) for path in paths.values() if not path.is_file() or path.stat().st_size == 0]
+    if missing:
+        raise RuntimeError(f"{name}: wrote no {', '.join(missing)}")
     return paths

@@ -182,7 +182,7 @@ def lef_pin_rects(path: Path, cell: str, pin: str) -> list[tuple[float, float, f
 
 # LEF abstract
 
-LEF_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0)}
+LEF_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
 PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
 
@@ -203,7 +203,7 @@ def _number(value: float) -> str:
 
 # Layers that carry a net from diffusion and poly up to the pins
 CONNECTED_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-                    "Metal2": (10, 0)}
+                    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0)}
 
 
 def antenna_areas(gds: Path, name: str) -> dict[str, tuple[float, float]]:
@@ -228,12 +228,13 @@ def antenna_areas(gds: Path, name: str) -> dict[str, tuple[float, float]]:
     extractor.register(diffusion, "diffusion")
 
     # Join the layers from the gates and diffusions up to the labelled metal
-    for layer in (gate, diffusion, layers["GatPoly"], layers["Metal1"], layers["Metal2"]):
+    for layer in (gate, diffusion, layers["GatPoly"], layers["Metal1"], layers["Metal2"], layers["Metal3"]):
         extractor.connect(layer)
     for lower, upper in ((gate, layers["GatPoly"]), (layers["GatPoly"], layers["Cont"]),
                          (diffusion, layers["Cont"]), (layers["Cont"], layers["Metal1"]),
                          (layers["Metal1"], layers["Via1"]), (layers["Via1"], layers["Metal2"]),
-                         (layers["Metal1"], labels["Metal1"]), (layers["Metal2"], labels["Metal2"])):
+                         (layers["Metal2"], layers["Via2"]), (layers["Via2"], layers["Metal3"]),
+                         *((layers[metal], labels[metal]) for metal in LEF_LAYERS)):
         extractor.connect(lower, upper)
     extractor.extract_netlist()
 

@@ -150,6 +150,34 @@ def test_tile_where_a_file_stands_for_the_build_folder_fails_in_one_line(tmp_pat
     assert one_line_error(run("tile", "--arbiter", "--out", str(blocker)))
 
 
+@pytest.mark.parametrize("arguments", [
+    ["--bits", "1", "--mix", "dom"], ["--bits", "0", "--mix", "dom,tg"], ["--bits", "-3", "--mix", "dom"],
+    ["--bits", "abc", "--mix", "dom"], ["--bits", "2.5", "--mix", "dom,tg"], ["--bits", "", "--mix", "dom"],
+    ["--bits", "8", "--mix", "tg"], ["--bits", "8", "--mix", "dom,tg,dom"], ["--bits", "8", "--mix", "tg,dom"],
+    ["--bits", "8", "--mix", ""], ["--mix", "dom"], ["--arbiter", "--bits", "8", "--mix", "dom"],
+])
+def test_tile_chain_with_bad_arguments_fails_in_one_line_and_writes_nothing(arguments, tmp_path):
+    result = run("tile", *arguments, "--out", str(tmp_path))
+    assert one_line_error(result)
+    assert result.stderr.startswith("relay: tile: ")
+    assert not any(tmp_path.iterdir())
+
+
+def test_tile_chain_into_a_folder_that_cannot_be_made_fails_in_one_line(tmp_path):
+    blocker = tmp_path / "build"
+    blocker.write_text("not a folder\n")
+    assert one_line_error(run("tile", "--bits", "2", "--mix", "dom", "--out", str(blocker)))
+    assert one_line_error(run("tile", "--bits", "2", "--mix", "dom", "--out", "/proc/relay_out"))
+
+
+@pytest.mark.parametrize("mix, name", [("dom,tg", "relay_chain2_mix"), ("dom", "relay_chain2_dom")])
+def test_tile_writes_the_shortest_chain(mix, name, tmp_path):
+    """Two bits, the least a chain takes, one past the refused one."""
+    assert cli.main(["tile", "--bits", "2", "--mix", mix, "--out", str(tmp_path)]) == 0
+    for kind in ("gds", "cdl", "lef", "v", "rst"):
+        assert (tmp_path / name / f"{name}.{kind}").is_file()
+
+
 def test_tile_writes_the_pair_views(tmp_path):
     assert cli.main(["tile", "--arbiter", "--out", str(tmp_path)]) == 0
     for kind in ("gds", "cdl", "lef"):

@@ -1,11 +1,11 @@
-"""Array cell tests: the arbiter pair."""
+"""Array cell tests: the arbiter pair and the chains."""
 
 import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
 from relay import template, tile, views
-from relay.cells import relay_arb, relay_tap
+from relay.cells import relay_arb, relay_fa_tg, relay_swap2, relay_tap
 
 
 @pytest.fixture(scope="module")
@@ -113,3 +113,180 @@ def test_two_builds_give_the_same_files(pair, tmp_path):
     again = tile.arbiter(tmp_path)
     for kind in tile.ARBITER_OUTPUTS:
         assert again[kind].read_bytes() == pair[kind].read_bytes(), f"{kind} differs between builds"
+
+
+# Chains
+
+CHAINS = [(bits, mix) for bits in (8, 16, 32) for mix in ("mix", "dom")]
+
+
+def instances(path, name):
+    """Return the instances of one subcircuit of a CDL file as (name, cell, {port: net})."""
+    ports = {}
+    found, inside = [], False
+    lines = path.read_text().splitlines()
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".SUBCKT"]:
+            ports[words[1]] = words[2:]
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".SUBCKT", name]:
+            inside = True
+        elif inside and words[:1] == [".ENDS"]:
+            break
+        elif inside and words[:1] and words[0].startswith("X"):
+            cell = words[-1]
+            found.append((words[0], cell, dict(zip(ports[cell], words[1:-1]))))
+    return found
+
+
+@pytest.mark.parametrize("bits, mix", CHAINS)
+def test_committed_chain_schematic_is_the_one_written_now(bits, mix, tmp_path):
+    name = tile.chain_name(bits, mix)
+    written = tmp_path / f"{name}.cdl"
+    tile.write_chain_cdl(bits, mix, written)
+    committed = ROOT / "cdl" / f"{name}.cdl"
+    print(f"{committed}: {len(committed.read_text().splitlines())} lines")
+    assert committed.read_text() == written.read_text(), f"{committed} differs; run make views"
+
+
+@pytest.mark.parametrize("bits, mix", CHAINS)
+def test_chain_schematic_holds_its_stages_in_order(bits, mix):
+    """N adders of the mix's kinds from bit 0, N relay_swap2 on the straight path with X on A's
+    net, the taps that are drawn, relay_end once it is built, and the carry from CI to Y."""
+    name = tile.chain_name(bits, mix)
+    path = ROOT / "cdl" / f"{name}.cdl"
+    row = instances(path, name)
+    adders = [(cell, nets) for _, cell, nets in row if cell.startswith("relay_fa_")]
+    swaps = [nets for _, cell, nets in row if cell == relay_swap2.NAME]
+    taps = sum(1 for _, cell, _ in row if cell == relay_tap.NAME)
+    ends = [nets for _, cell, nets in row if cell == tile.END_CAP]
+    kinds = [cell for cell, _ in adders]
+    print(f"{name}: {kinds[:4]}..., {len(swaps)} relay_swap2, {taps} relay_tap, {len(ends)} relay_end")
+
+    expected = ["relay_fa_dom" if mix == "dom" or bit % 2 == 0 else "relay_fa_tg" for bit in range(bits)]
+    assert kinds == expected
+    assert len(swaps) == bits
+    assert taps == bits + 2 + (bits // 2) * tile.fillers("tg") * (mix == "mix")
+    assert len(ends) == (1 if tile.end_cap() else 0)
+
+    # Follow the carry from CI through each adder and relay_swap2
+    carry = "CI"
+    for bit, ((cell, nets), swap) in enumerate(zip(adders, swaps)):
+        kind = "dom" if cell == "relay_fa_dom" else "tg"
+        assert nets[tile.CARRY_IN[kind]] == carry
+        following = expected[bit + 1] if bit + 1 < bits else None
+        out = "CO_N" if kind == "dom" and following == "relay_fa_tg" else "CO"
+        assert swap["A"] == swap["X"] == nets[out]
+        assert swap["C"] == "VSS"
+        assert (nets["A"], nets["B"], nets["S"]) == (f"A{bit}", f"B{bit}", f"S{bit}")
+        if kind == "dom":
+            assert (nets["CLK"], nets["CLKS"]) == ("CLK", "CLKS")
+        carry = swap["Y"]
+    assert carry == "Y"
+    assert adders[-1][1]["CO"] == "CO"
+    assert all(nets["A"] == "Y" for nets in ends)
+
+
+def test_odd_mixed_chain_ends_on_a_domino_stage():
+    stages = tile.chain_stages(5, "mix")
+    print(stages)
+    assert stages == ["dom", "tg", "dom", "tg", "dom"]
+    assert [tile.carry_out(stages, bit) for bit in range(5)] == ["CO_N", "CO", "CO_N", "CO", "CO"]
+    assert [tile.carry_out(tile.chain_stages(3, "dom"), bit) for bit in range(3)] == ["CO"] * 3
+
+
+@pytest.mark.parametrize("bits, mix", [(1, "mix"), (0, "dom"), (-1, "dom"), (8, "tg"), (8, "dom,tg")])
+def test_chain_refuses_too_few_bits_or_an_unknown_mix(bits, mix):
+    with pytest.raises(ValueError) as error:
+        tile.chain_stages(bits, mix)
+    print(error.value)
+
+
+def test_bit_pitch_is_the_domino_adder_slice():
+    pitch = template.bit_pitch(full_adder=19.20)
+    print(f"bit pitch {tile.BIT_PITCH} um, template {pitch} um")
+    assert tile.PADDED_ADDER == 19.20
+    assert tile.BIT_PITCH == pitch == 24.96
+    assert [tile.slice_origin(bit + 1) - tile.slice_origin(bit) for bit in range(3)] == pytest.approx([pitch] * 3)
+    assert tile.fillers("tg") == 6 and tile.fillers("dom") == 0
+    assert relay_fa_tg.WIDTH + tile.fillers("tg") * relay_tap.WIDTH == pytest.approx(tile.PADDED_ADDER)
+
+
+def test_chain_row_abuts_without_gaps():
+    for bits, mix in ((3, "mix"), (4, "dom")):
+        row = tile.chain_instances(bits, mix)
+        edges = [(instance.x, round(instance.x + instance.module.WIDTH, 3)) for instance in row]
+        print(bits, mix, edges[:6])
+        assert edges[0][0] == 0.0
+        assert all(right == pytest.approx(left) for (_, right), (left, _) in zip(edges, edges[1:]))
+        assert edges[-1][1] == pytest.approx(tile.chain_width(bits))
+        assert row[0].module is relay_tap and row[-1].module is relay_tap
+
+
+@pytest.fixture(scope="module")
+def short_chain(tmp_path_factory):
+    """A 3-bit mixed chain: Domino stages at both ends and one TG stage."""
+    return tile.chain(3, "mix", tmp_path_factory.mktemp("chain"))
+
+
+def test_chain_ports_agree_in_cdl_lef_and_verilog(short_chain):
+    name = tile.chain_name(3, "mix")
+    ports = [port.name for port in tile.chain_ports(3)]
+    print(ports)
+    assert views.cdl_ports(short_chain["cdl"], name) == ports
+    assert views.lef_ports(short_chain["lef"], name) == ports
+    assert views.verilog_ports(short_chain["v"], name) == [port for port in ports if port not in views.SUPPLIES]
+    text = short_chain["lef"].read_text()
+    assert "CLASS BLOCK ;" in text and f"SIZE {tile.chain_width(3):g} BY {template.ROW_HEIGHT:g} ;" in text
+
+
+def test_chain_ports_are_labelled_once_in_the_top_cell(short_chain):
+    layout = kdb.Layout()
+    layout.read(str(short_chain["gds"]))
+    cell = layout.cell(tile.chain_name(3, "mix"))
+    labels = {}
+    for metal, number in tile.LABEL_LAYERS.items():
+        for item in cell.shapes(layout.layer(*number)).each():
+            labels.setdefault(item.text_string, []).append(metal)
+    print(labels)
+    assert set(labels) == {port.name for port in tile.chain_ports(3)}
+    assert all(len(metals) == 1 for metals in labels.values())
+    assert labels["CLK"] == labels["CLKS"] == ["Metal3"]
+
+
+def test_chain_carry_wires_match_a_hand_sum(short_chain):
+    """Metal3 of each link runs from the via on the adder's pin end to wire1 of relay_swap2, as
+    the committed abstracts of the adders place the pins."""
+    def pin(cell, name):
+        return views.lef_pin_rects(ROOT / "lef" / f"{cell}.lef", cell, name)[0]
+
+    end = tile.ENDCAP
+    wire1 = tile.PADDED_ADDER + relay_swap2.CHALLENGE_X - template.TRACK_PITCH
+    out = ((wire1 - (pin("relay_fa_dom", "CO_N")[2] - end))
+           + (wire1 - (pin("relay_fa_tg", "CO")[2] - end))
+           + (wire1 - (pin("relay_fa_dom", "CO")[2] - end)))
+    stack = wire1 + tile.STACK_SHIFT
+    into = ((tile.BIT_PITCH + pin("relay_fa_tg", "CI_N")[0] + end - stack)
+            + (tile.BIT_PITCH + pin("relay_fa_dom", "CI")[0] + end - stack))
+    text = short_chain["rst"].read_text()
+    print(f"hand sums: out {out:.2f} um, in {into:.2f} um")
+    assert f"{out:.2f} um in all" in text
+    assert f"{into:.2f} um in all" in text
+
+
+def test_chain_refuses_a_carry_pin_that_is_not_one_metal2_segment():
+    segment = kdb.DBox(1.0, 1.78, 3.0, 1.98)
+    upright = kdb.DBox(1.0, 0.5, 1.2, 3.0)
+    for pins in ({"CI": []}, {"CI": [("Metal2", segment), ("Metal2", segment)]}, {"CI": [("Metal1", segment)]},
+                 {"CI": [("Metal2", upright)]}, {}):
+        with pytest.raises(ValueError):
+            tile.segment(pins, "CI", 0.0)
+    assert tile.segment({"CI": [("Metal2", segment)]}, "CI", 10.0) == segment.moved(10.0, 0)
+
+
+def test_two_chain_builds_give_the_same_files(short_chain, tmp_path):
+    again = tile.chain(3, "mix", tmp_path)
+    for kind in tile.CHAIN_OUTPUTS:
+        assert again[kind].read_bytes() == short_chain[kind].read_bytes(), f"{kind} differs between builds"

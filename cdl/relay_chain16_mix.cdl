@@ -1,0 +1,174 @@
+* relay_chain16_mix: schematic written by relay tile --bits 16 --mix dom,tg (relay/tile.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_fa_tg, not from the layout
+* relay_tap: schematic written by relay tile --bits 16 --mix dom,tg (relay/cells/relay_tap.py) from the circuit, not from the layout
+.SUBCKT relay_tap VDD VSS
+*.PININFO VDD:B VSS:B
+.ENDS
+* relay_fa_dom: schematic written by relay tile --bits 16 --mix dom,tg (relay/cells/relay_fa_dom.py) from the circuit, not from the layout
+.SUBCKT relay_fa_dom A B CI CLK CLKS CO CO_N S VDD VSS
+*.PININFO A:I B:I CI:I CLK:I CLKS:I CO:O CO_N:O S:O VDD:B VSS:B
+MN_GEN_A CO_N A carry_gen VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_GEN_B carry_gen B foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_CI CO_N CI carry_prop VSS sg13_lv_nmos w=0.49u l=0.13u ng=1 m=1
+MN_PROP_A carry_prop A foot VSS sg13_lv_nmos w=0.49u l=0.13u ng=1 m=1
+MN_PROP_B carry_prop B foot VSS sg13_lv_nmos w=0.49u l=0.13u ng=1 m=1
+MN_FOOT foot CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
+MP_PRE CO_N CLK VDD VDD sg13_lv_pmos w=0.37u l=0.13u ng=1 m=1
+MP_KEEP CO_N CO VDD VDD sg13_lv_pmos w=0.3u l=0.9u ng=1 m=1
+MN_INV_CO CO CO_N VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
+MP_INV_CO_A CO CO_N VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+MP_INV_CO_B CO CO_N VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+MN_SUM_A sum_n A sum_ab VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_SUM_B sum_ab B sum_bc VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_SUM_CI sum_bc CI sum_foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_SUM_CON sum_n CO_N sum_any VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_ANY_A sum_any A sum_foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_ANY_B sum_any B sum_foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_ANY_CI sum_any CI sum_foot VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_FOOT_S sum_foot CLKS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_PRE_S sum_n CLKS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MP_KEEP_S sum_n S VDD VDD sg13_lv_pmos w=0.3u l=2.2u ng=1 m=1
+MN_INV_S S sum_n VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
+MP_INV_S_A S sum_n VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+MP_INV_S_B S sum_n VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+.ENDS
+* relay_swap2: schematic written by relay tile --bits 16 --mix dom,tg (relay/cells/relay_swap2.py) from the circuit, not from the layout
+.SUBCKT relay_swap2 A X C Y VDD VSS
+*.PININFO A:I X:I C:I Y:O VDD:B VSS:B
+MN_PASS_A Y c_to_a A VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MP_PASS_A Y C A VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
+MN_PASS_X Y C X VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MP_PASS_X Y c_to_x X VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
+MN_INV_A c_to_a C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_INV_A c_to_a C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_INV_X c_to_x C VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_INV_X c_to_x C VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+.ENDS
+* relay_fa_tg: schematic written by relay tile --bits 16 --mix dom,tg (relay/cells/relay_fa_tg.py) from the circuit, not from the layout
+.SUBCKT relay_fa_tg A B CI_N CO S VDD VSS
+*.PININFO A:I B:I CI_N:I CO:O S:O VDD:B VSS:B
+MN_INV_A an A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_INV_A an A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_XOR_PASS p an B VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_XOR_PASS p A B VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_XOR_PAIR p B an VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_XOR_PAIR p B A VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_INV_P pn p VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_INV_P pn p VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_CARRY_PASS carry p CI_N VSS sg13_lv_nmos w=0.53u l=0.13u ng=1 m=1
+MP_CARRY_PASS carry pn CI_N VDD sg13_lv_pmos w=0.53u l=0.13u ng=1 m=1
+MN_CARRY_GEN carry pn an VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_CARRY_GEN carry p an VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_INV_CO CO carry VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
+MP_INV_CO_A CO carry VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+MP_INV_CO_B CO carry VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+MN_INV_CI ci CI_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_INV_CI ci CI_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_SUM_ON_P sum p ci VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_SUM_ON_P sum pn ci VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_SUM_ON_PN sum pn CI_N VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MP_SUM_ON_PN sum p CI_N VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+MN_INV_S S sum VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
+MP_INV_S_A S sum VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+MP_INV_S_B S sum VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+.ENDS
+.SUBCKT relay_chain16_mix CI A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 CLK CLKS S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 CO Y VDD VSS
+*.PININFO CI:I A0:I A1:I A2:I A3:I A4:I A5:I A6:I A7:I A8:I A9:I A10:I A11:I A12:I A13:I A14:I A15:I B0:I B1:I B2:I B3:I B4:I B5:I B6:I B7:I B8:I B9:I B10:I B11:I B12:I B13:I B14:I B15:I CLK:I CLKS:I S0:O S1:O S2:O S3:O S4:O S5:O S6:O S7:O S8:O S9:O S10:O S11:O S12:O S13:O S14:O S15:O CO:O Y:O VDD:B VSS:B
+Xtap_left VDD VSS relay_tap
+Xadder0 A0 B0 CI CLK CLKS stage0_co stage0_co_n S0 VDD VSS relay_fa_dom
+Xswap0 stage0_co_n stage0_co_n VSS stage0_y VDD VSS relay_swap2
+Xtap0 VDD VSS relay_tap
+Xadder1 A1 B1 stage0_y stage1_co S1 VDD VSS relay_fa_tg
+Xfill1_0 VDD VSS relay_tap
+Xfill1_1 VDD VSS relay_tap
+Xfill1_2 VDD VSS relay_tap
+Xfill1_3 VDD VSS relay_tap
+Xfill1_4 VDD VSS relay_tap
+Xfill1_5 VDD VSS relay_tap
+Xswap1 stage1_co stage1_co VSS stage1_y VDD VSS relay_swap2
+Xtap1 VDD VSS relay_tap
+Xadder2 A2 B2 stage1_y CLK CLKS stage2_co stage2_co_n S2 VDD VSS relay_fa_dom
+Xswap2 stage2_co_n stage2_co_n VSS stage2_y VDD VSS relay_swap2
+Xtap2 VDD VSS relay_tap
+Xadder3 A3 B3 stage2_y stage3_co S3 VDD VSS relay_fa_tg
+Xfill3_0 VDD VSS relay_tap
+Xfill3_1 VDD VSS relay_tap
+Xfill3_2 VDD VSS relay_tap
+Xfill3_3 VDD VSS relay_tap
+Xfill3_4 VDD VSS relay_tap
+Xfill3_5 VDD VSS relay_tap
+Xswap3 stage3_co stage3_co VSS stage3_y VDD VSS relay_swap2
+Xtap3 VDD VSS relay_tap
+Xadder4 A4 B4 stage3_y CLK CLKS stage4_co stage4_co_n S4 VDD VSS relay_fa_dom
+Xswap4 stage4_co_n stage4_co_n VSS stage4_y VDD VSS relay_swap2
+Xtap4 VDD VSS relay_tap
+Xadder5 A5 B5 stage4_y stage5_co S5 VDD VSS relay_fa_tg
+Xfill5_0 VDD VSS relay_tap
+Xfill5_1 VDD VSS relay_tap
+Xfill5_2 VDD VSS relay_tap
+Xfill5_3 VDD VSS relay_tap
+Xfill5_4 VDD VSS relay_tap
+Xfill5_5 VDD VSS relay_tap
+Xswap5 stage5_co stage5_co VSS stage5_y VDD VSS relay_swap2
+Xtap5 VDD VSS relay_tap
+Xadder6 A6 B6 stage5_y CLK CLKS stage6_co stage6_co_n S6 VDD VSS relay_fa_dom
+Xswap6 stage6_co_n stage6_co_n VSS stage6_y VDD VSS relay_swap2
+Xtap6 VDD VSS relay_tap
+Xadder7 A7 B7 stage6_y stage7_co S7 VDD VSS relay_fa_tg
+Xfill7_0 VDD VSS relay_tap
+Xfill7_1 VDD VSS relay_tap
+Xfill7_2 VDD VSS relay_tap
+Xfill7_3 VDD VSS relay_tap
+Xfill7_4 VDD VSS relay_tap
+Xfill7_5 VDD VSS relay_tap
+Xswap7 stage7_co stage7_co VSS stage7_y VDD VSS relay_swap2
+Xtap7 VDD VSS relay_tap
+Xadder8 A8 B8 stage7_y CLK CLKS stage8_co stage8_co_n S8 VDD VSS relay_fa_dom
+Xswap8 stage8_co_n stage8_co_n VSS stage8_y VDD VSS relay_swap2
+Xtap8 VDD VSS relay_tap
+Xadder9 A9 B9 stage8_y stage9_co S9 VDD VSS relay_fa_tg
+Xfill9_0 VDD VSS relay_tap
+Xfill9_1 VDD VSS relay_tap
+Xfill9_2 VDD VSS relay_tap
+Xfill9_3 VDD VSS relay_tap
+Xfill9_4 VDD VSS relay_tap
+Xfill9_5 VDD VSS relay_tap
+Xswap9 stage9_co stage9_co VSS stage9_y VDD VSS relay_swap2
+Xtap9 VDD VSS relay_tap
+Xadder10 A10 B10 stage9_y CLK CLKS stage10_co stage10_co_n S10 VDD VSS relay_fa_dom
+Xswap10 stage10_co_n stage10_co_n VSS stage10_y VDD VSS relay_swap2
+Xtap10 VDD VSS relay_tap
+Xadder11 A11 B11 stage10_y stage11_co S11 VDD VSS relay_fa_tg
+Xfill11_0 VDD VSS relay_tap
+Xfill11_1 VDD VSS relay_tap
+Xfill11_2 VDD VSS relay_tap
+Xfill11_3 VDD VSS relay_tap
+Xfill11_4 VDD VSS relay_tap
+Xfill11_5 VDD VSS relay_tap
+Xswap11 stage11_co stage11_co VSS stage11_y VDD VSS relay_swap2
+Xtap11 VDD VSS relay_tap
+Xadder12 A12 B12 stage11_y CLK CLKS stage12_co stage12_co_n S12 VDD VSS relay_fa_dom
+Xswap12 stage12_co_n stage12_co_n VSS stage12_y VDD VSS relay_swap2
+Xtap12 VDD VSS relay_tap
+Xadder13 A13 B13 stage12_y stage13_co S13 VDD VSS relay_fa_tg
+Xfill13_0 VDD VSS relay_tap
+Xfill13_1 VDD VSS relay_tap
+Xfill13_2 VDD VSS relay_tap
+Xfill13_3 VDD VSS relay_tap
+Xfill13_4 VDD VSS relay_tap
+Xfill13_5 VDD VSS relay_tap
+Xswap13 stage13_co stage13_co VSS stage13_y VDD VSS relay_swap2
+Xtap13 VDD VSS relay_tap
+Xadder14 A14 B14 stage13_y CLK CLKS stage14_co stage14_co_n S14 VDD VSS relay_fa_dom
+Xswap14 stage14_co_n stage14_co_n VSS stage14_y VDD VSS relay_swap2
+Xtap14 VDD VSS relay_tap
+Xadder15 A15 B15 stage14_y CO S15 VDD VSS relay_fa_tg
+Xfill15_0 VDD VSS relay_tap
+Xfill15_1 VDD VSS relay_tap
+Xfill15_2 VDD VSS relay_tap
+Xfill15_3 VDD VSS relay_tap
+Xfill15_4 VDD VSS relay_tap
+Xfill15_5 VDD VSS relay_tap
+Xswap15 CO CO VSS Y VDD VSS relay_swap2
+Xtap15 VDD VSS relay_tap
+Xtap_right VDD VSS relay_tap
+.ENDS

@@ -16,10 +16,12 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 | array cell | contents | status |
 |---|---|---|
 | relay_arb_pair | the arbiter latch, two relay_arb turned about their shared VDD rail with a relay_tap at each row end | clean in drc, lvs, pex, lef and original; the arbiter resolution bench measures it |
+| relay_chain{8,16,32}_mix | one chain of alternating relay_fa_dom and relay_fa_tg, each bit with a relay_swap2 on the straight path and a relay_tap | clean in drc, lvs, pex, lef and original |
+| relay_chain{8,16,32}_dom | the same chain of relay_fa_dom alone | clean in drc, lvs, pex, lef and original |
 
 Every row cell is characterised at tt and ss and passes sign-off's arcs check. The Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg, relay_fa_dom and relay_arb are `dont_use`, since only the tiler places them.
 
-The other four cells of the specification, the chains, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
+The other four cells of the specification, the twins and the die are still open, and the chains end without relay_end until it is built. `signoff/pending` lists every open item with its reason.
 
 ## Setting up and running
 
@@ -56,6 +58,8 @@ Two commands do everything on a fresh machine.
 `relay characterise` writes the Liberty of every built cell at tt and ss into `build/lib/`; the characterisation guide in `doc/characterisation.rst` says how.
 
 `relay tile --arbiter` writes the layout, CDL and LEF of the arbiter pair to `build/relay_arb_pair/`, from the layouts of relay_arb and relay_tap.
+
+`relay tile --bits N --mix dom,tg` writes the layout, CDL, LEF, Verilog netlist and datasheet of an N-bit mixed chain to `build/relay_chainN_mix/`, and `--mix dom` those of an all-Domino chain to `build/relay_chainN_dom/`. A chain takes 2 bits or more. Its ports are CI, A0 to AN-1, B0 to BN-1, CLK, CLKS, S0 to SN-1, CO, Y, VDD and VSS, in that order in every view. `make cells` builds the chains of 8, 16 and 32 bits of both mixes, and `make views` commits their CDL and LEF.
 
 After you change a generator, `make views` copies the rebuilt CDL, LEF, Verilog and datasheets over the committed ones in `cdl/`, `lef/`, `verilog/` and `doc/cells/`. Sign-off compares the committed LEF, CDL and Verilog with the rebuilt ones, so a generator change that is not copied fails.
 
