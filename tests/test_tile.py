@@ -293,10 +293,10 @@ def test_two_chain_builds_give_the_same_files(short_chain, tmp_path):
 
 
 def test_chain_refuses_a_padded_width_that_taps_do_not_fill(monkeypatch):
-    """19.00 um leaves 5.56 um beside relay_fa_tg, and 19.68 um one more tap than 19.20 um."""
+    """19.00 um leaves 5.56 um beside relay_fa_tg, and 20.16 um takes one more tap than 19.20 um."""
     monkeypatch.setattr(tile, "PADDED_ADDER", 19.00)
     with pytest.raises(ValueError) as error:
         tile.fillers("tg")
     print(error.value)
-    monkeypatch.setattr(tile, "PADDED_ADDER", 19.68)
+    monkeypatch.setattr(tile, "PADDED_ADDER", 20.16)
     assert tile.fillers("tg") == 7
