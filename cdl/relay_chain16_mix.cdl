@@ -1,4 +1,4 @@
-* relay_chain16_mix: schematic written by relay tile --bits 16 --mix dom,tg (relay/tile.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_fa_tg, not from the layout
+* relay_chain16_mix: schematic written by relay tile --bits 16 --mix dom,tg (relay/tile.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_fa_tg, relay_end, not from the layout
 * relay_tap: schematic written by relay tile --bits 16 --mix dom,tg (relay/cells/relay_tap.py) from the circuit, not from the layout
 .SUBCKT relay_tap VDD VSS
 *.PININFO VDD:B VSS:B
@@ -70,6 +70,13 @@ MP_SUM_ON_PN sum p CI_N VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 MN_INV_S S sum VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
 MP_INV_S_A S sum VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
 MP_INV_S_B S sum VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
+.ENDS
+* relay_end: schematic written by relay tile --bits 16 --mix dom,tg (relay/cells/relay_end.py) from the circuit, not from the layout
+.SUBCKT relay_end A VDD VSS
+*.PININFO A:I VDD:B VSS:B
+MN_CI VSS A VSS VSS sg13_lv_nmos w=0.49u l=0.13u ng=1 m=1
+MN_ANY_CI VSS A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_SUM_CI VSS A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ENDS
 .SUBCKT relay_chain16_mix CI A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15 B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 CLK CLKS S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 CO Y VDD VSS
 *.PININFO CI:I A0:I A1:I A2:I A3:I A4:I A5:I A6:I A7:I A8:I A9:I A10:I A11:I A12:I A13:I A14:I A15:I B0:I B1:I B2:I B3:I B4:I B5:I B6:I B7:I B8:I B9:I B10:I B11:I B12:I B13:I B14:I B15:I CLK:I CLKS:I S0:O S1:O S2:O S3:O S4:O S5:O S6:O S7:O S8:O S9:O S10:O S11:O S12:O S13:O S14:O S15:O CO:O Y:O VDD:B VSS:B
@@ -170,5 +177,6 @@ Xfill15_4 VDD VSS relay_tap
 Xfill15_5 VDD VSS relay_tap
 Xswap15 CO CO VSS Y VDD VSS relay_swap2
 Xtap15 VDD VSS relay_tap
+Xend Y VDD VSS relay_end
 Xtap_right VDD VSS relay_tap
 .ENDS

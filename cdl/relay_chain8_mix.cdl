@@ -1,4 +1,4 @@
-* relay_chain8_mix: schematic written by relay tile --bits 8 --mix dom,tg (relay/tile.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_fa_tg, not from the layout
+* relay_chain8_mix: schematic written by relay tile --bits 8 --mix dom,tg (relay/tile.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_fa_tg, relay_end, not from the layout
 * relay_tap: schematic written by relay tile --bits 8 --mix dom,tg (relay/cells/relay_tap.py) from the circuit, not from the layout
 .SUBCKT relay_tap VDD VSS
 *.PININFO VDD:B VSS:B
@@ -71,6 +71,13 @@ MN_INV_S S sum VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1 m=1
 MP_INV_S_A S sum VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
 MP_INV_S_B S sum VDD VDD sg13_lv_pmos w=0.57u l=0.13u ng=1 m=1
 .ENDS
+* relay_end: schematic written by relay tile --bits 8 --mix dom,tg (relay/cells/relay_end.py) from the circuit, not from the layout
+.SUBCKT relay_end A VDD VSS
+*.PININFO A:I VDD:B VSS:B
+MN_CI VSS A VSS VSS sg13_lv_nmos w=0.49u l=0.13u ng=1 m=1
+MN_ANY_CI VSS A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+MN_SUM_CI VSS A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ENDS
 .SUBCKT relay_chain8_mix CI A0 A1 A2 A3 A4 A5 A6 A7 B0 B1 B2 B3 B4 B5 B6 B7 CLK CLKS S0 S1 S2 S3 S4 S5 S6 S7 CO Y VDD VSS
 *.PININFO CI:I A0:I A1:I A2:I A3:I A4:I A5:I A6:I A7:I B0:I B1:I B2:I B3:I B4:I B5:I B6:I B7:I CLK:I CLKS:I S0:O S1:O S2:O S3:O S4:O S5:O S6:O S7:O CO:O Y:O VDD:B VSS:B
 Xtap_left VDD VSS relay_tap
@@ -122,5 +129,6 @@ Xfill7_4 VDD VSS relay_tap
 Xfill7_5 VDD VSS relay_tap
 Xswap7 CO CO VSS Y VDD VSS relay_swap2
 Xtap7 VDD VSS relay_tap
+Xend Y VDD VSS relay_end
 Xtap_right VDD VSS relay_tap
 .ENDS

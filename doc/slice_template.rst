@@ -281,7 +281,7 @@ cells. Each slice holds its adder at its left edge, then relay_swap2, then
 relay_tap. relay_fa_tg is padded to relay_fa_dom's 19.20 um by six relay_tap
 cells after it, which keeps the row's wells, implants and ties continuous, so
 every chain has the bit pitch of 24.96 um. relay_end follows the last slice
-once it is built.
+and gives its relay_swap2 the load of one more stage.
 
 Each slice is wired in the tiler's own top cell, on these heights.
 
@@ -299,7 +299,8 @@ The carry out rises from the end of the adder's pin nearer relay_swap2 through
 a Via2 and comes down on wire1 to a Via1 on A's tab. wire2 joins X's tab to
 A's, so that the carry sees both pass-gate terminals as it will in a twin. Y
 leaves through a Via1 and Via2 stack on wire1 below A's stub and runs to the
-near end of the next adder's carry-in pin. The stack sits 0.01 um left of
+near end of the next adder's carry-in pin, or of relay_end's A, which lies on
+the same track. The stack sits 0.01 um left of
 wire1, so that its Metal1 pad keeps 0.18 um from the pad of C's Via1 (rule
 M1.b). A short Metal2 bridge at the foot of the challenge track ties C to the
 left shield, and so to VSS. Each Via1 on a tab has a Metal1 pad as wide as the

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from relay import cells, template, views
-from relay.cells import relay_arb, relay_fa_dom, relay_fa_tg, relay_swap2, relay_tap
+from relay import template, views
+from relay.cells import relay_arb, relay_end, relay_fa_dom, relay_fa_tg, relay_swap2, relay_tap
 
 ARBITER_PAIR = "relay_arb_pair"
 ARBITER_GENERATOR = "relay tile --arbiter"
@@ -262,9 +262,6 @@ BIT_PITCH = template.bit_pitch(full_adder=PADDED_ADDER, swap2=relay_swap2.WIDTH,
 CHAIN_OUTPUTS = ("gds", "cdl", "lef", "v", "rst")
 CLOCKS = ("CLK", "CLKS")
 
-# The end cap that gives the last relay_swap2 the load of an inner stage. Until relay_end is
-# built, a chain ends on its last slice's tap and the right end tap
-END_CAP = "relay_end"
 
 # Via2 and Metal3 of the carry links and clock buses, with the vias' enclosures (rules V1.c,
 # V1.c1, V2.c1, M3.c1). The Metal2 of Y's stack is long enough for the least area (rule M2.d)
@@ -325,11 +322,6 @@ def fillers(kind: str) -> int:
     return round(count)
 
 
-def end_cap():
-    """Return relay_end's generator once it is built, else None."""
-    return cells.generator(END_CAP) if END_CAP in cells.BUILT else None
-
-
 def slice_origin(bit: int) -> float:
     return round(relay_tap.WIDTH + bit * BIT_PITCH, 3)
 
@@ -339,8 +331,7 @@ def swap_origin(bit: int) -> float:
 
 
 def chain_width(bits: int) -> float:
-    cap = end_cap()
-    return round(slice_origin(bits) + (cap.WIDTH if cap else 0) + relay_tap.WIDTH, 3)
+    return round(slice_origin(bits) + relay_end.WIDTH + relay_tap.WIDTH, 3)
 
 
 def stage_nets(stages: list[str], bit: int) -> dict[str, dict[str, str]]:
@@ -376,12 +367,8 @@ def chain_instances(bits: int, mix: str) -> list[Instance]:
                                 round(origin + ADDERS[kind].WIDTH + number * relay_tap.WIDTH, 3), supplies))
         row.append(Instance(f"swap{bit}", relay_swap2, swap_origin(bit), nets["swap"]))
         row.append(Instance(f"tap{bit}", relay_tap, round(swap_origin(bit) + relay_swap2.WIDTH, 3), supplies))
-    cap = end_cap()
-    right = slice_origin(bits)
-    if cap:
-        row.append(Instance("end", cap, right, {"A": "Y", **supplies}))
-        right = round(right + cap.WIDTH, 3)
-    row.append(Instance("tap_right", relay_tap, right, supplies))
+    row.append(Instance("end", relay_end, slice_origin(bits), {"A": "Y", **supplies}))
+    row.append(Instance("tap_right", relay_tap, round(slice_origin(bits) + relay_end.WIDTH, 3), supplies))
     return row
 
 
@@ -471,7 +458,7 @@ def tab_via(cell: kdb.Cell, layout: kdb.Layout, x: float, y: float, pad: tuple[f
 
 
 def carry_links(cell: kdb.Cell, layout: kdb.Layout, pins: dict[str, dict], stages: list[str], bit: int,
-                end_pin: kdb.DBox | None) -> dict[str, float]:
+                end_pin: kdb.DBox) -> dict[str, float]:
     """Draw one slice's carry links and return their Metal3 lengths.
 
     The adder's carry out rises through a Via2 to Metal3 and runs to wire1 over relay_swap2,
@@ -510,14 +497,12 @@ def carry_links(cell: kdb.Cell, layout: kdb.Layout, pins: dict[str, dict], stage
     shape(cell, layout, METAL3, out_x - ENDCAP, out_y - half, wire1 + ENDCAP, out_y + half)
     lengths["out"] = round(wire1 - out_x, 3)
 
-    # Take Y down the stack on wire1 and along Metal3 to the next carry in, or to the end cap
+    # Take Y down the stack on wire1 and along Metal3 to the next carry in, or to relay_end's A
     if bit + 1 < len(stages):
         following = stages[bit + 1]
         target = segment(pins[ADDERS[following].NAME], CARRY_IN[following], slice_origin(bit + 1))
-    elif end_pin is not None:
-        target = end_pin
     else:
-        return lengths
+        target = end_pin
     y = template.CARRY_IN_TRACK
     if abs(target.center().y - y) > 1e-6:
         raise ValueError(f"carry in at y = {target.center().y} um is off the carry-in track at {y} um")
@@ -584,11 +569,7 @@ def draw_chain(bits: int, mix: str, path: Path) -> dict[str, float]:
     top.shapes(layout.layer(*template.BOUNDARY_LAYER)).insert(kdb.DBox(0, 0, width, template.ROW_HEIGHT))
 
     # Link the carries and the clocks
-    cap = end_cap()
-    end_pin = None
-    if cap:
-        end = next(instance for instance in row if instance.module is cap)
-        end_pin = segment(pins[cap.NAME], "A", end.x)
+    end_pin = segment(pins[relay_end.NAME], "A", slice_origin(bits))
     lengths = [carry_links(top, layout, pins, stages, bit, end_pin) for bit in range(bits)]
     buses = clock_buses(top, layout, pins[relay_fa_dom.NAME], stages)
 
@@ -644,11 +625,10 @@ def write_chain_datasheet(bits: int, mix: str, lengths: dict[str, float], path: 
     row = chain_instances(bits, mix)
     width = chain_width(bits)
     taps = sum(1 for instance in row if instance.module is relay_tap)
-    cap = end_cap()
     meanings = {
         "CI": "true carry into bit 0", "CLK": "carry clock of every Domino stage",
         "CLKS": "sum clock of every Domino stage, rising after CLK", "CO": "true carry out of the last adder",
-        "Y": "output of the last relay_swap2" + (", which also drives relay_end" if cap else ""),
+        "Y": "output of the last relay_swap2, which also drives relay_end",
         "VDD": "supply, the Metal1 rail along the top edge", "VSS": "ground, the Metal1 rail along the bottom edge",
     }
     ports = []
@@ -658,8 +638,6 @@ def write_chain_datasheet(bits: int, mix: str, lengths: dict[str, float], path: 
             letter, bit = port.name[0], port.name[1:]
             meaning = {"A": f"addend of bit {bit}", "B": f"addend of bit {bit}", "S": f"sum of bit {bit}"}[letter]
         ports.append([port.name, port.direction, meaning])
-    ending = ("relay_end after the last slice gives the last relay_swap2 the load of an inner stage."
-              if cap else "relay_end is not built yet, so Y drives only its own wire.")
     lines = [
         f".. Generated by {generator} from relay/tile.py; edit the generator.",
         "",
@@ -695,13 +673,14 @@ def write_chain_datasheet(bits: int, mix: str, lengths: dict[str, float], path: 
             ["bit pitch", f"{BIT_PITCH:.2f} um"],
             ["relay_tap cells", str(taps)],
             ["Metal3 from the adders' carry outs to relay_swap2", f"{lengths['out']:.2f} um in all"],
-            ["Metal3 from relay_swap2's Y to the next carry in", f"{lengths['in']:.2f} um in all"],
+            ["Metal3 from relay_swap2's Y to the next carry in or relay_end", f"{lengths['in']:.2f} um in all"],
         ]),
         "",
         f"The bit pitch is relay_fa_dom's {PADDED_ADDER:.2f} um plus relay_swap2 and relay_tap. "
         f"relay_fa_tg, {relay_fa_tg.WIDTH:.2f} um wide, is padded to it by {fillers('tg')} relay_tap cells, so "
         "that mixed and all-Domino chains of one length have one pitch and continuous rows. A relay_tap closes "
-        f"each end of the row. {ending} The wire lengths come from the drawing that {generator} writes.",
+        "each end of the row, and relay_end after the last slice gives the last relay_swap2 the load of "
+        f"one more stage. The wire lengths come from the drawing that {generator} writes.",
         "",
         "Layout",
         "------",

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT
 from relay import template, tile, views
-from relay.cells import relay_arb, relay_fa_tg, relay_swap2, relay_tap
+from relay.cells import relay_arb, relay_end, relay_fa_tg, relay_swap2, relay_tap
 
 
 @pytest.fixture(scope="module")
@@ -154,14 +154,14 @@ def test_committed_chain_schematic_is_the_one_written_now(bits, mix, tmp_path):
 @pytest.mark.parametrize("bits, mix", CHAINS)
 def test_chain_schematic_holds_its_stages_in_order(bits, mix):
     """N adders of the mix's kinds from bit 0, N relay_swap2 on the straight path with X on A's
-    net, the taps that are drawn, relay_end once it is built, and the carry from CI to Y."""
+    net, the taps that are drawn, one relay_end, and the carry from CI to Y and relay_end."""
     name = tile.chain_name(bits, mix)
     path = ROOT / "cdl" / f"{name}.cdl"
     row = instances(path, name)
     adders = [(cell, nets) for _, cell, nets in row if cell.startswith("relay_fa_")]
     swaps = [nets for _, cell, nets in row if cell == relay_swap2.NAME]
     taps = sum(1 for _, cell, _ in row if cell == relay_tap.NAME)
-    ends = [nets for _, cell, nets in row if cell == tile.END_CAP]
+    ends = [nets for _, cell, nets in row if cell == relay_end.NAME]
     kinds = [cell for cell, _ in adders]
     print(f"{name}: {kinds[:4]}..., {len(swaps)} relay_swap2, {taps} relay_tap, {len(ends)} relay_end")
 
@@ -169,7 +169,7 @@ def test_chain_schematic_holds_its_stages_in_order(bits, mix):
     assert kinds == expected
     assert len(swaps) == bits
     assert taps == bits + 2 + (bits // 2) * tile.fillers("tg") * (mix == "mix")
-    assert len(ends) == (1 if tile.end_cap() else 0)
+    assert len(ends) == 1
 
     # Follow the carry from CI through each adder and relay_swap2
     carry = "CI"
@@ -186,7 +186,7 @@ def test_chain_schematic_holds_its_stages_in_order(bits, mix):
         carry = swap["Y"]
     assert carry == "Y"
     assert adders[-1][1]["CO"] == "CO"
-    assert all(nets["A"] == "Y" for nets in ends)
+    assert ends[0]["A"] == "Y"
 
 
 def test_odd_mixed_chain_ends_on_a_domino_stage():
@@ -257,8 +257,8 @@ def test_chain_ports_are_labelled_once_in_the_top_cell(short_chain):
 
 
 def test_chain_carry_wires_match_a_hand_sum(short_chain):
-    """Metal3 of each link runs from the via on the adder's pin end to wire1 of relay_swap2, as
-    the committed abstracts of the adders place the pins."""
+    """Metal3 of each link runs between the via at the near end of a carry pin and wire1 of
+    relay_swap2, as the committed abstracts of the adders and relay_end place the pins."""
     def pin(cell, name):
         return views.lef_pin_rects(ROOT / "lef" / f"{cell}.lef", cell, name)[0]
 
@@ -269,7 +269,8 @@ def test_chain_carry_wires_match_a_hand_sum(short_chain):
            + (wire1 - (pin("relay_fa_dom", "CO")[2] - end)))
     stack = wire1 + tile.STACK_SHIFT
     into = ((tile.BIT_PITCH + pin("relay_fa_tg", "CI_N")[0] + end - stack)
-            + (tile.BIT_PITCH + pin("relay_fa_dom", "CI")[0] + end - stack))
+            + (tile.BIT_PITCH + pin("relay_fa_dom", "CI")[0] + end - stack)
+            + (tile.BIT_PITCH + pin("relay_end", "A")[0] + end - stack))
     text = short_chain["rst"].read_text()
     print(f"hand sums: out {out:.2f} um, in {into:.2f} um")
     assert f"{out:.2f} um in all" in text

@@ -17,7 +17,7 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 | array cell | contents | status |
 |---|---|---|
 | relay_arb_pair | the arbiter latch, two relay_arb turned about their shared VDD rail with a relay_tap at each row end | clean in drc, lvs, pex, lef and original; the arbiter resolution bench measures it |
-| relay_chain{8,16,32}_mix | one chain of alternating relay_fa_dom and relay_fa_tg, each bit with a relay_swap2 on the straight path and a relay_tap | clean in drc, lvs, pex, lef and original |
+| relay_chain{8,16,32}_mix | one chain of alternating relay_fa_dom and relay_fa_tg, each bit with a relay_swap2 on the straight path and a relay_tap, and relay_end after the last bit | clean in drc, lvs, pex, lef and original |
 | relay_chain{8,16,32}_dom | the same chain of relay_fa_dom alone | clean in drc, lvs, pex, lef and original |
 
 Every row cell but relay_end is characterised at tt and ss and passes sign-off's arcs check, and relay_end comes into the committed Liberty with the next full characterisation. The Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg, relay_fa_dom, relay_arb and relay_end are `dont_use`, since only the tiler places them.
