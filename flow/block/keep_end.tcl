@@ -1,7 +1,8 @@
 # relay_block end caps
 
 # relay_end drives nothing, so eliminate_dead_logic would remove it as dead logic before the
-# floorplan. Mark every relay_end dont_touch first, and stop if synthesis left none.
+# floorplan. Mark every relay_end dont_touch first, and stop if synthesis left none. tapcell.tcl
+# releases them again before the power grid connects their supply pins.
 set kept 0
 foreach inst [[ord::get_db_block] getInsts] {
   if { [[$inst getMaster] getName] == "relay_end" } {

@@ -9,3 +9,15 @@ set tap_distance 10
 
 puts "relay_block: relay_tap at distance $tap_distance um, no end caps"
 tapcell -tapcell_master relay_tap -distance $tap_distance
+
+# Release the relay_end cells that keep_end.tcl protected from dead-logic removal. That step
+# is over by now, and the power grid's global connections skip a dont_touch instance, which
+# would leave its VDD and VSS pins off the supply nets.
+set released 0
+foreach inst [[ord::get_db_block] getInsts] {
+  if { [[$inst getMaster] getName] == "relay_end" } {
+    $inst setDoNotTouch 0
+    incr released
+  }
+}
+puts "relay_block: $released relay_end released for the power grid's connections"
