@@ -61,6 +61,31 @@ def characterise_command(arguments) -> int:
     return 0
 
 
+REPORTS = {"carry": "carry delay of the 8, 16 and 32-bit chains at tt and ss, into doc/carry_growth.csv"}
+
+
+def report_command(arguments) -> int:
+    from relay import carry, spice
+
+    if arguments.name not in REPORTS:
+        return fail(f"report: no report {arguments.name}; reports: {', '.join(REPORTS)}")
+    for corner in arguments.corners:
+        if corner not in spice.CORNERS:
+            return fail(f"report: unknown corner {corner}; corners are {', '.join(spice.CORNERS)}")
+    for mix in arguments.mixes:
+        if mix not in carry.MIXES:
+            return fail(f"report: unknown mix {mix}; mixes are {', '.join(carry.MIXES)}")
+    for bits in arguments.bits:
+        if bits < carry.tile.LEAST_BITS:
+            return fail(f"report: a chain takes at least {carry.tile.LEAST_BITS} bits, not {bits}")
+    if arguments.workers < 1:
+        return fail("report: --workers takes a whole number from 1")
+    table = carry.growth(arguments.corners, arguments.bits, arguments.mixes, arguments.workers,
+                         Path(arguments.out))
+    print(carry.printed(table))
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     """Report a bad argument in one line, as the commands' own checks do."""
 
@@ -87,6 +112,14 @@ def main(argv: list[str] | None = None) -> int:
     characterise_parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
     characterise_parser.add_argument("--out", default=str(OUT / "lib"), help="output folder (default build/lib)")
     characterise_parser.set_defaults(handler=characterise_command)
+    report_parser = commands.add_parser("report", help="run a report that is too long for CI and write its table")
+    report_parser.add_argument("name", help=f"the report: {', '.join(REPORTS)}")
+    report_parser.add_argument("--corners", nargs="+", default=["tt", "ss"], help="corners (default tt ss)")
+    report_parser.add_argument("--bits", nargs="+", type=int, default=[8, 16, 32], help="chain lengths (default 8 16 32)")
+    report_parser.add_argument("--mixes", nargs="+", default=["mix", "dom"], help="mixes (default mix dom)")
+    report_parser.add_argument("--workers", type=int, default=None, help="parallel ngspice runs")
+    report_parser.add_argument("--out", default="doc/carry_growth.csv", help="table to write")
+    report_parser.set_defaults(handler=report_command)
     arguments = parser.parse_args(argv)
 
     # Report a failed command in one line, as its user meets it

@@ -1,0 +1,59 @@
+carry delay of relay_chain8_mix, first CI to the last adder's CO and to the last relay_swap2's Y
+* Written by python -m relay.carry --decks benches (relay/carry.py); edit the generator, not this deck.
+*
+* A = 1 and B = 0 in every bit, so that the carry runs through every stage, and CI toggles.
+* CLK, CLKS and CI are ideal straight ramps whose 20% to 80% time is the kit's 96.6 ps slew
+* index. Each cycle precharges with CLK low, raises CLK, raises CI after it, and raises CLKS
+* last. CI falls only once CLK has fallen, since a falling carry reaches a Domino stage only
+* through precharge. The second evaluation is timed, after a precharge that follows a full carry.
+*
+* CLKS rises 6 ns after CI, 0.75 ns a bit, late enough for the slowest
+* chain at ss. CO and Y are timed only between the CI and CLKS ramps, so a carry that comes after
+* CLKS, or one that rises with CLK before CI, fails its measure and voids the run.
+*
+* Edges, in ns from the start
+*        1  CLK rises
+*      1.5  CI rises
+*      7.5  CLKS rises
+*      8.5  CLK and CLKS fall
+*     8.75  CI falls
+*       10  CLK rises
+*     10.5  CI rises, timed
+*     16.5  CLKS rises, end of the timed window
+*       17  end of the run
+
+.param ramp = {96.6p / 0.6}
+
+Vsupply VDD 0 {vdd}
+Vground VSS 0 0
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Vclock clk 0 pwl(0 0 1n 0 {1n + ramp} {vdd} 8.5n {vdd} {8.5n + ramp} 0 10n 0 {10n + ramp} {vdd})
+Vsum_clock clks 0 pwl(0 0 7.5n 0 {7.5n + ramp} {vdd} 8.5n {vdd} {8.5n + ramp} 0 16.5n 0 {16.5n + ramp} {vdd})
+Vcarry ci 0 pwl(0 0 1.5n 0 {1.5n + ramp} {vdd} 8.75n {vdd} {8.75n + ramp} 0 10.5n 0 {10.5n + ramp} {vdd})
+
+Xchain ci high high high high high high high high low low low low low low low low clk clks s0 s1 s2 s3 s4 s5 s6 s7 co y VDD VSS relay_chain8_mix
+
+.control
+tran 5p 17n
+let half = v(VDD)[0] / 2
+
+* Time the second evaluation inside its window
+meas tran carry_in when v(ci)=$&half rise=2
+meas tran carry_out when v(co)=$&half rise=1 from=10.5n to=16.5n
+meas tran crossover_out when v(y)=$&half rise=1 from=10.5n to=16.5n
+meas tran sum_clock when v(clks)=$&half rise=2
+
+* Print the figures in ps
+let carry_co_ps = (carry_out - carry_in) * 1e12
+let carry_y_ps = (crossover_out - carry_in) * 1e12
+let delay_per_bit_ps = carry_co_ps / 8
+let delay_per_bit_y_ps = carry_y_ps / 8
+let sum_clock_margin_ps = (sum_clock - crossover_out) * 1e12
+echo "carry_co_ps = $&carry_co_ps"
+echo "carry_y_ps = $&carry_y_ps"
+echo "delay_per_bit_ps = $&delay_per_bit_ps"
+echo "delay_per_bit_y_ps = $&delay_per_bit_y_ps"
+echo "sum_clock_margin_ps = $&sum_clock_margin_ps"
+.endc
+.end
