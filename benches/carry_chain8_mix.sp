@@ -24,19 +24,21 @@ carry delay of relay_chain8_mix, first CI to the last adder's CO and to the last
 
 .param ramp = {96.6p / 0.6}
 
-Vsupply VDD 0 {vdd}
-Vground VSS 0 0
+* Keep the rails off the name VDD. From the 100th net of an instance line on, ngspice 45 takes a
+* net named like a parameter for that parameter, and cuts the supply of a 32-bit chain
+Vsupply supply 0 {vdd}
+Vground ground 0 0
 Vhigh high 0 {vdd}
 Vlow low 0 0
 Vclock clk 0 pwl(0 0 1n 0 {1n + ramp} {vdd} 8.5n {vdd} {8.5n + ramp} 0 10n 0 {10n + ramp} {vdd})
 Vsum_clock clks 0 pwl(0 0 7.5n 0 {7.5n + ramp} {vdd} 8.5n {vdd} {8.5n + ramp} 0 16.5n 0 {16.5n + ramp} {vdd})
 Vcarry ci 0 pwl(0 0 1.5n 0 {1.5n + ramp} {vdd} 8.75n {vdd} {8.75n + ramp} 0 10.5n 0 {10.5n + ramp} {vdd})
 
-Xchain ci high high high high high high high high low low low low low low low low clk clks s0 s1 s2 s3 s4 s5 s6 s7 co y VDD VSS relay_chain8_mix
+Xchain ci high high high high high high high high low low low low low low low low clk clks s0 s1 s2 s3 s4 s5 s6 s7 co y supply ground relay_chain8_mix
 
 .control
 tran 5p 17n
-let half = v(VDD)[0] / 2
+let half = v(supply)[0] / 2
 
 * Time the second evaluation inside its window
 meas tran carry_in when v(ci)=$&half rise=2

@@ -119,7 +119,7 @@ def deck(bits: int, mix: str) -> str:
     clock = ramp([(first["clock"], True), (first["precharge"], False), (second["clock"], True)])
     sum_clock = ramp([(first["sum_clock"], True), (first["precharge"], False), (second["sum_clock"], True)])
     carry = ramp([(first["carry"], True), (first["carry_fall"], False), (second["carry"], True)])
-    nets = {"CI": "ci", "CLK": "clk", "CLKS": "clks", "CO": "co", "Y": "y", "VDD": "VDD", "VSS": "VSS"}
+    nets = {"CI": "ci", "CLK": "clk", "CLKS": "clks", "CO": "co", "Y": "y", "VDD": "supply", "VSS": "ground"}
     nets.update({f"A{bit}": "high" for bit in range(bits)})
     nets.update({f"B{bit}": "low" for bit in range(bits)})
     nets.update({f"S{bit}": f"s{bit}" for bit in range(bits)})
@@ -144,8 +144,10 @@ def deck(bits: int, mix: str) -> str:
         "",
         ".param ramp = {96.6p / 0.6}",
         "",
-        "Vsupply VDD 0 {vdd}",
-        "Vground VSS 0 0",
+        "* Keep the rails off the name VDD. From the 100th net of an instance line on, ngspice 45 takes a",
+        "* net named like a parameter for that parameter, and cuts the supply of a 32-bit chain",
+        "Vsupply supply 0 {vdd}",
+        "Vground ground 0 0",
         "Vhigh high 0 {vdd}",
         "Vlow low 0 0",
         f"Vclock clk 0 {clock}",
@@ -156,7 +158,7 @@ def deck(bits: int, mix: str) -> str:
         "",
         ".control",
         f"tran 5p {ns(edges.stop)}",
-        "let half = v(VDD)[0] / 2",
+        "let half = v(supply)[0] / 2",
         "",
         "* Time the second evaluation inside its window",
         "meas tran carry_in when v(ci)=$&half rise=2",
@@ -331,7 +333,7 @@ def growth(corners: list[str], bits: list[int], mixes: list[str], workers: int, 
     if missing:
         raise FileNotFoundError(f"no extracted netlist {', '.join(sorted(map(str, missing)))}; run make extract")
     spice.pdk_root()
-    print(f"carry: {len(jobs)} runs on {workers} worker{'s' if workers > 1 else ''}")
+    print(f"carry: {len(jobs)} run{'s' if len(jobs) > 1 else ''} on {workers} worker{'s' if workers > 1 else ''}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {job: pool.submit(run, job[0], job[1], job[2], work / f"{chain(job[0], job[1])}_{job[2]}",
                                     netlist(job[0], job[1], folder)) for job in jobs}

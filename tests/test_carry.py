@@ -66,7 +66,7 @@ def test_every_bit_takes_a_1_and_b_0():
     nets = line.split()[1:-1]
     print(line)
     assert nets[:17] == ["ci"] + ["high"] * 8 + ["low"] * 8
-    assert nets[17:19] == ["clk", "clks"] and nets[-4:] == ["co", "y", "VDD", "VSS"]
+    assert nets[17:19] == ["clk", "clks"] and nets[-4:] == ["co", "y", "supply", "ground"]
 
 
 def test_a_clean_log_gives_every_figure():
@@ -231,3 +231,13 @@ def test_report_refuses_bits_that_are_no_number():
     with pytest.raises(SystemExit) as stop:
         cli.main(["report", "carry", "--bits", "eight"])
     assert stop.value.code == 2
+
+
+def test_no_net_of_the_chain_is_named_like_a_parameter():
+    """ngspice 45 reads such a net as the parameter from the 100th net on, and a 32-bit chain has 103 ports."""
+    text = carry.deck(32, "dom")
+    line = next(line for line in text.splitlines() if line.startswith("Xchain "))
+    nets = {net.lower() for net in line.split()[1:-1]}
+    print(f"{len(nets)} distinct nets on {len(line.split()) - 2} ports")
+    assert len(line.split()) - 2 > 100
+    assert not nets & {"vdd", "ramp"}
