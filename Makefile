@@ -13,7 +13,7 @@ ARRAYS = relay_arb_pair $(CHAINS)
 CONFIG := signoff/relay.toml
 TIMED := tools/timed
 
-.PHONY: all setup cells views extract characterise liberty driven-path arbiter models block block-kit pin-access density test unit signoff pending clean
+.PHONY: all setup cells views extract characterise liberty driven-path arbiter carry-growth models block block-kit pin-access density test unit signoff pending clean
 
 # Main job: every built cell's layout and views
 all: cells
@@ -72,6 +72,11 @@ driven-path: extract
 # relay_arb's datasheet reads
 arbiter: extract
 	$(TIMED) arbiter env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.arbiter --out doc/arbiter_resolution.csv
+
+# Run the carry bench on the extracted 8, 16 and 32-bit chains at tt and ss, into the growth table.
+# It runs outside CI, since the 32-bit runs at ss take minutes each
+carry-growth: extract
+	$(TIMED) carry-growth $(RELAY) report carry
 
 # Place and route the block that uses every row cell on the platform's tracks, into build/block/
 block: cells

@@ -7,20 +7,20 @@ carry delay of relay_chain8_dom, first CI to the last adder's CO and to the last
 * last. CI falls only once CLK has fallen, since a falling carry reaches a Domino stage only
 * through precharge. The second evaluation is timed, after a precharge that follows a full carry.
 *
-* CLKS rises 6 ns after CI, 0.75 ns a bit, late enough for the slowest
+* CLKS rises 6.4 ns after CI, 0.8 ns a bit, late enough for the slowest
 * chain at ss. CO and Y are timed only between the CI and CLKS ramps, so a carry that comes after
 * CLKS, or one that rises with CLK before CI, fails its measure and voids the run.
 *
 * Edges, in ns from the start
 *        1  CLK rises
 *      1.5  CI rises
-*      7.5  CLKS rises
-*      8.5  CLK and CLKS fall
-*     8.75  CI falls
-*       10  CLK rises
-*     10.5  CI rises, timed
-*     16.5  CLKS rises, end of the timed window
-*       17  end of the run
+*      7.9  CLKS rises
+*      8.9  CLK and CLKS fall
+*     9.15  CI falls
+*     10.4  CLK rises
+*     10.9  CI rises, timed
+*     17.3  CLKS rises, end of the timed window
+*     17.8  end of the run
 
 .param ramp = {96.6p / 0.6}
 
@@ -30,20 +30,20 @@ Vsupply supply 0 {vdd}
 Vground ground 0 0
 Vhigh high 0 {vdd}
 Vlow low 0 0
-Vclock clk 0 pwl(0 0 1n 0 {1n + ramp} {vdd} 8.5n {vdd} {8.5n + ramp} 0 10n 0 {10n + ramp} {vdd})
-Vsum_clock clks 0 pwl(0 0 7.5n 0 {7.5n + ramp} {vdd} 8.5n {vdd} {8.5n + ramp} 0 16.5n 0 {16.5n + ramp} {vdd})
-Vcarry ci 0 pwl(0 0 1.5n 0 {1.5n + ramp} {vdd} 8.75n {vdd} {8.75n + ramp} 0 10.5n 0 {10.5n + ramp} {vdd})
+Vclock clk 0 pwl(0 0 1n 0 {1n + ramp} {vdd} 8.9n {vdd} {8.9n + ramp} 0 10.4n 0 {10.4n + ramp} {vdd})
+Vsum_clock clks 0 pwl(0 0 7.9n 0 {7.9n + ramp} {vdd} 8.9n {vdd} {8.9n + ramp} 0 17.3n 0 {17.3n + ramp} {vdd})
+Vcarry ci 0 pwl(0 0 1.5n 0 {1.5n + ramp} {vdd} 9.15n {vdd} {9.15n + ramp} 0 10.9n 0 {10.9n + ramp} {vdd})
 
 Xchain ci high high high high high high high high low low low low low low low low clk clks s0 s1 s2 s3 s4 s5 s6 s7 co y supply ground relay_chain8_dom
 
 .control
-tran 5p 17n
+tran 5p 17.8n
 let half = v(supply)[0] / 2
 
 * Time the second evaluation inside its window
 meas tran carry_in when v(ci)=$&half rise=2
-meas tran carry_out when v(co)=$&half rise=1 from=10.5n to=16.5n
-meas tran crossover_out when v(y)=$&half rise=1 from=10.5n to=16.5n
+meas tran carry_out when v(co)=$&half rise=1 from=10.9n to=17.3n
+meas tran crossover_out when v(y)=$&half rise=1 from=10.9n to=17.3n
 meas tran sum_clock when v(clks)=$&half rise=2
 
 * Print the figures in ps

@@ -17,14 +17,12 @@ TABLE = ROOT / "doc" / "carry_growth.csv"
 DECK_GENERATOR = "python -m relay.carry --decks benches"
 REPORT_GENERATOR = "relay report carry"
 
-# Chains that sign-off measures, and those that the growth report adds
+# Chains that sign-off measures
 SIGNED_BITS = 8
-GROWTH_BITS = (8, 16, 32)
 MIXES = tuple(tile.MIXES)
 
 # Edges in ns. CI rises this long after CLK, and CLK and CLKS fall together this long after CLKS
 # rises. CI falls a little after CLK, and CLK stays low long enough for every stage to precharge
-SLEW = 96.6e-12
 CLOCK_RISE = 1.0
 CARRY_AFTER_CLOCK = 0.5
 SUM_EVALUATION = 1.0
@@ -34,15 +32,15 @@ STOP_AFTER_SUM_CLOCK = 0.5
 
 # CLKS waits this long a bit after CI, about one and a half times the slower chain's carry at ss.
 # The carry is timed only inside the window before CLKS rises, so a later carry fails its measure
-SUM_CLOCK_PER_BIT = 0.75
+SUM_CLOCK_PER_BIT = 0.8
 
 FIGURES = ("carry_co_ps", "carry_y_ps", "delay_per_bit_ps", "delay_per_bit_y_ps", "sum_clock_margin_ps")
 COLUMNS = ("chain", "mix", "bits", "corner", "carry_co_ps", "carry_y_ps", "delay_per_bit_ps", "delay_per_bit_y_ps",
            "co_over_8_bits")
 
 # 16 bits take twice 8 within this share. Each length has one first stage on the ideal ramp and one
-# last stage on relay_end, so the two differ by an end effect, and 15% holds one of 1.8 stages
-# either way, about twice what a ramp unlike a stage's own edge can make
+# last stage on relay_end, so the two differ by an end effect, and 15% holds one of at least 1.8
+# stages either way, about twice what a ramp unlike a stage's own edge can make
 DOUBLING_BOUND = 0.15
 
 

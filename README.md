@@ -50,6 +50,7 @@ Two commands do everything on a fresh machine.
 | `make pin-access` | places every row cell at every site and flip on both track sets and finds each pin's access |
 | `make driven-path` | measures the error of each pass-gate arc behind a kit inverter into `doc/driven_path.csv` |
 | `make arbiter` | runs the arbiter resolution bench on the extracted pair at tt and ss into `doc/arbiter_resolution.csv` |
+| `make carry-growth` | runs the carry bench on the extracted 8, 16 and 32-bit chains at tt and ss into `doc/carry_growth.csv`, outside CI |
 | `make density` | runs the kit's density deck on the routed block and checks that it takes the die for the chip |
 
 ## The relay command
@@ -61,6 +62,8 @@ Two commands do everything on a fresh machine.
 `relay tile --arbiter` writes the layout, CDL and LEF of the arbiter pair to `build/relay_arb_pair/`, from the layouts of relay_arb and relay_tap.
 
 `relay tile --bits N --mix dom,tg` writes the layout, CDL, LEF, Verilog netlist and datasheet of an N-bit mixed chain to `build/relay_chainN_mix/`, and `--mix dom` those of an all-Domino chain to `build/relay_chainN_dom/`. A chain takes 2 bits or more. Its ports are CI, A0 to AN-1, B0 to BN-1, CLK, CLKS, S0 to SN-1, CO, Y, VDD and VSS, in that order in every view. `make cells` builds the chains of 8, 16 and 32 bits of both mixes, and `make views` commits their CDL and LEF.
+
+`relay report carry` runs the carry bench on the extracted chains of 8, 16 and 32 bits at tt and ss, writes `doc/carry_growth.csv` and prints it. The carry delay guide in `doc/carry_delay.rst` describes the bench, its sign-off rows and its checks.
 
 After you change a generator, `make views` copies the rebuilt CDL, LEF, Verilog and datasheets over the committed ones in `cdl/`, `lef/`, `verilog/` and `doc/cells/`. Sign-off compares the committed LEF, CDL and Verilog with the rebuilt ones, so a generator change that is not copied fails.
 
