@@ -8,7 +8,8 @@ from pathlib import Path
 from relay import cells, spice
 from relay.characterise import flop, liberty, setup
 from relay.characterise.arcs import Arc, find_arcs, late_cases, sequenced_arcs
-from relay.characterise.deck import arc_deck, capacitance_deck, ports_of, read_arc, read_capacitance, ramp_time
+from relay.characterise.deck import arc_deck, capacitance_deck, read_arc, read_capacitance, ramp_time
+from relay.characterise.deck import leakage_deck as deck_leakage
 from relay.template import ROW_HEIGHT
 from relay.views import Circuit
 
@@ -182,21 +183,7 @@ def netlist(cell: str) -> Path:
 def leakage_deck(cell: str, circuit: Circuit, corner: spice.Corner) -> tuple[str, list[dict]]:
     """Write a deck that finds the standing power of every input state."""
     inputs, outputs = interface(circuit)
-    ports = ports_of(netlist(cell), cell)
-    lines = [f"* {cell} leakage, {corner.name}", spice.header(corner).rstrip(), f".include {netlist(cell).resolve()}",
-             *[f".param level_{name}=0" for name in inputs],
-             f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-             *[f"V{name} {name} 0 {{level_{name}*vdd}}" for name in inputs],
-             *[f"C{name} {name} 0 1f" for name in outputs], ".control"]
-    states = []
-    for index in range(2 ** len(inputs)):
-        state = {name: (index >> (len(inputs) - 1 - bit)) & 1 for bit, name in enumerate(inputs)}
-        states.append(state)
-        power = [f"-{corner.vdd}*i(VVDD)"] + [f"-{corner.vdd}*i(V{name})" for name in inputs if state[name]]
-        lines += [*[f"alterparam level_{name}={level}" for name, level in state.items()], "reset", "op",
-                  f"let leak_{index} = {' + '.join(power)}", f"print leak_{index}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", states
+    return deck_leakage(cell, netlist(cell), corner, inputs, outputs)
 
 
 def judged_output(module) -> str:

@@ -206,3 +206,24 @@ def read_capacitance(values: dict[str, float], pins: tuple[str, ...], vdd: float
             charges.append(abs(values[key]))
         found[pin] = sum(charges) / len(charges) / vdd
     return found
+
+
+def leakage_deck(cell: str, netlist: Path, corner: Corner, inputs: list[str], outputs: list[str],
+                 nodeset: str = "") -> tuple[str, list[dict]]:
+    """Write a deck that finds the standing power of every input state, each an operating point,
+    from a nodeset line if one is given."""
+    ports = ports_of(netlist, cell)
+    lines = [f"* {cell} leakage, {corner.name}", header(corner).rstrip(), f".include {netlist.resolve()}",
+             *[f".param level_{name}=0" for name in inputs],
+             f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
+             *[f"V{name} {name} 0 {{level_{name}*vdd}}" for name in inputs],
+             *[f"C{name} {name} 0 1f" for name in outputs], *([nodeset] if nodeset else []), ".control"]
+    states = []
+    for index in range(2 ** len(inputs)):
+        state = {name: (index >> (len(inputs) - 1 - bit)) & 1 for bit, name in enumerate(inputs)}
+        states.append(state)
+        power = [f"-{corner.vdd}*i(VVDD)"] + [f"-{corner.vdd}*i(V{name})" for name in inputs if state[name]]
+        lines += [*[f"alterparam level_{name}={level}" for name, level in state.items()], "reset", "op",
+                  f"let leak_{index} = {' + '.join(power)}", f"print leak_{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", states

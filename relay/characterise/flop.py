@@ -5,9 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from relay.characterise.arcs import Arc, Case
+from relay.characterise.deck import leakage_deck as deck_leakage
 from relay.characterise.deck import (DELAY_THRESHOLD, SETTLE, SLEW_LOWER, SLEW_UPPER, START, Window, hold_time,
                                      max_step, ports_of, ramp_time)
-from relay.characterise.setup import STEPS, RESOLUTION, BracketError, neighbour_bracket
+from relay.characterise.setup import BracketError, bisection, neighbour_bracket
 from relay.spice import Corner, header
 
 # Preset: a fast clock pulse stores the level that each run starts from
@@ -205,21 +206,7 @@ def constraint_deck(cell: str, netlist: Path, corner: Corner, check: str, sequen
                      f"print reference_{index}",
                      f"let sample_time = {clock_mid:.9e} + reference_{index} * {1 + PUSH_OUT}",
                      "set sample_at = $&sample_time", "destroy all",
-                     f"set early = {early:.9e}", f"set late = {late:.9e}",
-                     *probe("$early", "early_right"), *probe("$late", "late_right"),
-                     f"let early_right_{index} = $early_right", f"let late_right_{index} = $late_right",
-                     f"print early_right_{index} late_right_{index}",
-                     f"if (early_right_{index} = 1) & (late_right_{index} = 0)",
-                     f"repeat {STEPS}",
-                     "let gap = $early - ($late)",
-                     f"if gap > {RESOLUTION:.3e}",
-                     "let middle = ($early + $late) / 2",
-                     "set probed = $&middle",
-                     *probe("$probed", "right"),
-                     "if $right = 1", "set early = $probed", "else", "set late = $probed", "end",
-                     "end", "end", "end",
-                     f"let value_{index} = $early", f"let width_{index} = $early - ($late)",
-                     f"print value_{index} width_{index}"]
+                     *bisection(index, early, late, probe, "value")]
     lines += [".control", *controls, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -317,21 +304,9 @@ def pulse_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, judge
                          f"targ v({judged}) val={threshold} td={pulse_at:.6e} {crossing}",
                          f"print reference_{index}",
                          f"let allowed = reference_{index} * {1 + PUSH_OUT}", "set reference = $&allowed",
-                         "destroy all", f"set early = {early:.9e}", f"set late = {late:.9e}",
-                         *probe("$early", "early_right", compare), *probe("$late", "late_right", compare),
-                         f"let early_right_{index} = $early_right", f"let late_right_{index} = $late_right",
-                         f"print early_right_{index} late_right_{index}",
-                         f"if (early_right_{index} = 1) & (late_right_{index} = 0)",
-                         f"repeat {STEPS}",
-                         "let gap = $early - ($late)",
-                         f"if gap > {RESOLUTION:.3e}",
-                         "let middle = ($early + $late) / 2",
-                         "set probed = $&middle",
-                         *probe("$probed", "right", compare),
-                         "if $right = 1", "set early = $probed", "else", "set late = $probed", "end",
-                         "end", "end", "end",
-                         f"let value_{index} = $early", f"let width_{index} = $early - ($late)",
-                         f"print value_{index} width_{index}"]
+                         "destroy all",
+                         *bisection(index, early, late,
+                                    lambda value, verdict: probe(value, verdict, compare), "value")]
             index += 1
     lines += [".control", *controls, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -374,21 +349,6 @@ def leakage_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, inp
     drift.
     """
     data = sequential["data"]
-    ports = ports_of(netlist, cell)
     levels = {True: f"level_{data}*vdd", False: f"(1-level_{data})*vdd"}
     nodeset = " ".join(f"v(x1.{node})={{{levels[follows]}}}" for node, follows in sequential["nodes"].items())
-    lines = [f"* {cell} leakage, {corner.name}", header(corner).rstrip(), f".include {netlist.resolve()}",
-             *[f".param level_{name}=0" for name in inputs],
-             f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-             *[f"V{name} {name} 0 {{level_{name}*vdd}}" for name in inputs],
-             *[f"C{name} {name} 0 1f" for name in outputs],
-             f".nodeset {nodeset}", ".control"]
-    states = []
-    for index in range(2 ** len(inputs)):
-        state = {name: (index >> (len(inputs) - 1 - bit)) & 1 for bit, name in enumerate(inputs)}
-        states.append(state)
-        power = [f"-{corner.vdd}*i(VVDD)"] + [f"-{corner.vdd}*i(V{name})" for name in inputs if state[name]]
-        lines += [*[f"alterparam level_{name}={level}" for name, level in state.items()], "reset", "op",
-                  f"let leak_{index} = {' + '.join(power)}", f"print leak_{index}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", states
+    return deck_leakage(cell, netlist, corner, inputs, outputs, f".nodeset {nodeset}")

@@ -41,6 +41,28 @@ def neighbour_bracket(found: float, ramp_change: float) -> tuple[float, float]:
     return found - spread, found + spread
 
 
+def bisection(index: int, early: float, late: float, probe, result: str) -> list[str]:
+    """Control lines that probe both ends of a bracket and then halve it six times or down to
+    2 ps, keeping the right end; probe(value, verdict) gives the lines of one probe, which set
+    the shell variable verdict to 1 when it is right. It prints early_right_INDEX,
+    late_right_INDEX, RESULT_INDEX (the right end) and width_INDEX."""
+    return [f"set early = {early:.9e}", f"set late = {late:.9e}",
+            *probe("$early", "early_right"), *probe("$late", "late_right"),
+            f"let early_right_{index} = $early_right", f"let late_right_{index} = $late_right",
+            f"print early_right_{index} late_right_{index}",
+            f"if (early_right_{index} = 1) & (late_right_{index} = 0)",
+            f"repeat {STEPS}",
+            "let gap = $early - ($late)",
+            f"if gap > {RESOLUTION:.3e}",
+            "let middle = ($early + $late) / 2",
+            "set probed = $&middle",
+            *probe("$probed", "right"),
+            "if $right = 1", "set early = $probed", "else", "set late = $probed", "end",
+            "end", "end", "end",
+            f"let {result}_{index} = $early", f"let width_{index} = $early - ($late)",
+            f"print {result}_{index} width_{index}"]
+
+
 def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str, output: str,
                cases: tuple[Case, ...], inputs: list[str], outputs: list[str], raised: tuple[str, ...],
                raised_slew: float, point: Point, loads: dict[str, float]) -> str:
@@ -89,21 +111,7 @@ def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str,
     controls = []
     for index, case in enumerate(cases):
         controls += [f"alterparam level_{name}={level}" for name, level in case.side if name not in raised]
-        controls += [f"set early = {early:.9e}", f"set late = {late:.9e}"]
-        controls += probe("$early", "early_right") + probe("$late", "late_right")
-        controls += [f"let early_right_{index} = $early_right", f"let late_right_{index} = $late_right",
-                     f"print early_right_{index} late_right_{index}",
-                     f"if (early_right_{index} = 1) & (late_right_{index} = 0)",
-                     f"repeat {STEPS}",
-                     "let gap = $early - ($late)",
-                     f"if gap > {RESOLUTION:.3e}",
-                     "let middle = ($early + $late) / 2",
-                     "set probed = $&middle",
-                     *probe("$probed", "right"),
-                     "if $right = 1", "set early = $probed", "else", "set late = $probed", "end",
-                     "end", "end", "end",
-                     f"let setup_{index} = $early", f"let width_{index} = $early - ($late)",
-                     f"print setup_{index} width_{index}"]
+        controls += bisection(index, early, late, probe, "setup")
     lines += [".control", *controls, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -22,7 +22,7 @@ def test_tau_agrees_with_two_points_of_the_curve(slow):
     first = slow[f"resolution_{FIRST[0]}_ps"]
     second = slow[f"resolution_{SECOND[0]}_ps"]
     hand = (first - second) / math.log(SECOND[1] / FIRST[1])
-    print(f"ss: t_res {first:.1f} ps at {FIRST[0]}s and {second:.1f} ps at {SECOND[0]}s, tau by hand "
+    print(f"ss: t_res {first:.1f} ps at {FIRST[0]}s and {second:.1f} ps at {SECOND[0]}s, tau from the two points "
           f"{hand:.1f} ps, bench tau_ps {slow['tau_ps']:.1f} ps")
     assert slow["tau_ps"] == pytest.approx(hand, rel=0.25)
 
