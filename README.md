@@ -12,7 +12,7 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 | relay_fa_dom | footed n-Domino full adder with keepers, whose carry evaluates on CLK and brings its dynamic node out as CO_N, and whose sum evaluates on CLKS | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | relay_arb | one side of the arbiter latch, G = !(R & GX), with a metastability filter and buffer to Q = !G & GX | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
 | relay_srbit | challenge register bit, a positive-edge D flip-flop with Q and Q_N | drawn, clean in drc, abutment, lvs, pex, lef, original and logic |
-| relay_end | end cap of a chain, a copy of relay_fa_dom's CI input that loads the last stage like one more slice | drawn, clean in drc, abutment, lvs, pex, lef and original |
+| relay_end | end cap of a chain, a copy of relay_fa_dom's CI input that loads the last stage like one more slice | drawn, clean in drc, abutment, lvs, pex, lef and original, and characterised |
 
 | array cell | contents | status |
 |---|---|---|
@@ -20,7 +20,7 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 | relay_chain{8,16,32}_mix | one chain of alternating relay_fa_dom and relay_fa_tg, each bit with a relay_swap2 on the straight path and a relay_tap, and relay_end after the last bit | clean in drc, lvs, pex, lef and original |
 | relay_chain{8,16,32}_dom | the same chain of relay_fa_dom alone | clean in drc, lvs, pex, lef and original |
 
-Every row cell but relay_end is characterised at tt and ss and passes sign-off's arcs check, and relay_end comes into the committed Liberty with the next full characterisation. The Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg, relay_fa_dom, relay_arb and relay_end are `dont_use`, since only the tiler places them.
+Every row cell is characterised at tt and ss, and every one with an output passes sign-off's arcs check. The Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg, relay_fa_dom, relay_arb and relay_end are `dont_use`, since only the tiler places them.
 
 The other three cells of the specification, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
 
