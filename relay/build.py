@@ -43,14 +43,7 @@ def build(name: str, out: Path) -> dict[str, Path]:
     """Write the layout, schematic, abstract, model and datasheet of a cell to out/NAME/."""
     module = cells.generator(name)
     circuit = module.circuit()
-    folder = out / circuit.name
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise OSError(f"can't make the output folder {folder}: {error.strerror}") from None
-    paths = {kind: folder / f"{circuit.name}.{kind}" for kind in OUTPUTS}
-    for path in paths.values():
-        path.unlink(missing_ok=True)
+    paths = views.output_paths(out, circuit.name, OUTPUTS)
 
     # Draw the layout, then write the views that follow from it and from the circuit
     canvas = module.layout()

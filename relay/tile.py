@@ -84,20 +84,7 @@ def write_arbiter_cdl(path: Path) -> None:
     """Write the pair's schematic from the circuits: two relay_arb and four relay_tap instances,
     with both subcircuits, so that the file stands alone."""
     side, tap = relay_arb.circuit(), relay_tap.circuit()
-    ports = arbiter_ports()
-    with tempfile.TemporaryDirectory() as folder:
-        parts = []
-        for circuit in (side, tap):
-            part = Path(folder) / f"{circuit.name}.cdl"
-            views.write_cdl(circuit, part, f"{ARBITER_GENERATOR} (relay/cells/{circuit.name}.py)")
-            parts.append(part.read_text())
-    lines = [
-        f"* {ARBITER_PAIR}: schematic written by {ARBITER_GENERATOR} (relay/tile.py) from the circuits of "
-        f"{side.name} and {tap.name}, not from the layout",
-        *"".join(parts).splitlines(),
-        f".SUBCKT {ARBITER_PAIR} {' '.join(port.name for port in ports)}",
-        "*.PININFO " + " ".join(f"{port.name}:{views.PIN_CODES[port.direction]}" for port in ports),
-    ]
+    lines = views.hierarchical_cdl(ARBITER_PAIR, ARBITER_GENERATOR, [side, tap], arbiter_ports())
     for number in SIDES:
         nets = arbiter_connections(number)
         lines.append(f"X{number} {' '.join(nets[name] for name in side.port_names)} {side.name}")
@@ -232,14 +219,7 @@ def write_arbiter_lef(gds: Path, path: Path) -> None:
 
 def arbiter(out: Path) -> dict[str, Path]:
     """Write the layout, schematic and abstract of the arbiter pair to out/relay_arb_pair/."""
-    folder = out / ARBITER_PAIR
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise OSError(f"can't make the output folder {folder}: {error.strerror}") from None
-    paths = {kind: folder / f"{ARBITER_PAIR}.{kind}" for kind in ARBITER_OUTPUTS}
-    for path in paths.values():
-        path.unlink(missing_ok=True)
+    paths = views.output_paths(out, ARBITER_PAIR, ARBITER_OUTPUTS)
 
     # Draw the layout, then write the schematic from the circuit and the abstract from the layout
     draw_arbiter(paths["gds"])
@@ -383,20 +363,7 @@ def write_chain_cdl(bits: int, mix: str, path: Path) -> None:
     row = chain_instances(bits, mix)
     modules = list(dict.fromkeys(instance.module for instance in row))
     circuits = {module.NAME: module.circuit() for module in modules}
-    ports = chain_ports(bits)
-    with tempfile.TemporaryDirectory() as folder:
-        parts = []
-        for circuit in circuits.values():
-            part = Path(folder) / f"{circuit.name}.cdl"
-            views.write_cdl(circuit, part, f"{generator} (relay/cells/{circuit.name}.py)")
-            parts.append(part.read_text())
-    lines = [
-        f"* {name}: schematic written by {generator} (relay/tile.py) from the circuits of "
-        f"{', '.join(circuits)}, not from the layout",
-        *"".join(parts).splitlines(),
-        f".SUBCKT {name} {' '.join(port.name for port in ports)}",
-        "*.PININFO " + " ".join(f"{port.name}:{views.PIN_CODES[port.direction]}" for port in ports),
-    ]
+    lines = views.hierarchical_cdl(name, generator, list(circuits.values()), chain_ports(bits))
     for instance in row:
         circuit = circuits[instance.module.NAME]
         lines.append(f"X{instance.name} {' '.join(instance.nets[port] for port in circuit.port_names)} {circuit.name}")
@@ -701,14 +668,7 @@ def chain(bits: int, mix: str, out: Path) -> dict[str, Path]:
     check_chain(bits, mix)
     template.check_pitch(BIT_PITCH)
     name = chain_name(bits, mix)
-    folder = out / name
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise OSError(f"can't make the output folder {folder}: {error.strerror}") from None
-    paths = {kind: folder / f"{name}.{kind}" for kind in CHAIN_OUTPUTS}
-    for path in paths.values():
-        path.unlink(missing_ok=True)
+    paths = views.output_paths(out, name, CHAIN_OUTPUTS)
 
     # Draw the layout, then write the schematic and netlist from the circuits and the abstract from the layout
     lengths = draw_chain(bits, mix, paths["gds"])

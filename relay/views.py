@@ -1,6 +1,7 @@
 """Cell views: circuit, CDL, LEF, Verilog and datasheet."""
 
 import math
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -82,6 +83,38 @@ def write_cdl(circuit: Circuit, path: Path, generator: str) -> None:
             f"{device.model} w={micron(device.width)} l={micron(device.length)} ng=1 m=1")
     lines.append(".ENDS")
     path.write_text("\n".join(lines) + "\n")
+
+
+def output_paths(out: Path, name: str, kinds: tuple[str, ...]) -> dict[str, Path]:
+    """Make out/NAME/, clear the views of the given kinds there, and return their paths."""
+    folder = out / name
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise OSError(f"can't make the output folder {folder}: {error.strerror}") from None
+    paths = {kind: folder / f"{name}.{kind}" for kind in kinds}
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+    return paths
+
+
+def hierarchical_cdl(name: str, generator: str, circuits: list[Circuit], ports: list[Port]) -> list[str]:
+    """Return the head of an array cell's CDL: a header, the subcircuits of its row cells, so that
+    the file stands alone, and the array's own .SUBCKT and .PININFO lines."""
+    with tempfile.TemporaryDirectory() as folder:
+        parts = []
+        for circuit in circuits:
+            part = Path(folder) / f"{circuit.name}.cdl"
+            write_cdl(circuit, part, f"{generator} (relay/cells/{circuit.name}.py)")
+            parts.append(part.read_text())
+    names = [circuit.name for circuit in circuits]
+    listed = " and ".join(names) if len(names) == 2 else ", ".join(names)
+    return [
+        f"* {name}: schematic written by {generator} (relay/tile.py) from the circuits of {listed}, not from the layout",
+        *"".join(parts).splitlines(),
+        f".SUBCKT {name} {' '.join(port.name for port in ports)}",
+        "*.PININFO " + " ".join(f"{port.name}:{PIN_CODES[port.direction]}" for port in ports),
+    ]
 
 
 def write_verilog(circuit: Circuit, path: Path, generator: str,
