@@ -95,8 +95,11 @@ pin-access: setup
 density: block
 	$(TIMED) density flow/block/density.sh
 
-# Unit tests and pin access, then the whole sign-off, the block's density run and the kit-track route
-test: unit pin-access signoff density block-kit
+# Unit tests and pin access, then the whole sign-off, the block's density run and the kit-track route.
+# The stages run side by side, up to TEST_JOBS at once, and tools/timed marks each line with its stage
+TEST_JOBS ?= 4
+test:
+	$(MAKE) --jobs=$(TEST_JOBS) unit pin-access signoff density block-kit
 
 unit: setup
 	$(TIMED) unit $(BIN)/python -m pytest --ignore=tests/models

@@ -51,6 +51,19 @@ At each table point the Liberty delay is that of the slowest side state. The
 fastest and the slowest slews run every side state. The slews between run only
 the side states that were slowest at some load at either end.
 
+The largest time step of a transient is an eighth of the fastest output edge
+that its load allows, taken as 20 ps plus 3.5 ns/pF, rounded down to a whole
+0.5 ps and kept between 2.5 ps and 40 ps. It does not follow the input's slew.
+A cell with gain switches its output in about 20 ps into a light load while a
+slow input is still ramping, and a step taken from the input's ramp read such
+an output transition up to twice too long. ``tests/models/test_time_step.py``
+runs relay_arb's R to Q arc at the slowest slew with this step and with a
+quarter of it, and holds delays within 1% and transitions within 2%.
+
+A deck changes its sources and loads between transients with ngspice's
+``alter``. It never uses ``alterparam``, because the ``reset`` that it needs
+parses the kit's model library again, which costs about 0.1 s a transient.
+
 ============================  ==================================================
 Liberty entry                 how it is found
 ============================  ==================================================
@@ -272,12 +285,12 @@ that wrote the committed table, against the committed Liberty.
 ============  ======  ====================  ====================
 cell          corner  error at 23.4 fF      error at 100 fF
 ============  ======  ====================  ====================
-relay_swap2   tt      -18.2% to -26.5%      -30.8% to -36.5%
-relay_swap2   ss      -17.8% to -26.4%      -30.7% to -36.5%
-relay_fa_tg   tt      -6.7% to +4.5%        -4.3% to +2.7%
-relay_fa_tg   ss      -6.7% to +4.0%        -4.2% to +2.5%
-relay_arb     tt      -1.3% to +5.3%        -0.9% to +1.7%
-relay_arb     ss      -1.2% to +5.4%        -0.8% to +1.7%
+relay_swap2   tt      -18.4% to -26.5%      -30.7% to -36.4%
+relay_swap2   ss      -17.8% to -26.5%      -30.5% to -36.4%
+relay_fa_tg   tt      -6.8% to +4.5%        -4.4% to +3.0%
+relay_fa_tg   ss      -6.8% to +4.0%        -4.2% to +2.6%
+relay_arb     tt      -1.4% to +5.0%        -0.7% to +2.1%
+relay_arb     ss      -1.2% to +5.3%        -0.8% to +1.8%
 ============  ======  ====================  ====================
 
 For relay_swap2, timing from the Liberty behind a kit inverter is 18 to 27%
@@ -285,14 +298,14 @@ short of ngspice at 23.4 fF and 31 to 37% short at 100 fF, at both corners,
 because the driver charges Y through the pass gate. For relay_fa_tg, every
 arc's path lies within 7% of ngspice at both corners, because its pass gates
 feed internal nodes whose charge the pin capacitance already holds. The worst
-fa_tg arc is A to S falling, at -6.7%. relay_arb's GX feeds only the filter's
-node f through its PMOS, so its arcs lie within 5.4% of ngspice, and the
+fa_tg arc is A to S falling, at -6.8%. relay_arb's GX feeds only the filter's
+node f through its PMOS, so its arcs lie within 5.3% of ngspice, and the
 Liberty errs on the slow side where it errs most.
 
 Most of relay_swap2's error lies after the pin's 50% point. The inverter
 reaches half the swing almost on time, and then the load behind the pass gate
 drags the rest of the edge into a long tail. At 100 fF and tt the pin's rising
-slew is 205 ps in ngspice against the 45 ps that the kit's Liberty predicts.
+slew is 207 ps in ngspice against the 45 ps that the kit's Liberty predicts.
 
 The kit's own Liberty of ``sg13g2_inv_1`` is 2 to 7% slower than its
 schematic netlist in ngspice into 108 fF, and up to 14% slower into 23.4 fF.
@@ -327,7 +340,9 @@ The driver's waveform
 
 The figures for these changes come from ngspice decks of one arc at the
 inverter's Liberty slew, not from a full characterisation, and no rebuilt
-Liberty was judged by sign-off.
+Liberty was judged by sign-off. They were taken with the characteriser's
+earlier time step, which followed the input's ramp, and were not run again
+with the present one.
 
 Limits and failures
 -------------------

@@ -492,19 +492,31 @@ def test_side_loads_reach_the_deck(domino_arcs, indices, tmp_path):
     assert sides["CO_N"] == pytest.approx(19.65e-15)
     for pin, arc_name in (("CO", "CI_CO"), ("CO_N", "CI_CO_N"), ("S", "CLKS_S")):
         text, _ = deck.arc_deck("relay_fa_dom", netlist, spice.corner("tt"), domino_arcs[arc_name],
-                                DOMINO_INPUTS, DOMINO_OUTPUTS, slews[0] * liberty.TIME, [1e-15],
+                                DOMINO_INPUTS, DOMINO_OUTPUTS, slews[0] * liberty.TIME, [2e-15, 3e-15],
                                 sides, slews[0] * liberty.TIME)
         capacitors = {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("C")}
-        print(f"  {arc_name}: {capacitors}")
-        assert capacitors[pin] == "{cload}"
+        swept = swept_loads(text)
+        print(f"  {arc_name}: {capacitors}, swept {swept}")
+        assert set(swept) == {f"C{pin}"}
+        assert sorted({float(value) for value in swept[f"C{pin}"]}) == pytest.approx([2e-15, 3e-15])
         for other in DOMINO_OUTPUTS:
             if other != pin:
                 assert float(capacitors[other]) == pytest.approx(sides[other])
 
     # Check that a cell without side loads loads every output alike
     text, _ = deck.arc_deck("relay_fa_dom", netlist, spice.corner("tt"), domino_arcs["CI_CO"],
-                            DOMINO_INPUTS, DOMINO_OUTPUTS, slews[0] * liberty.TIME, [1e-15])
-    assert {line.split()[3] for line in text.splitlines() if line.startswith("C")} == {"{cload}"}
+                            DOMINO_INPUTS, DOMINO_OUTPUTS, slews[0] * liberty.TIME, [2e-15])
+    assert set(swept_loads(text)) == {f"C{name}" for name in DOMINO_OUTPUTS}
+
+
+def swept_loads(text: str) -> dict[str, list[str]]:
+    """The values that a deck's alter lines give each capacitor, in order."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["alter"] and words[1].startswith("C"):
+            found.setdefault(words[1], []).append(words[3])
+    return found
 
 
 def test_side_loads_follow_the_committed_liberty():

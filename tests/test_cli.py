@@ -1,5 +1,6 @@
 """Command line tests."""
 
+import os
 import subprocess
 import sys
 
@@ -116,6 +117,15 @@ def test_relay_workers_takes_a_whole_number_from_one(monkeypatch, text, expected
 
     monkeypatch.setenv("RELAY_WORKERS", text)
     assert default_workers() == expected
+
+
+def test_relay_workers_defaults_to_the_cores_the_process_may_use(monkeypatch):
+    from relay.characterise import default_workers
+
+    monkeypatch.delenv("RELAY_WORKERS", raising=False)
+    monkeypatch.setattr("os.sched_getaffinity", lambda pid: {2, 5})
+    print(f"two cores allowed out of {os.cpu_count()}: {default_workers()} workers")
+    assert default_workers() == 2
 
 
 def test_make_clean_says_how_to_drop_a_stale_venv(tmp_path):

@@ -1,5 +1,7 @@
 """Flip-flop characterisation checks."""
 
+import re
+
 import pytest
 
 import relay.characterise as characterise
@@ -151,14 +153,20 @@ def capture(netlist, folder, corner, check, edge, value, point, sample):
     text = flop.constraint_deck("relay_srbit", netlist, corner, check, SEQUENTIAL, "Q", INPUTS, OUTPUTS,
                                 20e-12, point, 1e-15)
     head = text[:text.index(".control")]
-    clock_param = next(line for line in head.splitlines() if line.startswith(".param t_pin="))
-    clock_mid = float(clock_param.split("=")[1])
+
+    # Read the clock's midpoint from the first probe's placement and the preset's corners from the data source
+    ramp = deck.ramp_time(point.pin_slew)
+    clock_mid = float(re.search(r"^let start = (\S+) ", text, re.M)[1]) + ramp / 2
+    source = next(line for line in head.splitlines() if line.startswith("VD "))
+    times = [float(word) for word in source[source.index("(") + 1:source.rindex(")")].split()[0::2]]
+    hold_move, moved = times[1], times[2]
+
+    # Place the data move by the constraint value
     sign = -1 if check == "setup" else 1
-    start = clock_mid - deck.ramp_time(point.pin_slew) / 2 + sign * value
-    preset, before, after = flop.levels(check, edge)
-    for old, new in ((clock_param, f".param t_pin={start:.9e}"), (".param preset=0", f".param preset={preset}"),
-                     (".param before=0", f".param before={before}"), (".param after=0", f".param after={after}")):
-        head = head.replace(old, new)
+    start = clock_mid - ramp / 2 + sign * value
+    preset, before, after = (level * corner.vdd for level in flop.levels(check, edge))
+    corners = [(0, preset), (hold_move, preset), (moved, before), (start, before), (start + ramp, after)]
+    head = head.replace(source, f"VD D 0 PWL({deck.pwl(corners)})")
     controls = [".control", f"tran 2e-12 {clock_mid + sample + 20e-12:.9e} 0 10e-12",
                 f"meas tran level find v(Q) at={clock_mid + sample:.9e}", ".endc", ".end"]
     return spice.run(head + "\n".join(controls) + "\n", folder).values["level"]

@@ -9,10 +9,10 @@ module relay_arb (R, GX, G, Q);
   assign G = ~(R & GX);
   assign Q = R & GX;
   specify
-    (GX => G) = (0.2552, 0.1805);
-    (GX => Q) = (0.4753, 0.4955);
-    (R => G) = (0.2615, 0.1838);
-    (R => Q) = (0.4786, 0.5370);
+    (GX => G) = (0.2551, 0.1804);
+    (GX => Q) = (0.4755, 0.4955);
+    (R => G) = (0.2613, 0.1837);
+    (R => Q) = (0.4789, 0.5371);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module relay_swap2 (A, X, C, Y);
   assign Y = C ? X : A;
   specify
     (A => Y) = (0.0990, 0.0997);
-    (C => Y) = (0.1498, 0.1405);
+    (C => Y) = (0.1497, 0.1405);
     (X => Y) = (0.1028, 0.0950);
   endspecify
 endmodule

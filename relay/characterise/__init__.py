@@ -547,10 +547,10 @@ def characterise(names: list[str], corners: list[str], workers: int, out: Path) 
 
 
 def default_workers() -> int:
-    """Workers from RELAY_WORKERS, or one a core."""
+    """Workers from RELAY_WORKERS, or one a core that this process may run on."""
     text = os.environ.get("RELAY_WORKERS", "")
     if not text:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0)) or 1
     if not text.strip().isdigit() or int(text) < 1:
         raise ValueError(f"RELAY_WORKERS={text} is not a whole number from 1")
     return int(text)

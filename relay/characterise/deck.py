@@ -1,5 +1,6 @@
 """Characterisation decks."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,16 +13,29 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 
-# Timing of one transient: settle, ramp up, hold, ramp down, hold
-START = 1e-9
+# Timing of one transient: settle, ramp up, hold, ramp down, hold. Each transient starts from
+# an operating point, so the first edge needs only a short lead
+START = 0.2e-9
 SETTLE = 1.5e-9
 SETTLE_PER_FARAD = 60e-9 / 1e-12
 
-# Time step: fine enough to place a fast edge within a picosecond, coarser under heavy loads
+# Time step: an eighth of the fastest output edge that the load allows. A cell with gain
+# switches its output in about 20 ps into a light load even when its input ramps over
+# nanoseconds, so the input's slew must not widen the step. The least growth of a 20% to
+# 80% time with load in this library is 3.8 ns/pF, and the rule takes a little less
 STEP = 2e-12
 MAX_STEP = 40e-12
-EDGE_PER_FARAD = 4e-9 / 1e-12
-STEPS_PER_EDGE = 80
+FASTEST_SLEW = 20e-12
+SLEW_PER_FARAD = 3.5e-9 / 1e-12
+STEPS_PER_SLEW = 8
+
+# Steps are whole multiples of this. ngspice at times stops with "timestep too small" at a
+# PWL corner for some step values, 3.184 ps among them, and each of the few values that this
+# grid leaves has run clean through a whole characterisation at both corners
+STEP_GRID = 0.5e-12
+
+# Largest time step of a bisection probe, whose edges all have fixed slews
+PROBE_STEP = 10e-12
 
 
 def ports_of(netlist: Path, cell: str) -> list[str]:
@@ -44,10 +58,11 @@ def hold_time(load: float) -> float:
     return SETTLE + SETTLE_PER_FARAD * load
 
 
-def max_step(slew: float, load: float) -> float:
-    """Largest time step of a transient, from the input ramp and the load's edge."""
-    edge = ramp_time(slew) + EDGE_PER_FARAD * load
-    return min(MAX_STEP, max(STEP, edge / STEPS_PER_EDGE))
+def max_step(load: float) -> float:
+    """Largest time step of a transient whose outputs carry this load."""
+    fastest = FASTEST_SLEW + SLEW_PER_FARAD * load
+    step = math.floor(round(fastest / STEPS_PER_SLEW / STEP_GRID, 6)) * STEP_GRID
+    return min(MAX_STEP, max(STEP, step))
 
 
 @dataclass(frozen=True)
@@ -60,10 +75,28 @@ class Window:
 
 
 def output_loads(outputs: list[str], swept: str, side_loads: dict[str, float] | None) -> list[str]:
-    """Capacitor lines: the swept output takes the deck's cload, every other its side load,
-    or cload too where outputs are loaded alike."""
-    return [f"C{name} {name} 0 {{cload}}" if side_loads is None or name == swept
+    """Capacitor lines: the swept output starts at 1 fF, every other takes its side load, or
+    the swept load too where outputs are loaded alike."""
+    return [f"C{name} {name} 0 1e-15" if side_loads is None or name == swept
             else f"C{name} {name} 0 {side_loads[name]:.6e}" for name in outputs]
+
+
+def set_loads(outputs: list[str], swept: str, side_loads: dict[str, float] | None, load: float) -> list[str]:
+    """Control lines that give the swept load to the capacitors of output_loads that carry it."""
+    return [f"alter C{name} = {load:.6e}" for name in outputs if side_loads is None or name == swept]
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{time:.9e} {level:.6g}" for time, level in points)
+
+
+def set_pwl(source: str, points: list[tuple[float, float]]) -> str:
+    """A control line that gives a PWL source new corners.
+
+    The decks change sources and capacitors with alter rather than alterparam, which needs a
+    reset that parses the kit's model library again, a tenth of a second each transient.
+    """
+    return f"alter @{source}[pwl] = [ {pwl(points)} ]"
 
 
 def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[str],
@@ -81,22 +114,18 @@ def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[st
     ramp = ramp_time(slew)
     raised_ramp = ramp_time(raised_slew)
     rise_at = START + raised_ramp + SETTLE if arc.raised else START
+    vdd = corner.vdd
     lines = [f"* {cell} {arc.related} to {arc.pin} at slew {slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
-             ".param cload=1e-15", f".param t_rise={rise_at:.6e}", f".param ramp={ramp:.6e}", ".param t_fall=1e-8",
-             *[f".param level_{name}=0" for name in inputs if name != arc.related and name not in arc.raised],
              f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     for name in inputs:
         if name in arc.raised:
             lines.append(f"V{name} {name} 0 PWL(0 0 {START:.6e} 0 {START + raised_ramp:.6e} {{vdd}})")
         elif name != arc.related:
-            lines.append(f"V{name} {name} 0 {{level_{name}*vdd}}")
-    lines += output_loads(outputs, arc.pin, side_loads)
-    lines.append(f"V{arc.related} {arc.related} 0 PWL(0 0 {{t_rise}} 0 {{t_rise+ramp}} {{vdd}} "
-                 f"{{t_fall}} {{vdd}} {{t_fall+ramp}} 0)")
+            lines.append(f"V{name} {name} 0 0")
 
-    windows, controls = [], []
-    for load_index, load in enumerate(loads):
+    def timing(load: float) -> tuple[float, float, list[tuple[float, float]]]:
+        """Fall time, stop time and the related input's corners of one load's transients."""
         hold = hold_time(load)
         rise_end = rise_at + ramp + hold
         if "fall" in arc.edges:
@@ -104,13 +133,22 @@ def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[st
         else:
             # Hold the related input high past the end of a run that times its rise only
             fall_at, stop = rise_end + 1e-9, rise_end
+        return fall_at, stop, [(0, 0), (rise_at, 0), (rise_at + ramp, vdd), (fall_at, vdd), (fall_at + ramp, 0)]
+
+    lines += output_loads(outputs, arc.pin, side_loads)
+    lines.append(f"V{arc.related} {arc.related} 0 PWL({pwl(timing(loads[0])[2])})")
+
+    windows, controls = [], []
+    for load_index, load in enumerate(loads):
+        hold = hold_time(load)
+        fall_at, stop, related = timing(load)
         for state_index, case in enumerate(arc.cases):
             tag = f"{state_index}_{load_index}"
-            controls += [f"alterparam cload={load:.6e}", f"alterparam t_fall={fall_at:.6e}",
-                         *[f"alterparam level_{name}={level}" for name, level in case.side
+            controls += [*set_loads(outputs, arc.pin, side_loads, load), set_pwl(f"V{arc.related}", related),
+                         *[f"alter V{name} dc = {level * vdd:g}" for name, level in case.side
                            if name not in arc.raised],
-                         "reset", f"tran {STEP:.3e} {stop:.6e} 0 {max_step(slew, load):.3e}",
-                         f"let vdd_level = {corner.vdd}",
+                         f"tran {STEP:.3e} {stop:.6e} 0 {max_step(load):.3e}",
+                         f"let vdd_level = {vdd}",
                          "let supply = -vdd_level*i(VVDD)",
                          "let sides = 0*time"]
             for name, level in case.side:
@@ -127,10 +165,10 @@ def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[st
                 crossing = "rise=1" if out_edge == "rise" else "fall=1"
                 low, high = (SLEW_LOWER, SLEW_UPPER) if out_edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
                 controls += [
-                    f"meas tran delay_{prefix} trig v({arc.related}) val={DELAY_THRESHOLD * corner.vdd} td={start:.6e} {trigger} "
-                    f"targ v({arc.pin}) val={DELAY_THRESHOLD * corner.vdd} td={start:.6e} {crossing}",
-                    f"meas tran slew_{prefix} trig v({arc.pin}) val={low * corner.vdd} td={start:.6e} {crossing} "
-                    f"targ v({arc.pin}) val={high * corner.vdd} td={start:.6e} {crossing}",
+                    f"meas tran delay_{prefix} trig v({arc.related}) val={DELAY_THRESHOLD * vdd} td={start:.6e} {trigger} "
+                    f"targ v({arc.pin}) val={DELAY_THRESHOLD * vdd} td={start:.6e} {crossing}",
+                    f"meas tran slew_{prefix} trig v({arc.pin}) val={low * vdd} td={start:.6e} {crossing} "
+                    f"targ v({arc.pin}) val={high * vdd} td={start:.6e} {crossing}",
                     f"meas tran supply_{prefix} integ supply from={start:.6e} to={end:.6e}",
                     f"meas tran sides_{prefix} integ sides from={start:.6e} to={end:.6e}",
                     f"meas tran charge_{prefix} integ i(V{arc.related}) from={start:.6e} to={end:.6e}",
@@ -187,7 +225,7 @@ def capacitance_deck(cell: str, netlist: Path, corner: Corner, pins: tuple[str, 
     controls = []
     for pin in pins:
         controls += [*[f"alterparam t_{other}={START if other == pin else 1}" for other in pins], "reset",
-                     f"tran {STEP:.3e} {stop:.6e} 0 {max_step(slew, 0.0):.3e}",
+                     f"tran {STEP:.3e} {stop:.6e} 0 {max_step(0.0):.3e}",
                      f"meas tran charge_rise_{pin} integ i(V{pin}) from={START:.6e} to={rise_end:.6e}",
                      f"meas tran charge_fall_{pin} integ i(V{pin}) from={rise_end:.6e} to={stop:.6e}"]
     lines += [".control", *controls, ".endc", ".end"]

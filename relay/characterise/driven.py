@@ -14,7 +14,7 @@ from relay import cells, spice
 from relay.characterise import liberty
 from relay.characterise.arcs import Arc
 from relay.characterise.deck import (DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER, START, STEP, hold_time, max_step,
-                                     output_loads, ports_of, ramp_time)
+                                     output_loads, ports_of, pwl, ramp_time, set_loads, set_pwl)
 
 GENERATOR = "python -m relay.characterise.driven"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
@@ -207,24 +207,27 @@ def driven_deck(cell: str, netlist: Path, corner: spice.Corner, arc: Arc, inputs
     ramp = ramp_time(slew)
     lines = [f"* {cell} {arc.related} to {arc.pin} behind {DRIVER} at slew {slew * 1e12:.4g} ps, {corner.name}",
              spice.header(corner).rstrip(), f".include {kit_file(KIT_SPICE)}", f".include {netlist.resolve()}",
-             ".param cload=1e-15", f".param t_fall=1e-8",
-             *[f".param level_{name}=0" for name in inputs if name != arc.related],
              f"X1 {' '.join(ports)} {cell}", f"Xdriver {arc.related} drive VDD VSS {DRIVER}",
-             "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-             f"Vdrive drive 0 PWL(0 0 {START:.6e} 0 {START + ramp:.6e} {{vdd}} "
-             f"{{t_fall}} {{vdd}} {{t_fall+{ramp:.6e}}} 0)"]
-    lines += [f"V{name} {name} 0 {{level_{name}*vdd}}" for name in inputs if name != arc.related]
+             "VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+
+    def drive(load: float) -> tuple[float, float, list[tuple[float, float]]]:
+        """Fall time, stop time and the driver input's corners of one load's transients."""
+        hold = hold_time(load)
+        fall_at = START + ramp + hold
+        return fall_at, fall_at + ramp + hold, [(0, 0), (START, 0), (START + ramp, corner.vdd),
+                                                (fall_at, corner.vdd), (fall_at + ramp, 0)]
+
+    lines.append(f"Vdrive drive 0 PWL({pwl(drive(loads[0])[2])})")
+    lines += [f"V{name} {name} 0 0" for name in inputs if name != arc.related]
     lines += output_loads(outputs, arc.pin, side_loads)
     middle = DELAY_THRESHOLD * corner.vdd
     controls = []
     for load_index, load in enumerate(loads):
-        hold = hold_time(load)
-        fall_at = START + ramp + hold
-        stop = fall_at + ramp + hold
+        fall_at, stop, corners = drive(load)
         for state_index, case in enumerate(arc.cases):
-            controls += [f"alterparam cload={load:.6e}", f"alterparam t_fall={fall_at:.6e}",
-                         *[f"alterparam level_{name}={level}" for name, level in case.side],
-                         "reset", f"tran {STEP:.3e} {stop:.6e} 0 {max_step(slew, load):.3e}"]
+            controls += [*set_loads(outputs, arc.pin, side_loads, load), set_pwl("Vdrive", corners),
+                         *[f"alter V{name} dc = {level * corner.vdd:g}" for name, level in case.side],
+                         f"tran {STEP:.3e} {stop:.6e} 0 {max_step(load):.3e}"]
             for drive_edge, start in (("rise", START), ("fall", fall_at)):
                 pin_edge = opposite(drive_edge)
                 out_edge = case.output_edge(pin_edge)
@@ -254,7 +257,7 @@ def driver_deck(corner: spice.Corner, capacitance: float, slew: float = DRIVER_S
              f"Xdriver out drive VDD VSS {DRIVER}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
              f"Vdrive drive 0 PWL(0 0 {START:.6e} 0 {START + ramp:.6e} {{vdd}} {fall_at:.6e} {{vdd}} "
              f"{fall_at + ramp:.6e} 0)", f"Cout out 0 {capacitance:.6e}", ".control",
-             f"tran {STEP:.3e} {stop:.6e} 0 {max_step(slew, capacitance):.3e}"]
+             f"tran {STEP:.3e} {stop:.6e} 0 {max_step(capacitance):.3e}"]
     for drive_edge, start in (("rise", START), ("fall", fall_at)):
         pin_edge = opposite(drive_edge)
         lines.append(f"meas tran driver_{pin_edge} trig v(drive) val={middle} td={start:.6e} {drive_edge}=1 "

@@ -6,8 +6,8 @@ from pathlib import Path
 
 from relay.characterise.arcs import Arc, Case
 from relay.characterise.deck import leakage_deck as deck_leakage
-from relay.characterise.deck import (DELAY_THRESHOLD, SETTLE, SLEW_LOWER, SLEW_UPPER, START, Window, hold_time,
-                                     max_step, ports_of, ramp_time)
+from relay.characterise.deck import (DELAY_THRESHOLD, PROBE_STEP, SETTLE, SLEW_LOWER, SLEW_UPPER, START, STEP,
+                                     Window, hold_time, max_step, ports_of, pwl, ramp_time, set_pwl)
 from relay.characterise.setup import BracketError, bisection, neighbour_bracket
 from relay.spice import Corner, header
 
@@ -91,29 +91,33 @@ def clock_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, sequential: d
     preset_fall = START + fast + PRESET_HIGH
     data_move = preset_fall + fast + PRESET_LOW
     edge = data_move + fast + SETTLE
+
+    def moved(case: Case) -> list[tuple[float, float]]:
+        """Corners of the data: the complement of its level until the move, then the level."""
+        level = dict(case.side)[data]
+        return [(0, (1 - level) * corner.vdd), (data_move, (1 - level) * corner.vdd),
+                (data_move + fast, level * corner.vdd)]
+
     lines = [f"* {cell} {clock} to {arc.pin} at slew {slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
-             ".param cload=1e-15", ".param level=0",
              f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
              f"V{clock} {clock} 0 PWL(0 0 {START:.6e} 0 {START + fast:.6e} {{vdd}} {preset_fall:.6e} {{vdd}} "
              f"{preset_fall + fast:.6e} 0 {edge:.6e} 0 {edge + ramp:.6e} {{vdd}})",
-             f"V{data} {data} 0 PWL(0 {{(1-level)*vdd}} {data_move:.6e} {{(1-level)*vdd}} "
-             f"{data_move + fast:.6e} {{level*vdd}})",
-             *[f"C{name} {name} 0 {{cload}}" for name in outputs]]
+             f"V{data} {data} 0 PWL({pwl(moved(arc.cases[0]))})",
+             *[f"C{name} {name} 0 1e-15" for name in outputs]]
     windows, controls = [], []
     threshold = DELAY_THRESHOLD * corner.vdd
     for load_index, load in enumerate(loads):
         end = edge + ramp + hold_time(load)
         for state_index, case in enumerate(arc.cases):
-            level = dict(case.side)[data]
             out_edge = case.output_edge("rise")
             prefix = f"rise_{state_index}_{load_index}"
             windows.append(Window(state_index, load_index, "rise", edge, end))
             crossing = "rise=1" if out_edge == "rise" else "fall=1"
             low, high = (SLEW_LOWER, SLEW_UPPER) if out_edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
             controls += [
-                f"alterparam cload={load:.6e}", f"alterparam level={level}", "reset",
-                f"tran 2e-12 {end:.6e} 0 {max_step(slew, load):.3e}",
+                *[f"alter C{name} = {load:.6e}" for name in outputs], set_pwl(f"V{data}", moved(case)),
+                f"tran {STEP:.3e} {end:.6e} 0 {max_step(load):.3e}",
                 f"let vdd_level = {corner.vdd}", "let supply = -vdd_level*i(VVDD)", "let sides = 0*time",
                 f"meas tran delay_{prefix} trig v({clock}) val={threshold} td={edge:.6e} rise=1 "
                 f"targ v({arc.pin}) val={threshold} td={edge:.6e} {crossing}",
@@ -167,23 +171,30 @@ def constraint_deck(cell: str, netlist: Path, corner: Corner, check: str, sequen
     clock_at = clock_mid - clock_ramp / 2
     stop = round_stop(clock_mid + clock_ramp / 2 + SETTLE)
     threshold = DELAY_THRESHOLD * corner.vdd
+
+    # Start the data source at the first edge's reference capture, as the first probe alters it
+    first, held, last = (level * corner.vdd for level in levels(check, EDGES[0]))
+    start = clock_mid - pin_ramp / 2 + sign * (max(point.brackets[EDGES[0]]) + REFERENCE_MARGIN)
+    reference_corners = [(0, first), (hold_move, first), (hold_move + fast, held), (start, held),
+                         (start + pin_ramp, last)]
     lines = [f"* {cell} {check} of {data} on {clock}, {data} slew {point.pin_slew * 1e9:.4g} ns, "
              f"{clock} slew {point.clock_slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
-             f".param t_pin={clock_mid:.6e}", ".param preset=0", ".param before=0", ".param after=0",
              f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
              f"V{clock} {clock} 0 PWL(0 0 {START:.6e} 0 {START + fast:.6e} {{vdd}} {preset_fall:.6e} {{vdd}} "
              f"{preset_fall + fast:.6e} 0 {clock_at:.6e} 0 {clock_at + clock_ramp:.6e} {{vdd}})",
-             f"V{data} {data} 0 PWL(0 {{preset*vdd}} {hold_move:.6e} {{preset*vdd}} "
-             f"{hold_move + fast:.6e} {{before*vdd}} {{t_pin}} {{before*vdd}} "
-             f"{{t_pin+{pin_ramp:.6e}}} {{after*vdd}})",
+             f"V{data} {data} 0 PWL({pwl(reference_corners)})",
              *[f"C{name} {name} 0 {load:.6e}" for name in outputs]]
 
     # Bisect in shell variables, which outlive the plots that each probe makes and destroys;
     # the constraint c puts the data's midpoint at the clock's midpoint plus sign times c
-    def place(value: str) -> list[str]:
-        return [f"let start = {clock_mid - pin_ramp / 2:.9e} + {sign} * ({value})", "alterparam t_pin = $&start",
-                "reset", f"tran 2e-12 {stop:.6e} 0 10e-12"]
+    def place(value: str, preset: int, before: int, after: int) -> list[str]:
+        first, held, last = (f"{level * corner.vdd:g}" for level in (preset, before, after))
+        return [f"let start = {clock_mid - pin_ramp / 2:.9e} + {sign} * ({value})",
+                f"let finish = start + {pin_ramp:.9e}",
+                f"alter @V{data}[pwl] = [ 0 {first} {hold_move:.9e} {first} {hold_move + fast:.9e} {held} "
+                f"$&start {held} $&finish {last} ]",
+                f"tran {STEP:.3e} {stop:.6e} 0 {PROBE_STEP:.3e}"]
 
     controls = []
     for index, edge in enumerate(EDGES):
@@ -195,12 +206,11 @@ def constraint_deck(cell: str, netlist: Path, corner: Corner, check: str, sequen
         crossing = "rise=1" if right_level else "fall=1"
 
         def probe(value: str, verdict: str) -> list[str]:
-            return [*place(value), f"meas tran level find v({judged}) at=$sample_at",
+            return [*place(value, preset, before, after), f"meas tran level find v({judged}) at=$sample_at",
                     f"if level {compare} {threshold:.6e}", f"set {verdict} = 1", "else", f"set {verdict} = 0", "end",
                     "destroy all"]
 
-        controls += [f"alterparam preset={preset}", f"alterparam before={before}", f"alterparam after={after}",
-                     *place(f"{early + REFERENCE_MARGIN:.9e}"),
+        controls += [*place(f"{early + REFERENCE_MARGIN:.9e}", preset, before, after),
                      f"meas tran reference_{index} trig v({clock}) val={threshold} td={clock_at:.6e} rise=1 "
                      f"targ v({judged}) val={threshold} td={clock_at:.6e} {crossing}",
                      f"print reference_{index}",
@@ -265,25 +275,43 @@ def pulse_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, judge
     pulse_at = data_move + fast + SETTLE
     stop = round_stop(pulse_at + widest + 2 * ramp + SETTLE)
     threshold = DELAY_THRESHOLD * corner.vdd
+    vdd = corner.vdd
+
+    def clock_corners(rest: int, peak: float, flat: float) -> list[tuple[float, float]]:
+        """The preset pulse, then a pulse away from the rest level that ramps for peak, stays for
+        flat and ramps back."""
+        top = rest * vdd + (1 - 2 * rest) * vdd * peak / ramp
+        return [(0, 0), (START, 0), (START + fast, vdd), (preset_fall, vdd), (preset_fall + fast, rest * vdd),
+                (pulse_at, rest * vdd), (pulse_at + peak, top), (pulse_at + peak + flat, top),
+                (pulse_at + 2 * peak + flat, rest * vdd)]
+
+    def data_corners(level: int) -> list[tuple[float, float]]:
+        return [(0, (1 - level) * vdd), (data_move, (1 - level) * vdd), (data_move + fast, level * vdd)]
+
     lines = [f"* {cell} narrowest {clock} pulses at slew {clock_slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
-             f".param width={widest:.6e}", f".param ramp={ramp:.6e}", ".param rest=0", ".param level=1",
-             ".param peak_time={min(ramp, (width + ramp) / 2)}", ".param flat={max(0, width - ramp)}",
-             ".param swing={vdd * peak_time / ramp}",
              f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-             f"V{clock} {clock} 0 PWL(0 0 {START:.6e} 0 {START + fast:.6e} {{vdd}} {preset_fall:.6e} {{vdd}} "
-             f"{preset_fall + fast:.6e} {{rest*vdd}} {pulse_at:.6e} {{rest*vdd}} "
-             f"{{{pulse_at:.6e}+peak_time}} {{rest*vdd+(1-2*rest)*swing}} "
-             f"{{{pulse_at:.6e}+peak_time+flat}} {{rest*vdd+(1-2*rest)*swing}} "
-             f"{{{pulse_at:.6e}+2*peak_time+flat}} {{rest*vdd}})",
-             f"V{data} {data} 0 PWL(0 {{(1-level)*vdd}} {data_move:.6e} {{(1-level)*vdd}} "
-             f"{data_move + fast:.6e} {{level*vdd}})",
+             f"V{clock} {clock} 0 PWL({pwl(clock_corners(0, ramp, widest - ramp))})",
+             f"V{data} {data} 0 PWL({pwl(data_corners(DATA_LEVELS[0]))})",
              *[f"C{name} {name} 0 {load:.6e}" for name in outputs]]
+
+    # Shape a pulse of the width in the shell variable or number value: a triangle of height
+    # vdd * peak / ramp when it is narrower than its ramp
+    def shape(value: str, rest: int) -> list[str]:
+        level = f"{rest * vdd:g}"
+        return [f"let width = {value}", f"let peak = (width + {ramp:.9e}) / 2",
+                f"if peak > {ramp:.9e}", f"let peak = {ramp:.9e}", "end",
+                f"let flat = width - {ramp:.9e}", "if flat < 0", "let flat = 0", "end",
+                f"let top = {level} + {1 - 2 * rest} * {vdd} * peak / {ramp:.9e}",
+                f"let up = {pulse_at:.9e} + peak", "let across = up + flat", "let down = across + peak",
+                f"alter @V{clock}[pwl] = [ 0 0 {START:.9e} 0 {START + fast:.9e} {vdd:g} {preset_fall:.9e} {vdd:g} "
+                f"{preset_fall + fast:.9e} {level} {pulse_at:.9e} {level} $&up $&top $&across $&top $&down {level} ]",
+                f"tran {STEP:.3e} {stop:.6e} 0 {PROBE_STEP:.3e}"]
 
     # Find the clock's rising midpoint of each probe: the pulse's own for a high pulse, the
     # edge that ends it for a low one
-    def probe(value: str, verdict: str, compare: str) -> list[str]:
-        return [f"alterparam width = {value}", "reset", f"tran 2e-12 {stop:.6e} 0 10e-12",
+    def probe(value: str, verdict: str, compare: str, rest: int) -> list[str]:
+        return [*shape(value, rest),
                 f"meas tran rising when v({clock})={threshold} rise=2", "let sample = rising + $reference",
                 f"meas tran level find v({judged}) at=$&sample",
                 f"meas tran last find v({judged}) at={stop - 2e-12:.6e}",
@@ -293,12 +321,12 @@ def pulse_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, judge
     controls = []
     index = 0
     for pulse in PULSES:
+        rest = 0 if pulse == "high" else 1
         for level in DATA_LEVELS:
             right = level if follows else 1 - level
             compare = ">" if right else "<"
             crossing = "rise=1" if right else "fall=1"
-            controls += [f"alterparam rest={0 if pulse == 'high' else 1}", f"alterparam level={level}",
-                         f"alterparam width = {widest:.9e}", "reset", f"tran 2e-12 {stop:.6e} 0 10e-12",
+            controls += [set_pwl(f"V{data}", data_corners(level)), *shape(f"{widest:.9e}", rest),
                          f"meas tran rising when v({clock})={threshold} rise=2",
                          f"meas tran reference_{index} trig v({clock}) val={threshold} rise=2 "
                          f"targ v({judged}) val={threshold} td={pulse_at:.6e} {crossing}",
@@ -306,7 +334,7 @@ def pulse_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, judge
                          f"let allowed = reference_{index} * {1 + PUSH_OUT}", "set reference = $&allowed",
                          "destroy all",
                          *bisection(index, early, late,
-                                    lambda value, verdict: probe(value, verdict, compare), "value")]
+                                    lambda value, verdict: probe(value, verdict, compare, rest), "value")]
             index += 1
     lines += [".control", *controls, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from relay.characterise.arcs import Case
-from relay.characterise.deck import SETTLE, START, ports_of, ramp_time
+from relay.characterise.deck import PROBE_STEP, SETTLE, START, STEP, ports_of, ramp_time
 from relay.spice import Corner, header
 
 # Bisection: six steps, or stop once the bracket is this narrow
@@ -83,8 +83,6 @@ def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str,
     lines = [f"* {cell} setup of {pin} before {related}, {pin} slew {point.pin_slew * 1e9:.4g} ns, "
              f"{related} slew {point.related_slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
-             f".param t_pin={related_mid:.6e}",
-             *[f".param level_{name}=0" for name in inputs if name not in (pin, related) and name not in raised],
              f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     for name in inputs:
         if name in raised:
@@ -92,9 +90,10 @@ def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str,
         elif name == related:
             lines.append(f"V{name} {name} 0 PWL(0 0 {related_at:.6e} 0 {related_at + related_ramp:.6e} {{vdd}})")
         elif name == pin:
-            lines.append(f"V{name} {name} 0 PWL(0 0 {{t_pin}} 0 {{t_pin+{pin_ramp:.6e}}} {{vdd}})")
+            lines.append(f"V{name} {name} 0 PWL(0 0 {related_mid - pin_ramp / 2:.6e} 0 "
+                         f"{related_mid + pin_ramp / 2:.6e} {{vdd}})")
         else:
-            lines.append(f"V{name} {name} 0 {{level_{name}*vdd}}")
+            lines.append(f"V{name} {name} 0 0")
     lines += [f"C{name} {name} 0 {loads[name]:.6e}" for name in outputs]
 
     # Bisect each side state in shell variables, which outlive the plots that each probe
@@ -102,15 +101,16 @@ def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str,
     limit = RIGHT_SHARE * corner.vdd
 
     def probe(value: str, verdict: str) -> list[str]:
-        return [f"let start = {related_mid - pin_ramp / 2:.9e} - ({value})", "alterparam t_pin = $&start",
-                "reset", f"tran 2e-12 {stop:.6e} 0 10e-12",
+        return [f"let start = {related_mid - pin_ramp / 2:.9e} - ({value})", f"let finish = start + {pin_ramp:.9e}",
+                f"alter @V{pin}[pwl] = [ 0 0 $&start 0 $&finish {corner.vdd:g} ]",
+                f"tran {STEP:.3e} {stop:.6e} 0 {PROBE_STEP:.3e}",
                 f"meas tran level find v({output}) at={sample:.6e}",
                 f"if level < {limit:.6e}", f"set {verdict} = 1", "else", f"set {verdict} = 0", "end",
                 "destroy all"]
 
     controls = []
     for index, case in enumerate(cases):
-        controls += [f"alterparam level_{name}={level}" for name, level in case.side if name not in raised]
+        controls += [f"alter V{name} dc = {level * corner.vdd:g}" for name, level in case.side if name not in raised]
         controls += bisection(index, early, late, probe, "setup")
     lines += [".control", *controls, ".endc", ".end"]
     return "\n".join(lines) + "\n"

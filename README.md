@@ -35,7 +35,7 @@ Two commands do everything on a fresh machine.
 | `make` | the main job on its defaults: `relay slice` of every built cell into `build/` |
 | `make test` | the unit tests and the pin access check, then the cells, their extraction and characterisation, the routed block, `signoff run signoff/relay.toml`, the block's density run and the route on the kit's tracks |
 
-`make test` is what CI runs. It prints the wall time of each stage.
+`make test` is what CI runs. It runs up to four stages side by side (`TEST_JOBS=4`), marks each line of output with its stage, and prints the wall time of each stage. The characteriser takes one worker a core that it may run on, or `RELAY_WORKERS`.
 
 | target | what it does |
 |---|---|
