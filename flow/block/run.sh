@@ -46,9 +46,10 @@ rm -rf "$block/objects"
 # Yosys's abc hangs under a long TMPDIR when TERM is unset or dumb, so give it a short one
 export TMPDIR=/tmp
 
-# Run the flow
+# Run the flow. Drop the job server of a make test that runs stages side by side, since the
+# flow's own Makefile loses its floorplan SDC when it runs its steps in parallel
 echo "relay_block: flow from $FLOW_HOME into $block on ${NUM_CORES:-2} cores, $tracks tracks, to $target"
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/block/config.mk" "$target"
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/block/config.mk" "$target"
 
 # Check that the floorplan made the tracks asked for, and for the kit run the router's verdict
 check=(python3 flow/block/route_check.py --floorplan "$logs/2_1_floorplan.log" --tracks "$script")
