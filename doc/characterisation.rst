@@ -353,7 +353,9 @@ at one slew, the capacitance of the inputs set in precharge, of a flip-flop's
 inputs or of the inputs of a cell with no outputs, one point of a setup or
 hold table, or the pulse widths at one clock slew. The characteriser refuses a cell
 that needs more. It prints the runs and the core-seconds of every cell when it
-ends, in all and at each corner.
+ends, in all and at each corner, and then the run's total beside the
+architecture's budget of 45 core-minutes for the library at two corners. It
+never stops on time, because the machines are shared and their speed varies.
 
 ============  ================================================  ======
 cell          runs a corner                                     stated

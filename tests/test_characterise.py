@@ -1170,3 +1170,20 @@ def test_load_capacitance_matches_the_capacitor(indices, tmp_path):
     found = deck.read_capacitance(result.values, ("A",), corner.vdd)["A"]
     print(f"relay_case_load A: {found * 1e15:.3f} fF against {LOAD_CAPACITANCE * 1e15:.1f} fF drawn")
     assert found == pytest.approx(LOAD_CAPACITANCE, rel=0.01)
+
+
+# Budget line
+
+@pytest.mark.parametrize("seconds, words", [(2700.0, "within the architecture's budget of 2700 for two corners"),
+                                            (2701.0, "over the architecture's budget of 2700 for two corners by 1"),
+                                            (3172.0, "over the architecture's budget of 2700 for two corners by 472")])
+def test_budget_line_compares_with_the_budget(seconds, words):
+    line = characterise.budget_line(220, seconds, 2)
+    print(line)
+    assert line.endswith(f"220 runs, {seconds:.0f} core-seconds in all, {words}")
+
+
+def test_budget_line_of_one_corner_says_the_budget_is_for_two():
+    line = characterise.budget_line(110, 1600.0, 1)
+    print(line)
+    assert "within" not in line and "over" not in line and "for two corners" in line

@@ -80,7 +80,7 @@ def run(tracks: str, lefs: list[Path], cells: list[str], flips: list[str], skip:
                        PIN_ACCESS_ONLY=" ".join(only))
     command = [os.environ.get("OPENROAD_EXE", "openroad"), "-exit", "-no_init", "-no_splash",
                str(BLOCK / "pin_access.tcl")]
-    result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=900)
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode not in (0, 1):

@@ -17,6 +17,10 @@ GENERATOR = "relay characterise"
 EXTRACTED = Path("build/extracted")
 WORK = Path("build/characterise")
 
+# The architecture's budget for the whole library at two corners, which the characteriser
+# prints beside its own time and never enforces, since the machines are shared
+BUDGET_CORE_SECONDS = 45 * 60
+
 # A pass gate feeds its output's load from the input when the input's energy grows
 # by at least this share of the extra load's C V^2
 FEED_SHARE = 0.5
@@ -530,6 +534,7 @@ def characterise(names: list[str], corners: list[str], workers: int, out: Path) 
                          for corner in corners)
         print(f"relay characterise: {name}: {len(mine)} runs, {sum(item['seconds'] for item in mine):.0f} "
               f"core-seconds ({each})")
+    print(budget_line(len(done), sum(item["seconds"] for item in done), len(corners)))
 
     slews, loads = liberty.kit_indices()
     written = {}
@@ -544,6 +549,17 @@ def characterise(names: list[str], corners: list[str], workers: int, out: Path) 
         print(f"relay characterise: wrote {path}")
         written[corner_name] = path
     return written
+
+
+def budget_line(runs: int, seconds: float, corners: int) -> str:
+    """The run's total against the budget, which holds for both corners."""
+    said = f"relay characterise: {runs} runs, {seconds:.0f} core-seconds in all"
+    if corners != 2:
+        return f"{said}; the budget of {BUDGET_CORE_SECONDS} core-seconds is for two corners"
+    budget = f"the architecture's budget of {BUDGET_CORE_SECONDS} for two corners"
+    if seconds <= BUDGET_CORE_SECONDS:
+        return f"{said}, within {budget}"
+    return f"{said}, over {budget} by {seconds - BUDGET_CORE_SECONDS:.0f}"
 
 
 def default_workers() -> int:
