@@ -102,7 +102,8 @@ option            meaning
                   among them
 ``--mixes``       mixes, by default ``mix dom``
 ``--workers N``   parallel ngspice runs, by default the
-                  ``RELAY_WORKERS`` variable or every core
+                  ``RELAY_WORKERS`` variable or every core that
+                  the command may run on
 ``--out FILE``    the table, by default ``doc/carry_growth.csv``
 ================  ==================================================
 

@@ -22,6 +22,7 @@ option                            meaning
 ``--corners tt ss``               corners, by default both
 ``--workers N``                   parallel ngspice runs, by default the
                                   ``RELAY_WORKERS`` variable or every core
+                                  that the command may run on
 ``--out FOLDER``                  where the libraries go, by default
                                   ``build/lib``
 ================================  ==============================================
@@ -60,9 +61,11 @@ an output transition up to twice too long. ``tests/models/test_time_step.py``
 runs relay_arb's R to Q arc at the slowest slew with this step and with a
 quarter of it, and holds delays within 1% and transitions within 2%.
 
-A deck changes its sources and loads between transients with ngspice's
-``alter``. It never uses ``alterparam``, because the ``reset`` that it needs
-parses the kit's model library again, which costs about 0.1 s a transient.
+The arc, setup, hold and pulse decks change their sources and loads between
+transients with ngspice's ``alter``, not ``alterparam``, because the ``reset``
+that ``alterparam`` needs parses the kit's model library again, which costs
+about 0.1 s a transient. The leakage and capacitance decks, with a few
+operating points or transients each, still use ``alterparam``.
 
 ============================  ==================================================
 Liberty entry                 how it is found

@@ -93,8 +93,9 @@ def pwl(points: list[tuple[float, float]]) -> str:
 def set_pwl(source: str, points: list[tuple[float, float]]) -> str:
     """A control line that gives a PWL source new corners.
 
-    The decks change sources and capacitors with alter rather than alterparam, which needs a
-    reset that parses the kit's model library again, a tenth of a second each transient.
+    The arc, setup, hold and pulse decks change sources and capacitors with alter rather than
+    alterparam, which needs a reset that parses the kit's model library again, a tenth of a
+    second each transient.
     """
     return f"alter @{source}[pwl] = [ {pwl(points)} ]"
 
