@@ -1187,3 +1187,18 @@ def test_budget_line_of_one_corner_says_the_budget_is_for_two():
     line = characterise.budget_line(110, 1600.0, 1)
     print(line)
     assert "within" not in line and "over" not in line and "for two corners" in line
+
+
+# PWL corners
+
+def test_pwl_writes_numbers_and_passes_shell_references():
+    text = deck.pwl([(0, 0), (1.5e-9, 1.2), ("$&start", 1.08), ("$&finish", "$&top")])
+    print(text)
+    assert text == "0.000000000e+00 0 1.500000000e-09 1.2 $&start 1.08 $&finish $&top"
+    assert deck.set_pwl("VD", [(0, 0)]) == "alter @VD[pwl] = [ 0.000000000e+00 0 ]"
+
+
+def test_set_levels_skips_the_raised_inputs():
+    lines = deck.set_levels((("A", 1), ("CLK", 1), ("B", 0)), 1.08, ("CLK",))
+    print(lines)
+    assert lines == ["alter VA dc = 1.08", "alter VB dc = 0"]

@@ -86,11 +86,20 @@ def set_loads(outputs: list[str], swept: str, side_loads: dict[str, float] | Non
     return [f"alter C{name} = {load:.6e}" for name in outputs if side_loads is None or name == swept]
 
 
-def pwl(points: list[tuple[float, float]]) -> str:
-    return " ".join(f"{time:.9e} {level:.6g}" for time, level in points)
+def set_levels(side: tuple[tuple[str, int], ...], vdd: float, skip: tuple[str, ...] = ()) -> list[str]:
+    """Control lines that set each held input's DC source to its level, but for those in skip."""
+    return [f"alter V{name} dc = {level * vdd:g}" for name, level in side if name not in skip]
 
 
-def set_pwl(source: str, points: list[tuple[float, float]]) -> str:
+def pwl(points: list[tuple[float | str, float | str]]) -> str:
+    """PWL corners, where a time or level may also be a shell reference such as $&start."""
+    def word(value: float | str, style: str) -> str:
+        return value if isinstance(value, str) else format(value, style)
+
+    return " ".join(f"{word(time, '.9e')} {word(level, '.6g')}" for time, level in points)
+
+
+def set_pwl(source: str, points: list[tuple[float | str, float | str]]) -> str:
     """A control line that gives a PWL source new corners.
 
     The arc, setup, hold and pulse decks change sources and capacitors with alter rather than
@@ -146,8 +155,7 @@ def arc_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, inputs: list[st
         for state_index, case in enumerate(arc.cases):
             tag = f"{state_index}_{load_index}"
             controls += [*set_loads(outputs, arc.pin, side_loads, load), set_pwl(f"V{arc.related}", related),
-                         *[f"alter V{name} dc = {level * vdd:g}" for name, level in case.side
-                           if name not in arc.raised],
+                         *set_levels(case.side, vdd, arc.raised),
                          f"tran {STEP:.3e} {stop:.6e} 0 {max_step(load):.3e}",
                          f"let vdd_level = {vdd}",
                          "let supply = -vdd_level*i(VVDD)",

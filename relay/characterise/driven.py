@@ -14,7 +14,7 @@ from relay import cells, spice
 from relay.characterise import liberty
 from relay.characterise.arcs import Arc
 from relay.characterise.deck import (DELAY_THRESHOLD, SLEW_LOWER, SLEW_UPPER, START, STEP, hold_time, max_step,
-                                     output_loads, ports_of, pwl, ramp_time, set_loads, set_pwl)
+                                     output_loads, ports_of, pwl, ramp_time, set_levels, set_loads, set_pwl)
 
 GENERATOR = "python -m relay.characterise.driven"
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
@@ -226,7 +226,7 @@ def driven_deck(cell: str, netlist: Path, corner: spice.Corner, arc: Arc, inputs
         fall_at, stop, corners = drive(load)
         for state_index, case in enumerate(arc.cases):
             controls += [*set_loads(outputs, arc.pin, side_loads, load), set_pwl("Vdrive", corners),
-                         *[f"alter V{name} dc = {level * corner.vdd:g}" for name, level in case.side],
+                         *set_levels(case.side, corner.vdd),
                          f"tran {STEP:.3e} {stop:.6e} 0 {max_step(load):.3e}"]
             for drive_edge, start in (("rise", START), ("fall", fall_at)):
                 pin_edge = opposite(drive_edge)

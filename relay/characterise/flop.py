@@ -7,7 +7,7 @@ from pathlib import Path
 from relay.characterise.arcs import Arc, Case
 from relay.characterise.deck import leakage_deck as deck_leakage
 from relay.characterise.deck import (DELAY_THRESHOLD, PROBE_STEP, SETTLE, SLEW_LOWER, SLEW_UPPER, START, STEP,
-                                     Window, hold_time, max_step, ports_of, pwl, ramp_time, set_pwl)
+                                     Window, hold_time, max_step, ports_of, pwl, ramp_time, set_loads, set_pwl)
 from relay.characterise.setup import BracketError, bisection, neighbour_bracket
 from relay.spice import Corner, header
 
@@ -116,7 +116,7 @@ def clock_deck(cell: str, netlist: Path, corner: Corner, arc: Arc, sequential: d
             crossing = "rise=1" if out_edge == "rise" else "fall=1"
             low, high = (SLEW_LOWER, SLEW_UPPER) if out_edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
             controls += [
-                *[f"alter C{name} = {load:.6e}" for name in outputs], set_pwl(f"V{data}", moved(case)),
+                *set_loads(outputs, arc.pin, None, load), set_pwl(f"V{data}", moved(case)),
                 f"tran {STEP:.3e} {end:.6e} 0 {max_step(load):.3e}",
                 f"let vdd_level = {corner.vdd}", "let supply = -vdd_level*i(VVDD)", "let sides = 0*time",
                 f"meas tran delay_{prefix} trig v({clock}) val={threshold} td={edge:.6e} rise=1 "
@@ -172,11 +172,15 @@ def constraint_deck(cell: str, netlist: Path, corner: Corner, check: str, sequen
     stop = round_stop(clock_mid + clock_ramp / 2 + SETTLE)
     threshold = DELAY_THRESHOLD * corner.vdd
 
+    def moves(start: float | str, finish: float | str, preset: int, before: int,
+              after: int) -> list[tuple[float | str, float | str]]:
+        """The data's corners: the preset level, the level before the constrained move, and after it."""
+        first, held, last = (level * corner.vdd for level in (preset, before, after))
+        return [(0, first), (hold_move, first), (hold_move + fast, held), (start, held), (finish, last)]
+
     # Start the data source at the first edge's reference capture, as the first probe alters it
-    first, held, last = (level * corner.vdd for level in levels(check, EDGES[0]))
     start = clock_mid - pin_ramp / 2 + sign * (max(point.brackets[EDGES[0]]) + REFERENCE_MARGIN)
-    reference_corners = [(0, first), (hold_move, first), (hold_move + fast, held), (start, held),
-                         (start + pin_ramp, last)]
+    reference_corners = moves(start, start + pin_ramp, *levels(check, EDGES[0]))
     lines = [f"* {cell} {check} of {data} on {clock}, {data} slew {point.pin_slew * 1e9:.4g} ns, "
              f"{clock} slew {point.clock_slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
@@ -189,11 +193,9 @@ def constraint_deck(cell: str, netlist: Path, corner: Corner, check: str, sequen
     # Bisect in shell variables, which outlive the plots that each probe makes and destroys;
     # the constraint c puts the data's midpoint at the clock's midpoint plus sign times c
     def place(value: str, preset: int, before: int, after: int) -> list[str]:
-        first, held, last = (f"{level * corner.vdd:g}" for level in (preset, before, after))
         return [f"let start = {clock_mid - pin_ramp / 2:.9e} + {sign} * ({value})",
                 f"let finish = start + {pin_ramp:.9e}",
-                f"alter @V{data}[pwl] = [ 0 {first} {hold_move:.9e} {first} {hold_move + fast:.9e} {held} "
-                f"$&start {held} $&finish {last} ]",
+                set_pwl(f"V{data}", moves("$&start", "$&finish", preset, before, after)),
                 f"tran {STEP:.3e} {stop:.6e} 0 {PROBE_STEP:.3e}"]
 
     controls = []
@@ -277,21 +279,22 @@ def pulse_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, judge
     threshold = DELAY_THRESHOLD * corner.vdd
     vdd = corner.vdd
 
-    def clock_corners(rest: int, peak: float, flat: float) -> list[tuple[float, float]]:
-        """The preset pulse, then a pulse away from the rest level that ramps for peak, stays for
-        flat and ramps back."""
-        top = rest * vdd + (1 - 2 * rest) * vdd * peak / ramp
+    def clock_corners(rest: int, up: float | str, top: float | str, across: float | str,
+                      down: float | str) -> list[tuple[float | str, float | str]]:
+        """The preset pulse, then a pulse away from the rest level that reaches top at up, leaves
+        it at across and is back at down; each may be a number or a shell reference."""
         return [(0, 0), (START, 0), (START + fast, vdd), (preset_fall, vdd), (preset_fall + fast, rest * vdd),
-                (pulse_at, rest * vdd), (pulse_at + peak, top), (pulse_at + peak + flat, top),
-                (pulse_at + 2 * peak + flat, rest * vdd)]
+                (pulse_at, rest * vdd), (up, top), (across, top), (down, rest * vdd)]
 
     def data_corners(level: int) -> list[tuple[float, float]]:
         return [(0, (1 - level) * vdd), (data_move, (1 - level) * vdd), (data_move + fast, level * vdd)]
 
+    # Start the clock at the widest high pulse, as the first reference run alters it
+    widest_high = clock_corners(0, pulse_at + ramp, vdd, pulse_at + widest, pulse_at + widest + ramp)
     lines = [f"* {cell} narrowest {clock} pulses at slew {clock_slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
              f"X1 {' '.join(ports)} {cell}", "VVDD VDD 0 {vdd}", "VVSS VSS 0 0",
-             f"V{clock} {clock} 0 PWL({pwl(clock_corners(0, ramp, widest - ramp))})",
+             f"V{clock} {clock} 0 PWL({pwl(widest_high)})",
              f"V{data} {data} 0 PWL({pwl(data_corners(DATA_LEVELS[0]))})",
              *[f"C{name} {name} 0 {load:.6e}" for name in outputs]]
 
@@ -304,8 +307,7 @@ def pulse_deck(cell: str, netlist: Path, corner: Corner, sequential: dict, judge
                 f"let flat = width - {ramp:.9e}", "if flat < 0", "let flat = 0", "end",
                 f"let top = {level} + {1 - 2 * rest} * {vdd} * peak / {ramp:.9e}",
                 f"let up = {pulse_at:.9e} + peak", "let across = up + flat", "let down = across + peak",
-                f"alter @V{clock}[pwl] = [ 0 0 {START:.9e} 0 {START + fast:.9e} {vdd:g} {preset_fall:.9e} {vdd:g} "
-                f"{preset_fall + fast:.9e} {level} {pulse_at:.9e} {level} $&up $&top $&across $&top $&down {level} ]",
+                set_pwl(f"V{clock}", clock_corners(rest, "$&up", "$&top", "$&across", "$&down")),
                 f"tran {STEP:.3e} {stop:.6e} 0 {PROBE_STEP:.3e}"]
 
     # Find the clock's rising midpoint of each probe: the pulse's own for a high pulse, the

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from relay.characterise.arcs import Case
-from relay.characterise.deck import PROBE_STEP, SETTLE, START, STEP, ports_of, ramp_time
+from relay.characterise.deck import PROBE_STEP, SETTLE, START, STEP, ports_of, pwl, ramp_time, set_levels, set_pwl
 from relay.spice import Corner, header
 
 # Bisection: six steps, or stop once the bracket is this narrow
@@ -80,6 +80,10 @@ def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str,
     related_at = related_mid - related_ramp / 2
     sample = related_at + related_ramp + SETTLE
     stop = max(sample, related_mid - late + pin_ramp / 2) + 10e-12
+    def arrival(start: float | str, finish: float | str) -> list[tuple[float | str, float | str]]:
+        """The pin's rising ramp, at numbers or at the probe's shell references."""
+        return [(0, 0), (start, 0), (finish, corner.vdd)]
+
     lines = [f"* {cell} setup of {pin} before {related}, {pin} slew {point.pin_slew * 1e9:.4g} ns, "
              f"{related} slew {point.related_slew * 1e9:.4g} ns, {corner.name}",
              header(corner).rstrip(), f".include {netlist.resolve()}",
@@ -90,8 +94,8 @@ def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str,
         elif name == related:
             lines.append(f"V{name} {name} 0 PWL(0 0 {related_at:.6e} 0 {related_at + related_ramp:.6e} {{vdd}})")
         elif name == pin:
-            lines.append(f"V{name} {name} 0 PWL(0 0 {related_mid - pin_ramp / 2:.6e} 0 "
-                         f"{related_mid + pin_ramp / 2:.6e} {{vdd}})")
+            corners = arrival(related_mid - pin_ramp / 2, related_mid + pin_ramp / 2)
+            lines.append(f"V{name} {name} 0 PWL({pwl(corners)})")
         else:
             lines.append(f"V{name} {name} 0 0")
     lines += [f"C{name} {name} 0 {loads[name]:.6e}" for name in outputs]
@@ -102,7 +106,7 @@ def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str,
 
     def probe(value: str, verdict: str) -> list[str]:
         return [f"let start = {related_mid - pin_ramp / 2:.9e} - ({value})", f"let finish = start + {pin_ramp:.9e}",
-                f"alter @V{pin}[pwl] = [ 0 0 $&start 0 $&finish {corner.vdd:g} ]",
+                set_pwl(f"V{pin}", arrival("$&start", "$&finish")),
                 f"tran {STEP:.3e} {stop:.6e} 0 {PROBE_STEP:.3e}",
                 f"meas tran level find v({output}) at={sample:.6e}",
                 f"if level < {limit:.6e}", f"set {verdict} = 1", "else", f"set {verdict} = 0", "end",
@@ -110,7 +114,7 @@ def setup_deck(cell: str, netlist: Path, corner: Corner, pin: str, related: str,
 
     controls = []
     for index, case in enumerate(cases):
-        controls += [f"alter V{name} dc = {level * corner.vdd:g}" for name, level in case.side if name not in raised]
+        controls += set_levels(case.side, corner.vdd, raised)
         controls += bisection(index, early, late, probe, "setup")
     lines += [".control", *controls, ".endc", ".end"]
     return "\n".join(lines) + "\n"
