@@ -50,6 +50,8 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
 	cp build/doc/*.rst doc/cells/
+	{ echo "# Written by make views: SHA-256 of each array cell's GDS as relay tile draws it"; \
+	  cd build && sha256sum $(foreach cell,$(ARRAYS),$(cell)/$(cell).gds); } > tests/cases/array_layouts.sha256
 
 # Extract every built cell and array cell with signoff, for characterisation and the benches
 extract: cells
@@ -71,7 +73,7 @@ driven-path: extract
 # Run the arbiter resolution bench on the extracted pair at tt and ss, into the table that
 # relay_arb's datasheet reads
 arbiter: extract
-	$(TIMED) arbiter env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.arbiter --out doc/arbiter_resolution.csv
+	$(TIMED) arbiter env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.benches.arbiter --out doc/arbiter_resolution.csv
 
 # Run the carry bench on the extracted 8, 16 and 32-bit chains at tt and ss, into the growth table.
 # It runs outside CI, since the 32-bit runs at ss take minutes each

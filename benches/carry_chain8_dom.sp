@@ -1,5 +1,5 @@
 carry delay of relay_chain8_dom, first CI to the last adder's CO and to the last relay_swap2's Y
-* Written by python -m relay.carry --decks benches (relay/carry.py); edit the generator, not this deck.
+* Written by python -m relay.benches.carry --decks benches (relay/benches/carry.py); edit the generator, not this deck.
 *
 * A = 1 and B = 0 in every bit, so that the carry runs through every stage, and CI toggles.
 * CLK, CLKS and CI are ideal straight ramps whose 20% to 80% time is the kit's 96.6 ps slew

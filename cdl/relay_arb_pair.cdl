@@ -1,4 +1,4 @@
-* relay_arb_pair: schematic written by relay tile --arbiter (relay/tile.py) from the circuits of relay_arb and relay_tap, not from the layout
+* relay_arb_pair: schematic written by relay tile --arbiter (relay/tile/pair.py) from the circuits of relay_arb and relay_tap, not from the layout
 * relay_arb: schematic written by relay tile --arbiter (relay/cells/relay_arb.py) from the circuit, not from the layout
 .SUBCKT relay_arb R GX G Q VDD VSS
 *.PININFO R:I GX:I G:O Q:O VDD:B VSS:B

@@ -1,4 +1,4 @@
-* relay_chain32_mix: schematic written by relay tile --bits 32 --mix dom,tg (relay/tile.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_fa_tg, relay_end, not from the layout
+* relay_chain32_mix: schematic written by relay tile --bits 32 --mix dom,tg (relay/tile/chains.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_fa_tg, relay_end, not from the layout
 * relay_tap: schematic written by relay tile --bits 32 --mix dom,tg (relay/cells/relay_tap.py) from the circuit, not from the layout
 .SUBCKT relay_tap VDD VSS
 *.PININFO VDD:B VSS:B

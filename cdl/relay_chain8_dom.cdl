@@ -1,4 +1,4 @@
-* relay_chain8_dom: schematic written by relay tile --bits 8 --mix dom (relay/tile.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_end, not from the layout
+* relay_chain8_dom: schematic written by relay tile --bits 8 --mix dom (relay/tile/chains.py) from the circuits of relay_tap, relay_fa_dom, relay_swap2, relay_end, not from the layout
 * relay_tap: schematic written by relay tile --bits 8 --mix dom (relay/cells/relay_tap.py) from the circuit, not from the layout
 .SUBCKT relay_tap VDD VSS
 *.PININFO VDD:B VSS:B

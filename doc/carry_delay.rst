@@ -49,8 +49,8 @@ figures of one chain at one corner, and ``signoff run signoff/relay.toml
 --only spec`` measures both rows at both corners.
 
 The decks ``benches/carry_chain8_mix.sp`` and ``benches/carry_chain8_dom.sp``
-are written by ``python -m relay.carry --decks benches``. Edit the generator
-in ``relay/carry.py``, never a deck. A unit test fails when a committed deck
+are written by ``python -m relay.benches.carry --decks benches``. Edit the generator
+in ``relay/benches/carry.py``, never a deck. A unit test fails when a committed deck
 differs from the generator's.
 
 The decks name their rails ``supply`` and ``ground``. From the 100th net of an

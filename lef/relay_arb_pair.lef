@@ -1,4 +1,4 @@
-# relay_arb_pair: abstract written by relay tile --arbiter (relay/tile.py, drawn with klayout.db) from the layout
+# relay_arb_pair: abstract written by relay tile --arbiter (relay/tile/pair.py, drawn with klayout.db) from the layout
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

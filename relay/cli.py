@@ -33,26 +33,26 @@ def slice_command(arguments) -> int:
 
 
 def tile_command(arguments) -> int:
-    from relay import tile
+    from relay.tile import chains, pair
 
     chain = arguments.bits is not None or arguments.mix is not None
     if arguments.arbiter == chain:
         return fail("tile: give --arbiter, or --bits N and --mix for a chain")
     if arguments.arbiter:
-        paths = tile.arbiter(Path(arguments.out))
-        print(f"relay tile: {tile.ARBITER_PAIR} -> {paths['gds'].parent}/")
+        paths = pair.arbiter(Path(arguments.out))
+        print(f"relay tile: {pair.ARBITER_PAIR} -> {paths['gds'].parent}/")
         return 0
 
     # Check the chain's arguments before anything is drawn
-    mixes = " or ".join(tile.MIX_ARGUMENTS)
+    mixes = " or ".join(chains.MIX_ARGUMENTS)
     if arguments.bits is None or arguments.mix is None:
         return fail(f"tile: a chain takes both --bits N and --mix {mixes}")
     bits = arguments.bits.strip()
-    if not bits.isdigit() or int(bits) < tile.LEAST_BITS:
-        return fail(f"tile: --bits takes a whole number from {tile.LEAST_BITS}, not {arguments.bits}")
-    if arguments.mix not in tile.MIX_ARGUMENTS:
+    if not bits.isdigit() or int(bits) < chains.LEAST_BITS:
+        return fail(f"tile: --bits takes a whole number from {chains.LEAST_BITS}, not {arguments.bits}")
+    if arguments.mix not in chains.MIX_ARGUMENTS:
         return fail(f"tile: unknown mix {arguments.mix}; give --mix {mixes}")
-    paths = tile.chain(int(bits), tile.MIX_ARGUMENTS[arguments.mix], Path(arguments.out))
+    paths = chains.chain(int(bits), chains.MIX_ARGUMENTS[arguments.mix], Path(arguments.out))
     print(f"relay tile: {paths['gds'].stem} -> {paths['gds'].parent}/")
     return 0
 
@@ -80,7 +80,8 @@ REPORTS = {"carry": "carry delay of the 8, 16 and 32-bit chains at tt and ss, in
 
 
 def report_command(arguments) -> int:
-    from relay import carry, spice
+    from relay import spice
+    from relay.benches import carry
 
     if arguments.name not in REPORTS:
         return fail(f"report: no report {arguments.name}; reports: {', '.join(REPORTS)}")
@@ -91,8 +92,8 @@ def report_command(arguments) -> int:
         if mix not in carry.MIXES:
             return fail(f"report: unknown mix {mix}; mixes are {', '.join(carry.MIXES)}")
     for bits in arguments.bits:
-        if bits < carry.tile.LEAST_BITS:
-            return fail(f"report: a chain takes at least {carry.tile.LEAST_BITS} bits, not {bits}")
+        if bits < carry.chains.LEAST_BITS:
+            return fail(f"report: a chain takes at least {carry.chains.LEAST_BITS} bits, not {bits}")
     if arguments.workers < 1:
         return fail("report: --workers takes a whole number from 1")
     table = carry.growth(arguments.corners, arguments.bits, arguments.mixes, arguments.workers,

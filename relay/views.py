@@ -98,7 +98,7 @@ def output_paths(out: Path, name: str, kinds: tuple[str, ...]) -> dict[str, Path
     return paths
 
 
-def hierarchical_cdl(name: str, generator: str, circuits: list[Circuit], ports: list[Port]) -> list[str]:
+def hierarchical_cdl(name: str, generator: str, source: str, circuits: list[Circuit], ports: list[Port]) -> list[str]:
     """Return the head of an array cell's CDL: a header, the subcircuits of its row cells, so that
     the file stands alone, and the array's own .SUBCKT and .PININFO lines."""
     with tempfile.TemporaryDirectory() as folder:
@@ -110,7 +110,7 @@ def hierarchical_cdl(name: str, generator: str, circuits: list[Circuit], ports: 
     names = [circuit.name for circuit in circuits]
     listed = " and ".join(names) if len(names) == 2 else ", ".join(names)
     return [
-        f"* {name}: schematic written by {generator} (relay/tile.py) from the circuits of {listed}, not from the layout",
+        f"* {name}: schematic written by {generator} ({source}) from the circuits of {listed}, not from the layout",
         *"".join(parts).splitlines(),
         f".SUBCKT {name} {' '.join(port.name for port in ports)}",
         "*.PININFO " + " ".join(f"{port.name}:{PIN_CODES[port.direction]}" for port in ports),

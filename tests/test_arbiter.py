@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from relay import arbiter
+from relay.benches import arbiter
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

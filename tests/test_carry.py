@@ -6,7 +6,8 @@ import tomllib
 import pytest
 
 from conftest import CASES, ROOT
-from relay import carry, cli, spice
+from relay import cli, spice
+from relay.benches import carry
 
 FIGURES = {"carry_co_ps": 2208.4, "carry_y_ps": 2248.8, "delay_per_bit_ps": 276.0, "delay_per_bit_y_ps": 281.1,
            "sum_clock_margin_ps": 3751.2}

@@ -4,81 +4,82 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
-from relay import template, tile, views
+from relay import template, views
+from relay.tile import chains, pair, writers
 from relay.cells import relay_arb, relay_end, relay_fa_tg, relay_swap2, relay_tap
 
 
 @pytest.fixture(scope="module")
-def pair(tmp_path_factory):
-    return tile.arbiter(tmp_path_factory.mktemp("tile"))
+def pair_views(tmp_path_factory):
+    return pair.arbiter(tmp_path_factory.mktemp("tile"))
 
 
 def read(paths) -> tuple[kdb.Layout, kdb.Cell]:
     layout = kdb.Layout()
     layout.read(str(paths["gds"]))
-    return layout, layout.cell(tile.ARBITER_PAIR)
+    return layout, layout.cell(pair.ARBITER_PAIR)
 
 
-def test_schematic_crosses_each_g_to_the_other_gx(pair):
-    text = pair["cdl"].read_text()
+def test_schematic_crosses_each_g_to_the_other_gx(pair_views):
+    text = pair_views["cdl"].read_text()
     print(text)
     lines = text.splitlines()
     assert "relay tile --arbiter" in lines[0]
-    assert views.cdl_ports(pair["cdl"], tile.ARBITER_PAIR) == ["R1", "R2", "Q1", "Q2", "VDD", "VSS"]
+    assert views.cdl_ports(pair_views["cdl"], pair.ARBITER_PAIR) == ["R1", "R2", "Q1", "Q2", "VDD", "VSS"]
     order = relay_arb.circuit().port_names
     sides = {words[0]: dict(zip(order, words[1:-1])) for words in map(str.split, lines)
              if words and words[-1] == relay_arb.NAME}
     assert sides["X1"]["G"] == sides["X2"]["GX"] == "G1"
     assert sides["X2"]["G"] == sides["X1"]["GX"] == "G2"
     assert (sides["X1"]["R"], sides["X1"]["Q"], sides["X2"]["R"], sides["X2"]["Q"]) == ("R1", "Q1", "R2", "Q2")
-    assert sum(1 for line in lines if line.endswith(relay_tap.NAME)) == len(tile.TAPS)
+    assert sum(1 for line in lines if line.endswith(relay_tap.NAME)) == len(pair.TAPS)
 
 
-def test_schematic_holds_the_subcircuits_it_uses(pair):
+def test_schematic_holds_the_subcircuits_it_uses(pair_views):
     """The file stands alone: relay_arb's and relay_tap's subcircuits are those of their circuits."""
     for circuit in (relay_arb.circuit(), relay_tap.circuit()):
-        assert views.cdl_ports(pair["cdl"], circuit.name) == circuit.port_names
-    devices = [line.split()[0] for line in pair["cdl"].read_text().splitlines() if line.startswith("M")]
+        assert views.cdl_ports(pair_views["cdl"], circuit.name) == circuit.port_names
+    devices = [line.split()[0] for line in pair_views["cdl"].read_text().splitlines() if line.startswith("M")]
     assert sorted(devices) == sorted(f"M{device.name}" for device in relay_arb.circuit().devices)
 
 
-def test_committed_views_match_the_rebuilt_ones(pair):
+def test_committed_views_match_the_rebuilt_ones(pair_views):
     for kind, folder in (("cdl", "cdl"), ("lef", "lef")):
-        committed = ROOT / folder / f"{tile.ARBITER_PAIR}.{kind}"
-        assert committed.read_text() == pair[kind].read_text(), f"{committed} differs; run make views"
+        committed = ROOT / folder / f"{pair.ARBITER_PAIR}.{kind}"
+        assert committed.read_text() == pair_views[kind].read_text(), f"{committed} differs; run make views"
 
 
 def test_side_2_is_side_1_turned_about_the_centre():
     for point in (kdb.DPoint(0.5, 1.0), kdb.DPoint(relay_arb.WIDTH, template.ROW_HEIGHT)):
-        first = tile.side_transform(1) * point
-        second = tile.side_transform(2) * point
+        first = pair.side_transform(1) * point
+        second = pair.side_transform(2) * point
         print(f"{point}: side 1 at {first}, side 2 at {second}")
-        assert first + second == kdb.DPoint(*(2 * value for value in tile.CENTRE))
+        assert first + second == kdb.DPoint(*(2 * value for value in pair.CENTRE))
 
 
 def test_taps_close_both_ends_of_both_rows():
-    boxes = sorted((tile.tap_transform(number) * kdb.DBox(0, 0, relay_tap.WIDTH, template.ROW_HEIGHT)).to_s()
-                   for number in tile.TAPS)
+    boxes = sorted((pair.tap_transform(number) * kdb.DBox(0, 0, relay_tap.WIDTH, template.ROW_HEIGHT)).to_s()
+                   for number in pair.TAPS)
     print(boxes)
-    assert len(set(boxes)) == len(tile.TAPS)
-    for number in tile.TAPS:
-        box = tile.tap_transform(number) * kdb.DBox(0, 0, relay_tap.WIDTH, template.ROW_HEIGHT)
-        assert box.left in (0.0, tile.PAIR_WIDTH - relay_tap.WIDTH) or abs(box.right - tile.PAIR_WIDTH) < 1e-9
+    assert len(set(boxes)) == len(pair.TAPS)
+    for number in pair.TAPS:
+        box = pair.tap_transform(number) * kdb.DBox(0, 0, relay_tap.WIDTH, template.ROW_HEIGHT)
+        assert box.left in (0.0, pair.PAIR_WIDTH - relay_tap.WIDTH) or abs(box.right - pair.PAIR_WIDTH) < 1e-9
 
 
 def test_crossing_tracks_are_symmetric_about_the_centre():
-    x_a, x_b = tile.cross_tracks()
-    print(f"x_a {x_a} um, x_b {x_b} um, centre {tile.CENTRE[0]} um")
-    assert x_a + x_b == pytest.approx(2 * tile.CENTRE[0])
+    x_a, x_b = pair.cross_tracks()
+    print(f"x_a {x_a} um, x_b {x_b} um, centre {pair.CENTRE[0]} um")
+    assert x_a + x_b == pytest.approx(2 * pair.CENTRE[0])
 
 
-def test_nothing_else_touches_the_crossing_wires(pair):
+def test_nothing_else_touches_the_crossing_wires(pair_views):
     """Each wire's Metal2 touches only its own two Via1s, and no other Metal2 comes within spacing."""
-    layout, cell = read(pair)
-    metal2 = kdb.Region(cell.begin_shapes_rec(layout.layer(*tile.METAL2))).merged()
-    vias = kdb.Region(cell.begin_shapes_rec(layout.layer(*tile.VIA1)))
-    for x in tile.cross_tracks():
-        probe = kdb.Region(kdb.DBox(x - 0.01, tile.CENTRE[1] - 0.01, x + 0.01, tile.CENTRE[1] + 0.01).to_itype(layout.dbu))
+    layout, cell = read(pair_views)
+    metal2 = kdb.Region(cell.begin_shapes_rec(layout.layer(*writers.METAL2))).merged()
+    vias = kdb.Region(cell.begin_shapes_rec(layout.layer(*writers.VIA1)))
+    for x in pair.cross_tracks():
+        probe = kdb.Region(kdb.DBox(x - 0.01, pair.CENTRE[1] - 0.01, x + 0.01, pair.CENTRE[1] + 0.01).to_itype(layout.dbu))
         wire = metal2.interacting(probe)
         spacing = round(views.METAL2_SPACE / layout.dbu)
         others = (metal2 - wire).interacting(wire.sized(spacing - 1))
@@ -89,30 +90,30 @@ def test_nothing_else_touches_the_crossing_wires(pair):
         assert others.is_empty()
 
 
-def test_ports_are_labelled_in_the_top_cell(pair):
-    layout, cell = read(pair)
+def test_ports_are_labelled_in_the_top_cell(pair_views):
+    layout, cell = read(pair_views)
     labels = {}
-    for metal, number in tile.LABEL_LAYERS.items():
+    for metal, number in writers.LABEL_LAYERS.items():
         for shape in cell.shapes(layout.layer(*number)).each():
             labels.setdefault(shape.text_string, []).append(shape.dtext.position())
     print({name: [str(point) for point in points] for name, points in labels.items()})
-    assert set(labels) == {port.name for port in tile.arbiter_ports()}
-    assert sorted(point.y for point in labels["VSS"]) == pytest.approx([0.0, tile.PAIR_HEIGHT])
-    assert [point.y for point in labels["VDD"]] == pytest.approx([tile.CENTRE[1]])
+    assert set(labels) == {port.name for port in pair.arbiter_ports()}
+    assert sorted(point.y for point in labels["VSS"]) == pytest.approx([0.0, pair.PAIR_HEIGHT])
+    assert [point.y for point in labels["VDD"]] == pytest.approx([pair.CENTRE[1]])
 
 
-def test_abstract_is_a_block_with_the_pair_ports(pair):
-    text = pair["lef"].read_text()
+def test_abstract_is_a_block_with_the_pair_ports(pair_views):
+    text = pair_views["lef"].read_text()
     assert "CLASS BLOCK ;" in text and "klayout.db" in text.splitlines()[0]
-    assert views.lef_ports(pair["lef"], tile.ARBITER_PAIR) == [port.name for port in tile.arbiter_ports()]
-    assert f"SIZE {tile.PAIR_WIDTH:g} BY {tile.PAIR_HEIGHT:g} ;" in text
+    assert views.lef_ports(pair_views["lef"], pair.ARBITER_PAIR) == [port.name for port in pair.arbiter_ports()]
+    assert f"SIZE {pair.PAIR_WIDTH:g} BY {pair.PAIR_HEIGHT:g} ;" in text
     assert "OBS" in text
 
 
-def test_two_builds_give_the_same_files(pair, tmp_path):
-    again = tile.arbiter(tmp_path)
-    for kind in tile.ARBITER_OUTPUTS:
-        assert again[kind].read_bytes() == pair[kind].read_bytes(), f"{kind} differs between builds"
+def test_two_builds_give_the_same_files(pair_views, tmp_path):
+    again = pair.arbiter(tmp_path)
+    for kind in pair.ARBITER_OUTPUTS:
+        assert again[kind].read_bytes() == pair_views[kind].read_bytes(), f"{kind} differs between builds"
 
 
 # Chains
@@ -143,9 +144,9 @@ def instances(path, name):
 
 @pytest.mark.parametrize("bits, mix", CHAINS)
 def test_committed_chain_schematic_is_the_one_written_now(bits, mix, tmp_path):
-    name = tile.chain_name(bits, mix)
+    name = chains.chain_name(bits, mix)
     written = tmp_path / f"{name}.cdl"
-    tile.write_chain_cdl(bits, mix, written)
+    chains.write_chain_cdl(bits, mix, written)
     committed = ROOT / "cdl" / f"{name}.cdl"
     print(f"{committed}: {len(committed.read_text().splitlines())} lines")
     assert committed.read_text() == written.read_text(), f"{committed} differs; run make views"
@@ -155,7 +156,7 @@ def test_committed_chain_schematic_is_the_one_written_now(bits, mix, tmp_path):
 def test_chain_schematic_holds_its_stages_in_order(bits, mix):
     """N adders of the mix's kinds from bit 0, N relay_swap2 on the straight path with X on A's
     net, the taps that are drawn, one relay_end, and the carry from CI to Y and relay_end."""
-    name = tile.chain_name(bits, mix)
+    name = chains.chain_name(bits, mix)
     path = ROOT / "cdl" / f"{name}.cdl"
     row = instances(path, name)
     adders = [(cell, nets) for _, cell, nets in row if cell.startswith("relay_fa_")]
@@ -168,14 +169,14 @@ def test_chain_schematic_holds_its_stages_in_order(bits, mix):
     expected = ["relay_fa_dom" if mix == "dom" or bit % 2 == 0 else "relay_fa_tg" for bit in range(bits)]
     assert kinds == expected
     assert len(swaps) == bits
-    assert taps == bits + 2 + (bits // 2) * tile.fillers("tg") * (mix == "mix")
+    assert taps == bits + 2 + (bits // 2) * chains.fillers("tg") * (mix == "mix")
     assert len(ends) == 1
 
     # Follow the carry from CI through each adder and relay_swap2
     carry = "CI"
     for bit, ((cell, nets), swap) in enumerate(zip(adders, swaps)):
         kind = "dom" if cell == "relay_fa_dom" else "tg"
-        assert nets[tile.CARRY_IN[kind]] == carry
+        assert nets[chains.CARRY_IN[kind]] == carry
         following = expected[bit + 1] if bit + 1 < bits else None
         out = "CO_N" if kind == "dom" and following == "relay_fa_tg" else "CO"
         assert swap["A"] == swap["X"] == nets[out]
@@ -190,68 +191,68 @@ def test_chain_schematic_holds_its_stages_in_order(bits, mix):
 
 
 def test_odd_mixed_chain_ends_on_a_domino_stage():
-    stages = tile.chain_stages(5, "mix")
+    stages = chains.chain_stages(5, "mix")
     print(stages)
     assert stages == ["dom", "tg", "dom", "tg", "dom"]
-    assert [tile.carry_out(stages, bit) for bit in range(5)] == ["CO_N", "CO", "CO_N", "CO", "CO"]
-    assert [tile.carry_out(tile.chain_stages(3, "dom"), bit) for bit in range(3)] == ["CO"] * 3
+    assert [chains.carry_out(stages, bit) for bit in range(5)] == ["CO_N", "CO", "CO_N", "CO", "CO"]
+    assert [chains.carry_out(chains.chain_stages(3, "dom"), bit) for bit in range(3)] == ["CO"] * 3
 
 
 @pytest.mark.parametrize("bits, mix", [(1, "mix"), (0, "dom"), (-1, "dom"), (8, "tg"), (8, "dom,tg")])
 def test_chain_refuses_too_few_bits_or_an_unknown_mix(bits, mix):
     with pytest.raises(ValueError) as error:
-        tile.chain_stages(bits, mix)
+        chains.chain_stages(bits, mix)
     print(error.value)
 
 
 def test_bit_pitch_is_the_domino_adder_slice():
     pitch = template.bit_pitch(full_adder=19.20)
-    print(f"bit pitch {tile.BIT_PITCH} um, template {pitch} um")
-    assert tile.PADDED_ADDER == 19.20
-    assert tile.BIT_PITCH == pitch == 24.96
-    assert [tile.slice_origin(bit + 1) - tile.slice_origin(bit) for bit in range(3)] == pytest.approx([pitch] * 3)
-    assert tile.fillers("tg") == 6 and tile.fillers("dom") == 0
-    assert relay_fa_tg.WIDTH + tile.fillers("tg") * relay_tap.WIDTH == pytest.approx(tile.PADDED_ADDER)
+    print(f"bit pitch {chains.BIT_PITCH} um, template {pitch} um")
+    assert chains.PADDED_ADDER == 19.20
+    assert chains.BIT_PITCH == pitch == 24.96
+    assert [chains.slice_origin(bit + 1) - chains.slice_origin(bit) for bit in range(3)] == pytest.approx([pitch] * 3)
+    assert chains.fillers("tg") == 6 and chains.fillers("dom") == 0
+    assert relay_fa_tg.WIDTH + chains.fillers("tg") * relay_tap.WIDTH == pytest.approx(chains.PADDED_ADDER)
 
 
 def test_chain_row_abuts_without_gaps():
     for bits, mix in ((3, "mix"), (4, "dom")):
-        row = tile.chain_instances(bits, mix)
+        row = chains.chain_instances(bits, mix)
         edges = [(instance.x, round(instance.x + instance.module.WIDTH, 3)) for instance in row]
         print(bits, mix, edges[:6])
         assert edges[0][0] == 0.0
         assert all(right == pytest.approx(left) for (_, right), (left, _) in zip(edges, edges[1:]))
-        assert edges[-1][1] == pytest.approx(tile.chain_width(bits))
+        assert edges[-1][1] == pytest.approx(chains.chain_width(bits))
         assert row[0].module is relay_tap and row[-1].module is relay_tap
 
 
 @pytest.fixture(scope="module")
 def short_chain(tmp_path_factory):
     """A 3-bit mixed chain: Domino stages at both ends and one TG stage."""
-    return tile.chain(3, "mix", tmp_path_factory.mktemp("chain"))
+    return chains.chain(3, "mix", tmp_path_factory.mktemp("chain"))
 
 
 def test_chain_ports_agree_in_cdl_lef_and_verilog(short_chain):
-    name = tile.chain_name(3, "mix")
-    ports = [port.name for port in tile.chain_ports(3)]
+    name = chains.chain_name(3, "mix")
+    ports = [port.name for port in chains.chain_ports(3)]
     print(ports)
     assert views.cdl_ports(short_chain["cdl"], name) == ports
     assert views.lef_ports(short_chain["lef"], name) == ports
     assert views.verilog_ports(short_chain["v"], name) == [port for port in ports if port not in views.SUPPLIES]
     text = short_chain["lef"].read_text()
-    assert "CLASS BLOCK ;" in text and f"SIZE {tile.chain_width(3):g} BY {template.ROW_HEIGHT:g} ;" in text
+    assert "CLASS BLOCK ;" in text and f"SIZE {chains.chain_width(3):g} BY {template.ROW_HEIGHT:g} ;" in text
 
 
 def test_chain_ports_are_labelled_once_in_the_top_cell(short_chain):
     layout = kdb.Layout()
     layout.read(str(short_chain["gds"]))
-    cell = layout.cell(tile.chain_name(3, "mix"))
+    cell = layout.cell(chains.chain_name(3, "mix"))
     labels = {}
-    for metal, number in tile.LABEL_LAYERS.items():
+    for metal, number in writers.LABEL_LAYERS.items():
         for item in cell.shapes(layout.layer(*number)).each():
             labels.setdefault(item.text_string, []).append(metal)
     print(labels)
-    assert set(labels) == {port.name for port in tile.chain_ports(3)}
+    assert set(labels) == {port.name for port in chains.chain_ports(3)}
     assert all(len(metals) == 1 for metals in labels.values())
     assert labels["CLK"] == labels["CLKS"] == ["Metal3"]
 
@@ -262,15 +263,15 @@ def test_chain_carry_wires_match_a_hand_sum(short_chain):
     def pin(cell, name):
         return views.lef_pin_rects(ROOT / "lef" / f"{cell}.lef", cell, name)[0]
 
-    end = tile.ENDCAP
-    wire1 = tile.PADDED_ADDER + relay_swap2.CHALLENGE_X - template.TRACK_PITCH
+    end = chains.ENDCAP
+    wire1 = chains.PADDED_ADDER + relay_swap2.CHALLENGE_X - template.TRACK_PITCH
     out = ((wire1 - (pin("relay_fa_dom", "CO_N")[2] - end))
            + (wire1 - (pin("relay_fa_tg", "CO")[2] - end))
            + (wire1 - (pin("relay_fa_dom", "CO")[2] - end)))
-    stack = wire1 + tile.STACK_SHIFT
-    into = ((tile.BIT_PITCH + pin("relay_fa_tg", "CI_N")[0] + end - stack)
-            + (tile.BIT_PITCH + pin("relay_fa_dom", "CI")[0] + end - stack)
-            + (tile.BIT_PITCH + pin("relay_end", "A")[0] + end - stack))
+    stack = wire1 + chains.STACK_SHIFT
+    into = ((chains.BIT_PITCH + pin("relay_fa_tg", "CI_N")[0] + end - stack)
+            + (chains.BIT_PITCH + pin("relay_fa_dom", "CI")[0] + end - stack)
+            + (chains.BIT_PITCH + pin("relay_end", "A")[0] + end - stack))
     text = short_chain["rst"].read_text()
     print(f"hand sums: out {out:.2f} um, in {into:.2f} um")
     assert f"{out:.2f} um in all" in text
@@ -283,21 +284,50 @@ def test_chain_refuses_a_carry_pin_that_is_not_one_metal2_segment():
     for pins in ({"CI": []}, {"CI": [("Metal2", segment), ("Metal2", segment)]}, {"CI": [("Metal1", segment)]},
                  {"CI": [("Metal2", upright)]}, {}):
         with pytest.raises(ValueError):
-            tile.segment(pins, "CI", 0.0)
-    assert tile.segment({"CI": [("Metal2", segment)]}, "CI", 10.0) == segment.moved(10.0, 0)
+            chains.segment(pins, "CI", 0.0)
+    assert chains.segment({"CI": [("Metal2", segment)]}, "CI", 10.0) == segment.moved(10.0, 0)
 
 
 def test_two_chain_builds_give_the_same_files(short_chain, tmp_path):
-    again = tile.chain(3, "mix", tmp_path)
-    for kind in tile.CHAIN_OUTPUTS:
+    again = chains.chain(3, "mix", tmp_path)
+    for kind in chains.CHAIN_OUTPUTS:
         assert again[kind].read_bytes() == short_chain[kind].read_bytes(), f"{kind} differs between builds"
 
 
 def test_chain_refuses_a_padded_width_that_taps_do_not_fill(monkeypatch):
     """19.00 um leaves 5.56 um beside relay_fa_tg, and 20.16 um takes one more tap than 19.20 um."""
-    monkeypatch.setattr(tile, "PADDED_ADDER", 19.00)
+    monkeypatch.setattr(chains, "PADDED_ADDER", 19.00)
     with pytest.raises(ValueError) as error:
-        tile.fillers("tg")
+        chains.fillers("tg")
     print(error.value)
-    monkeypatch.setattr(tile, "PADDED_ADDER", 20.16)
-    assert tile.fillers("tg") == 7
+    monkeypatch.setattr(chains, "PADDED_ADDER", 20.16)
+    assert chains.fillers("tg") == 7
+
+
+# Layouts of every array cell
+
+def recorded_layouts() -> dict[str, str]:
+    """Read the digests that make views records of each array cell's GDS."""
+    path = ROOT / "tests" / "cases" / "array_layouts.sha256"
+    digests = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        digest, name = line.split()
+        digests[name.split("/")[0]] = digest
+    return digests
+
+
+def test_array_layouts_are_the_recorded_ones(tmp_path):
+    """The tiler draws every array cell as make views recorded it, byte for byte."""
+    import hashlib
+
+    recorded = recorded_layouts()
+    built = {pair.ARBITER_PAIR: pair.arbiter(tmp_path)["gds"]}
+    for bits, mix in CHAINS:
+        built[chains.chain_name(bits, mix)] = chains.chain(bits, mix, tmp_path)["gds"]
+    assert set(built) == set(recorded)
+    for name, gds in built.items():
+        digest = hashlib.sha256(gds.read_bytes()).hexdigest()
+        print(f"{name}: {digest}")
+        assert digest == recorded[name], f"{name}'s layout differs from the recorded one; run make views"

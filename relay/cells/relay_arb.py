@@ -209,7 +209,7 @@ def contact_on_bar(canvas: Canvas, net: str, x: float, y: float):
 
 def datasheet_sections() -> list[str]:
     """How two cells make the latch and how fast the pair resolves, for the datasheet."""
-    from relay.arbiter import resolution_section
+    from relay.benches.arbiter import resolution_section
 
     first, second = CROSS_TRACKS
     rows = [["G", f"{TAB_Y['G']:.2f}", f"{first:.2f}"], ["GX", f"{TAB_Y['GX']:.2f}", f"{second:.2f}"]]

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from relay import arbiter
+from relay.benches import arbiter
 
 # Two points of the regenerative range, three decades apart
 FIRST, SECOND = ("1f", 1e-15), ("1p", 1e-12)

@@ -7,12 +7,12 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
-from relay import tile
+from relay.tile import pair, writers
 from relay.cells import relay_arb
 
 CASES = ROOT / "tests" / "cases"
-GDS = ROOT / "build" / tile.ARBITER_PAIR / f"{tile.ARBITER_PAIR}.gds"
-NETLIST = ROOT / "build" / "extracted" / f"{tile.ARBITER_PAIR}.spice"
+GDS = ROOT / "build" / pair.ARBITER_PAIR / f"{pair.ARBITER_PAIR}.gds"
+NETLIST = ROOT / "build" / "extracted" / f"{pair.ARBITER_PAIR}.spice"
 CROSSING = ("G1", "G2")
 # The budget's match of the two crossing wires of a pair
 LOAD_TOLERANCE = 0.05e-15
@@ -27,7 +27,7 @@ def capacitance(path: Path, net: str) -> float:
     Magic writes inner nets in lower case, so names are compared without case.
     """
     if not path.is_file():
-        raise FileNotFoundError(f"no netlist {path}; run signoff extract signoff/relay.toml {tile.ARBITER_PAIR}")
+        raise FileNotFoundError(f"no netlist {path}; run signoff extract signoff/relay.toml {pair.ARBITER_PAIR}")
     total, count = 0.0, 0
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
@@ -59,7 +59,7 @@ def crossing_shapes(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, k
     """Trace each crossing net from its side's G tab and return its Metal2 and Via1 shapes."""
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {name: extractor.make_layer(layout.layer(*number), name)
-              for name, number in (("Metal1", tile.METAL1), ("Via1", tile.VIA1), ("Metal2", tile.METAL2))}
+              for name, number in (("Metal1", writers.METAL1), ("Via1", writers.VIA1), ("Metal2", writers.METAL2))}
     for name in layers:
         extractor.connect(layers[name])
     extractor.connect(layers["Metal1"], layers["Via1"])
@@ -67,8 +67,8 @@ def crossing_shapes(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, k
     extractor.extract_netlist()
 
     shapes = {}
-    x_a, x_b = tile.cross_tracks()
-    probes = {"G1": (x_a, relay_arb.TAB_Y["G"]), "G2": (x_b, tile.PAIR_HEIGHT - relay_arb.TAB_Y["G"])}
+    x_a, x_b = pair.cross_tracks()
+    probes = {"G1": (x_a, relay_arb.TAB_Y["G"]), "G2": (x_b, pair.PAIR_HEIGHT - relay_arb.TAB_Y["G"])}
     for name, (x, y) in probes.items():
         net = extractor.probe_net(layers["Metal2"], kdb.DPoint(x, y))
         assert net is not None, f"no Metal2 at {name}'s G tab ({x}, {y})"
@@ -81,8 +81,8 @@ def test_crossing_wires_are_mirror_images():
     assert GDS.is_file(), "run make cells first"
     layout = kdb.Layout()
     layout.read(str(GDS))
-    shapes = crossing_shapes(layout, layout.cell(tile.ARBITER_PAIR))
-    turn = kdb.DTrans(kdb.DTrans.R180, 2 * tile.CENTRE[0], 2 * tile.CENTRE[1]).to_itype(layout.dbu)
+    shapes = crossing_shapes(layout, layout.cell(pair.ARBITER_PAIR))
+    turn = kdb.DTrans(kdb.DTrans.R180, 2 * pair.CENTRE[0], 2 * pair.CENTRE[1]).to_itype(layout.dbu)
     for layer in ("Metal2", "Via1"):
         first, second = shapes["G1"][layer], shapes["G2"][layer]
         print(f"{layer}: G1 {first.count()} shapes, {first.area() * layout.dbu ** 2:.4f} um2; "
@@ -95,11 +95,11 @@ def test_crossing_wires_are_mirror_images():
 def test_crossing_wires_span_both_rows():
     layout = kdb.Layout()
     layout.read(str(GDS))
-    shapes = crossing_shapes(layout, layout.cell(tile.ARBITER_PAIR))
+    shapes = crossing_shapes(layout, layout.cell(pair.ARBITER_PAIR))
     for name, layers in shapes.items():
         box = layers["Metal2"].bbox().to_dtype(layout.dbu)
         print(f"{name}: Metal2 from y {box.bottom:.3f} to {box.top:.3f} um, {layers['Via1'].count()} Via1")
-        assert box.bottom < tile.CENTRE[1] < box.top
+        assert box.bottom < pair.CENTRE[1] < box.top
         assert layers["Via1"].count() == 2
 
 

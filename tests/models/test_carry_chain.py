@@ -5,7 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import ROOT
-from relay import carry, spice
+from relay import spice
+from relay.benches import carry
 
 EXTRACTED = ROOT / "build" / "extracted"
 CORNER = "tt"

@@ -7,11 +7,11 @@ from pathlib import Path
 
 from relay import spice
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "arbiter.sp"
 NETLIST = ROOT / "build" / "extracted" / "relay_arb_pair.spice"
 TABLE = ROOT / "doc" / "arbiter_resolution.csv"
-GENERATOR = "python -m relay.arbiter (make arbiter)"
+GENERATOR = "python -m relay.benches.arbiter (make arbiter)"
 CORNERS = ("tt", "ss")
 
 # The bench's copies: printed name, leading input and arrival difference in fs
@@ -163,7 +163,7 @@ def resolution_section(path: Path = TABLE) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m relay.arbiter",
+    parser = argparse.ArgumentParser(prog="python -m relay.benches.arbiter",
                                      description="run the arbiter resolution bench and write its table")
     parser.add_argument("--out", default="doc/arbiter_resolution.csv", help="table to write")
     parser.add_argument("--netlist", default=str(NETLIST), help="extracted relay_arb_pair")

@@ -7,19 +7,20 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from relay import spice, tile
+from relay import spice
+from relay.tile import chains
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 EXTRACTED = ROOT / "build" / "extracted"
 WORK = ROOT / "build" / "carry"
 TABLE = ROOT / "doc" / "carry_growth.csv"
-DECK_GENERATOR = "python -m relay.carry --decks benches"
+DECK_GENERATOR = "python -m relay.benches.carry --decks benches"
 REPORT_GENERATOR = "relay report carry"
 
 # Chains that sign-off measures
 SIGNED_BITS = 8
-MIXES = tuple(tile.MIXES)
+MIXES = tuple(chains.MIXES)
 
 # Edges in ns. CI rises this long after CLK, and CLK and CLKS fall together this long after CLKS
 # rises. CI falls a little after CLK, and CLK stays low long enough for every stage to precharge
@@ -75,11 +76,11 @@ class Edges:
 
 
 def chain(bits: int, mix: str) -> str:
-    if mix not in tile.MIXES:
-        raise ValueError(f"unknown mix {mix}; mixes are {', '.join(tile.MIXES)}")
-    if bits < tile.LEAST_BITS:
-        raise ValueError(f"a chain takes at least {tile.LEAST_BITS} bits, not {bits}")
-    return tile.chain_name(bits, mix)
+    if mix not in chains.MIXES:
+        raise ValueError(f"unknown mix {mix}; mixes are {', '.join(chains.MIXES)}")
+    if bits < chains.LEAST_BITS:
+        raise ValueError(f"a chain takes at least {chains.LEAST_BITS} bits, not {bits}")
+    return chains.chain_name(bits, mix)
 
 
 def bench_name(bits: int, mix: str) -> str:
@@ -121,11 +122,11 @@ def deck(bits: int, mix: str) -> str:
     nets.update({f"A{bit}": "high" for bit in range(bits)})
     nets.update({f"B{bit}": "low" for bit in range(bits)})
     nets.update({f"S{bit}": f"s{bit}" for bit in range(bits)})
-    ports = [port.name for port in tile.chain_ports(bits)]
+    ports = [port.name for port in chains.chain_ports(bits)]
     window = f"from={ns(second['carry'])} to={ns(second['sum_clock'])}"
     lines = [
         f"carry delay of {name}, first CI to the last adder's CO and to the last relay_swap2's Y",
-        f"* Written by {DECK_GENERATOR} (relay/carry.py); edit the generator, not this deck.",
+        f"* Written by {DECK_GENERATOR} (relay/benches/carry.py); edit the generator, not this deck.",
         "*",
         "* A = 1 and B = 0 in every bit, so that the carry runs through every stage, and CI toggles.",
         "* CLK, CLKS and CI are ideal straight ramps whose 20% to 80% time is the kit's 96.6 ps slew",
@@ -271,7 +272,7 @@ def source_line(corners: list[str], bits: list[int], mixes: list[str], folder: P
     except ValueError:
         shown = folder
     return (f"# Written by {REPORT_GENERATOR} --corners {' '.join(corners)} --bits {' '.join(map(str, bits))} "
-            f"(relay/carry.py) from ngspice runs of the carry bench on {shown}/relay_chain{{bits}}_{{mix}}.spice, "
+            f"(relay/benches/carry.py) from ngspice runs of the carry bench on {shown}/relay_chain{{bits}}_{{mix}}.spice, "
             f"the netlists of signoff extract, for the mixes {' and '.join(mixes)}")
 
 
@@ -342,7 +343,7 @@ def growth(corners: list[str], bits: list[int], mixes: list[str], workers: int, 
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m relay.carry", description="write the carry benches")
+    parser = argparse.ArgumentParser(prog="python -m relay.benches.carry", description="write the carry benches")
     parser.add_argument("--decks", required=True, help="folder to write the sign-off decks into")
     arguments = parser.parse_args(argv)
     try:

@@ -1,4 +1,4 @@
-"""Array cells built from row cells."""
+"""Single chains of full adders, relay_chainN_mix and relay_chainN_dom."""
 
 import tempfile
 from dataclasses import dataclass
@@ -7,34 +7,9 @@ from pathlib import Path
 import klayout.db as kdb
 
 from relay import template, views
-from relay.cells import relay_arb, relay_end, relay_fa_dom, relay_fa_tg, relay_swap2, relay_tap
-
-ARBITER_PAIR = "relay_arb_pair"
-ARBITER_GENERATOR = "relay tile --arbiter"
-ARBITER_OUTPUTS = ("gds", "cdl", "lef")
-
-# Sides of the pair: side 1 at R0 in the lower row, side 2 turned by 180 degrees in the row above.
-# A relay_tap closes each end of each row, since an array cell ties its own wells
-SIDES = (1, 2)
-TAPS = (1, 2, 3, 4)
-PAIR_WIDTH = round(relay_arb.WIDTH + 2 * relay_tap.WIDTH, 3)
-PAIR_HEIGHT = 2 * template.ROW_HEIGHT
-CENTRE = (PAIR_WIDTH / 2, template.ROW_HEIGHT)
-
-# Layers read and drawn by klayout.db
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-VIA1 = (19, 0)
-PIN_LAYERS = {"Metal1": (8, views.PIN_DATATYPE), "Metal2": (10, views.PIN_DATATYPE),
-              "Metal3": (30, views.PIN_DATATYPE)}
-LABEL_LAYERS = {"Metal1": (8, views.LABEL_DATATYPE), "Metal2": (10, views.LABEL_DATATYPE),
-                "Metal3": (30, views.LABEL_DATATYPE)}
-
-# Via1 and its Metal2 end enclosure, as the row cells draw them (rules V1.a, M2.c1). The sides'
-# G and GX bars hold the Metal1 enclosure themselves
-VIA = 0.19
-VIA_METAL = 0.05
-
+from relay.cells import relay_end, relay_fa_dom, relay_fa_tg, relay_swap2, relay_tap
+from relay.tile.writers import (LABEL_LAYERS, METAL1, METAL2, PIN_LAYERS, VIA, VIA1, VIA_METAL, label_pin,
+                                labelled_pins, read_cell, shape, via_square)
 
 # Chains: the mixes that relay tile --mix takes, by the suffix of the array cell's name. Stages
 # cycle through a mix's adders from bit 0, so a mixed chain runs dom, tg, dom, tg
@@ -68,169 +43,6 @@ def chain_ports(bits: int) -> list[views.Port]:
         views.Port("VSS", "inout"),
     ]
 
-
-def arbiter_ports() -> list[views.Port]:
-    return [views.Port("R1", "input"), views.Port("R2", "input"), views.Port("Q1", "output"),
-            views.Port("Q2", "output"), views.Port("VDD", "inout"), views.Port("VSS", "inout")]
-
-
-def arbiter_connections(side: int) -> dict[str, str]:
-    """Return the pair's net on each port of one side: its G drives the other side's GX."""
-    other = 3 - side
-    return {"R": f"R{side}", "GX": f"G{other}", "G": f"G{side}", "Q": f"Q{side}", "VDD": "VDD", "VSS": "VSS"}
-
-
-def write_arbiter_cdl(path: Path) -> None:
-    """Write the pair's schematic from the circuits: two relay_arb and four relay_tap instances,
-    with both subcircuits, so that the file stands alone."""
-    side, tap = relay_arb.circuit(), relay_tap.circuit()
-    lines = views.hierarchical_cdl(ARBITER_PAIR, ARBITER_GENERATOR, [side, tap], arbiter_ports())
-    for number in SIDES:
-        nets = arbiter_connections(number)
-        lines.append(f"X{number} {' '.join(nets[name] for name in side.port_names)} {side.name}")
-    for number in TAPS:
-        lines.append(f"Xtap{number} {' '.join(tap.port_names)} {tap.name}")
-    lines.append(".ENDS")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def turned(transform: kdb.DTrans) -> kdb.DTrans:
-    """Return a placement turned by 180 degrees about the pair's centre."""
-    return kdb.DTrans(kdb.DTrans.R180, 2 * CENTRE[0], 2 * CENTRE[1]) * transform
-
-
-def side_transform(side: int) -> kdb.DTrans:
-    """Place side 1 after the lower row's first tap, and side 2 as its image about the centre."""
-    first = kdb.DTrans(kdb.DTrans.R0, relay_tap.WIDTH, 0.0)
-    return first if side == 1 else turned(first)
-
-
-def tap_transform(tap: int) -> kdb.DTrans:
-    """Place taps 1 and 2 at the lower row's ends, and 3 and 4 as their images."""
-    lower = kdb.DTrans(kdb.DTrans.R0, 0.0 if tap in (1, 3) else relay_tap.WIDTH + relay_arb.WIDTH, 0.0)
-    return lower if tap in (1, 2) else turned(lower)
-
-
-def cross_tracks() -> tuple[float, float]:
-    """Return x_a and x_b in the pair, where side 1's G and GX tabs lie."""
-    offset = relay_tap.WIDTH
-    return tuple(round(offset + x, 3) for x in relay_arb.CROSS_TRACKS)
-
-
-def labelled_pins(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[tuple[str, kdb.DBox]]]:
-    """Return a cell's own pin shapes, each with its metal, by the label on each."""
-    pins: dict[str, list[tuple[str, kdb.DBox]]] = {}
-    for metal, number in PIN_LAYERS.items():
-        labels = list(cell.shapes(layout.layer(*LABEL_LAYERS[metal])).each())
-        for item in cell.shapes(layout.layer(*number)).each():
-            box = item.dbox
-            names = {label.dtext.string for label in labels if box.contains(label.dtext.position())}
-            if len(names) != 1:
-                raise ValueError(f"{cell.name}: a {metal} pin shape at {box} carries labels {sorted(names) or 'none'}")
-            pins.setdefault(names.pop(), []).append((metal, box))
-    return pins
-
-
-def cell_pins(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, list[kdb.DBox]]:
-    """Return a cell's own pin shapes by the label on each."""
-    return {name: [box for _, box in shapes] for name, shapes in labelled_pins(layout, cell).items()}
-
-
-def cross_wire(cell: kdb.Cell, layout: kdb.Layout, x: float, bottom: float, top: float) -> None:
-    """Run a Metal2 wire at x between Via1s at heights bottom and top."""
-    half_via = VIA / 2
-    half_track = template.TRACK_WIDTH / 2
-    metal2 = cell.shapes(layout.layer(*METAL2))
-    metal2.insert(kdb.DBox(x - half_track, bottom - half_via - VIA_METAL, x + half_track, top + half_via + VIA_METAL))
-    for y in (bottom, top):
-        cell.shapes(layout.layer(*VIA1)).insert(kdb.DBox(x - half_via, y - half_via, x + half_via, y + half_via))
-
-
-def label_pin(cell: kdb.Cell, layout: kdb.Layout, name: str, metal: str, box: kdb.DBox) -> None:
-    cell.shapes(layout.layer(*PIN_LAYERS[metal])).insert(box)
-    cell.shapes(layout.layer(*LABEL_LAYERS[metal])).insert(kdb.DText(name, kdb.DTrans(box.center() - kdb.DPoint())))
-
-
-def read_cell(layout: kdb.Layout, gds: Path, name: str) -> kdb.Cell:
-    layout.read(str(gds))
-    cell = layout.cell(name)
-    if cell is None:
-        raise ValueError(f"{gds}: no cell {name}")
-    return cell
-
-
-def draw_arbiter(path: Path) -> None:
-    """Draw the pair from the GDS that relay_arb's and relay_tap's generators write, as instances,
-    with the two crossing wires."""
-    layout = kdb.Layout()
-    with tempfile.TemporaryDirectory() as folder:
-        cells = {}
-        for module in (relay_arb, relay_tap):
-            gds = Path(folder) / f"{module.NAME}.gds"
-            module.layout().write_gds(gds)
-            cells[module.NAME] = read_cell(layout, gds, module.NAME)
-    side, tap = cells[relay_arb.NAME], cells[relay_tap.NAME]
-    top = layout.create_cell(ARBITER_PAIR)
-
-    # Place the two sides and the four taps, sharing the VDD rail
-    for number in SIDES:
-        top.insert(kdb.DCellInstArray(side.cell_index(), side_transform(number)))
-    for number in TAPS:
-        top.insert(kdb.DCellInstArray(tap.cell_index(), tap_transform(number)))
-    top.shapes(layout.layer(*template.BOUNDARY_LAYER)).insert(kdb.DBox(0, 0, PAIR_WIDTH, PAIR_HEIGHT))
-
-    # Cross the G nodes: x_a from side 1's G tab to side 2's GX tab, x_b the other way
-    x_a, x_b = cross_tracks()
-    g_tab, gx_tab = relay_arb.TAB_Y["G"], relay_arb.TAB_Y["GX"]
-    cross_wire(top, layout, x_a, g_tab, PAIR_HEIGHT - gx_tab)
-    cross_wire(top, layout, x_b, gx_tab, PAIR_HEIGHT - g_tab)
-
-    # Label the ports on the sides' own pins, and VSS on both outer rails
-    pins = cell_pins(layout, side)
-    for number in SIDES:
-        transform = side_transform(number)
-        for inner, outer in (("R", f"R{number}"), ("Q", f"Q{number}"), ("VSS", "VSS")):
-            for box in pins[inner]:
-                label_pin(top, layout, outer, "Metal1", transform * box)
-    for box in pins["VDD"]:
-        label_pin(top, layout, "VDD", "Metal1", side_transform(1) * box)
-
-    # Write without a timestamp, so that two builds give the same bytes
-    options = kdb.SaveLayoutOptions()
-    options.write_context_info = False
-    options.gds2_write_timestamps = False
-    layout.write(str(path), options)
-
-
-def write_arbiter_lef(gds: Path, path: Path) -> None:
-    """Write the pair's abstract from its own labels, with the sides' pins taken as plain metal."""
-    layout = kdb.Layout()
-    top = read_cell(layout, gds, ARBITER_PAIR)
-    for child in (layout.cell(relay_arb.NAME), layout.cell(relay_tap.NAME)):
-        for number in (*PIN_LAYERS.values(), *LABEL_LAYERS.values()):
-            child.shapes(layout.layer(*number)).clear()
-    top.flatten(True)
-    circuit = views.Circuit(ARBITER_PAIR, arbiter_ports())
-    with tempfile.TemporaryDirectory() as folder:
-        flat = Path(folder) / f"{ARBITER_PAIR}.gds"
-        layout.write(str(flat))
-        views.write_lef(flat, circuit, path, f"{ARBITER_GENERATOR} (relay/tile.py, drawn with klayout.db)", "BLOCK")
-
-
-def arbiter(out: Path) -> dict[str, Path]:
-    """Write the layout, schematic and abstract of the arbiter pair to out/relay_arb_pair/."""
-    paths = views.output_paths(out, ARBITER_PAIR, ARBITER_OUTPUTS)
-
-    # Draw the layout, then write the schematic from the circuit and the abstract from the layout
-    draw_arbiter(paths["gds"])
-    write_arbiter_cdl(paths["cdl"])
-    write_arbiter_lef(paths["gds"], paths["lef"])
-
-    # Refuse a step that left any view out or empty
-    missing = [str(path) for path in paths.values() if not path.is_file() or path.stat().st_size == 0]
-    if missing:
-        raise RuntimeError(f"{ARBITER_PAIR}: wrote no {', '.join(missing)}")
-    return paths
 
 
 # Chain slices: every adder is padded to relay_fa_dom's width with relay_tap fillers after it,
@@ -363,7 +175,7 @@ def write_chain_cdl(bits: int, mix: str, path: Path) -> None:
     row = chain_instances(bits, mix)
     modules = list(dict.fromkeys(instance.module for instance in row))
     circuits = {module.NAME: module.circuit() for module in modules}
-    lines = views.hierarchical_cdl(name, generator, list(circuits.values()), chain_ports(bits))
+    lines = views.hierarchical_cdl(name, generator, "relay/tile/chains.py", list(circuits.values()), chain_ports(bits))
     for instance in row:
         circuit = circuits[instance.module.NAME]
         lines.append(f"X{instance.name} {' '.join(instance.nets[port] for port in circuit.port_names)} {circuit.name}")
@@ -385,7 +197,7 @@ def write_chain_verilog(bits: int, mix: str, path: Path) -> None:
                        if port not in views.SUPPLIES and net not in views.SUPPLIES}
                       - {port.name for port in signals})
     lines = [
-        f"// {name}: netlist of row cells written by {generator} (relay/tile.py)",
+        f"// {name}: netlist of row cells written by {generator} (relay/tile/chains.py)",
         "`timescale 1ns/1ps",
         f"module {name} ({', '.join(port.name for port in signals)});",
         *[f"  {port.direction} {port.name};" for port in signals],
@@ -398,15 +210,6 @@ def write_chain_verilog(bits: int, mix: str, path: Path) -> None:
         lines.append(f"  {circuit.name} {instance.name} ({', '.join(connections)});")
     lines += ["endmodule"]
     path.write_text("\n".join(lines) + "\n")
-
-
-def shape(cell: kdb.Cell, layout: kdb.Layout, layer: tuple[int, int], left: float, bottom: float,
-          right: float, top: float) -> None:
-    cell.shapes(layout.layer(*layer)).insert(kdb.DBox(left, bottom, right, top))
-
-
-def via_square(cell: kdb.Cell, layout: kdb.Layout, layer: tuple[int, int], x: float, y: float) -> None:
-    shape(cell, layout, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 def segment(pins: dict[str, list[tuple[str, kdb.DBox]]], name: str, origin: float) -> kdb.DBox:
@@ -573,7 +376,7 @@ def write_chain_lef(bits: int, mix: str, gds: Path, path: Path) -> None:
     with tempfile.TemporaryDirectory() as folder:
         flat = Path(folder) / f"{name}.gds"
         layout.write(str(flat))
-        views.write_lef(flat, circuit, path, f"{chain_generator(bits, mix)} (relay/tile.py, drawn with klayout.db)",
+        views.write_lef(flat, circuit, path, f"{chain_generator(bits, mix)} (relay/tile/chains.py, drawn with klayout.db)",
                         "BLOCK")
 
 
@@ -606,7 +409,7 @@ def write_chain_datasheet(bits: int, mix: str, lengths: dict[str, float], path: 
             meaning = {"A": f"addend of bit {bit}", "B": f"addend of bit {bit}", "S": f"sum of bit {bit}"}[letter]
         ports.append([port.name, port.direction, meaning])
     lines = [
-        f".. Generated by {generator} from relay/tile.py; edit the generator.",
+        f".. Generated by {generator} from relay/tile/chains.py; edit the generator.",
         "",
         name,
         "=" * len(name),

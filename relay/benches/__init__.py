@@ -1,0 +1,1 @@
+"""ngspice benches of the array cells."""

@@ -1,0 +1,1 @@
+"""Array cells built from row cells."""

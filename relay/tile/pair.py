@@ -1,0 +1,155 @@
+"""The arbiter pair, relay_arb_pair."""
+
+import tempfile
+from pathlib import Path
+
+import klayout.db as kdb
+
+from relay import template, views
+from relay.cells import relay_arb, relay_tap
+from relay.tile.writers import LABEL_LAYERS, METAL2, PIN_LAYERS, VIA, VIA1, VIA_METAL, cell_pins, label_pin, read_cell
+
+ARBITER_PAIR = "relay_arb_pair"
+ARBITER_GENERATOR = "relay tile --arbiter"
+ARBITER_OUTPUTS = ("gds", "cdl", "lef")
+
+# Sides of the pair: side 1 at R0 in the lower row, side 2 turned by 180 degrees in the row above.
+# A relay_tap closes each end of each row, since an array cell ties its own wells
+SIDES = (1, 2)
+TAPS = (1, 2, 3, 4)
+PAIR_WIDTH = round(relay_arb.WIDTH + 2 * relay_tap.WIDTH, 3)
+PAIR_HEIGHT = 2 * template.ROW_HEIGHT
+CENTRE = (PAIR_WIDTH / 2, template.ROW_HEIGHT)
+
+
+def arbiter_ports() -> list[views.Port]:
+    return [views.Port("R1", "input"), views.Port("R2", "input"), views.Port("Q1", "output"),
+            views.Port("Q2", "output"), views.Port("VDD", "inout"), views.Port("VSS", "inout")]
+
+
+def arbiter_connections(side: int) -> dict[str, str]:
+    """Return the pair's net on each port of one side: its G drives the other side's GX."""
+    other = 3 - side
+    return {"R": f"R{side}", "GX": f"G{other}", "G": f"G{side}", "Q": f"Q{side}", "VDD": "VDD", "VSS": "VSS"}
+
+
+def write_arbiter_cdl(path: Path) -> None:
+    """Write the pair's schematic from the circuits: two relay_arb and four relay_tap instances,
+    with both subcircuits, so that the file stands alone."""
+    side, tap = relay_arb.circuit(), relay_tap.circuit()
+    lines = views.hierarchical_cdl(ARBITER_PAIR, ARBITER_GENERATOR, "relay/tile/pair.py", [side, tap], arbiter_ports())
+    for number in SIDES:
+        nets = arbiter_connections(number)
+        lines.append(f"X{number} {' '.join(nets[name] for name in side.port_names)} {side.name}")
+    for number in TAPS:
+        lines.append(f"Xtap{number} {' '.join(tap.port_names)} {tap.name}")
+    lines.append(".ENDS")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def turned(transform: kdb.DTrans) -> kdb.DTrans:
+    """Return a placement turned by 180 degrees about the pair's centre."""
+    return kdb.DTrans(kdb.DTrans.R180, 2 * CENTRE[0], 2 * CENTRE[1]) * transform
+
+
+def side_transform(side: int) -> kdb.DTrans:
+    """Place side 1 after the lower row's first tap, and side 2 as its image about the centre."""
+    first = kdb.DTrans(kdb.DTrans.R0, relay_tap.WIDTH, 0.0)
+    return first if side == 1 else turned(first)
+
+
+def tap_transform(tap: int) -> kdb.DTrans:
+    """Place taps 1 and 2 at the lower row's ends, and 3 and 4 as their images."""
+    lower = kdb.DTrans(kdb.DTrans.R0, 0.0 if tap in (1, 3) else relay_tap.WIDTH + relay_arb.WIDTH, 0.0)
+    return lower if tap in (1, 2) else turned(lower)
+
+
+def cross_tracks() -> tuple[float, float]:
+    """Return x_a and x_b in the pair, where side 1's G and GX tabs lie."""
+    offset = relay_tap.WIDTH
+    return tuple(round(offset + x, 3) for x in relay_arb.CROSS_TRACKS)
+
+
+def cross_wire(cell: kdb.Cell, layout: kdb.Layout, x: float, bottom: float, top: float) -> None:
+    """Run a Metal2 wire at x between Via1s at heights bottom and top."""
+    half_via = VIA / 2
+    half_track = template.TRACK_WIDTH / 2
+    metal2 = cell.shapes(layout.layer(*METAL2))
+    metal2.insert(kdb.DBox(x - half_track, bottom - half_via - VIA_METAL, x + half_track, top + half_via + VIA_METAL))
+    for y in (bottom, top):
+        cell.shapes(layout.layer(*VIA1)).insert(kdb.DBox(x - half_via, y - half_via, x + half_via, y + half_via))
+
+
+
+def draw_arbiter(path: Path) -> None:
+    """Draw the pair from the GDS that relay_arb's and relay_tap's generators write, as instances,
+    with the two crossing wires."""
+    layout = kdb.Layout()
+    with tempfile.TemporaryDirectory() as folder:
+        cells = {}
+        for module in (relay_arb, relay_tap):
+            gds = Path(folder) / f"{module.NAME}.gds"
+            module.layout().write_gds(gds)
+            cells[module.NAME] = read_cell(layout, gds, module.NAME)
+    side, tap = cells[relay_arb.NAME], cells[relay_tap.NAME]
+    top = layout.create_cell(ARBITER_PAIR)
+
+    # Place the two sides and the four taps, sharing the VDD rail
+    for number in SIDES:
+        top.insert(kdb.DCellInstArray(side.cell_index(), side_transform(number)))
+    for number in TAPS:
+        top.insert(kdb.DCellInstArray(tap.cell_index(), tap_transform(number)))
+    top.shapes(layout.layer(*template.BOUNDARY_LAYER)).insert(kdb.DBox(0, 0, PAIR_WIDTH, PAIR_HEIGHT))
+
+    # Cross the G nodes: x_a from side 1's G tab to side 2's GX tab, x_b the other way
+    x_a, x_b = cross_tracks()
+    g_tab, gx_tab = relay_arb.TAB_Y["G"], relay_arb.TAB_Y["GX"]
+    cross_wire(top, layout, x_a, g_tab, PAIR_HEIGHT - gx_tab)
+    cross_wire(top, layout, x_b, gx_tab, PAIR_HEIGHT - g_tab)
+
+    # Label the ports on the sides' own pins, and VSS on both outer rails
+    pins = cell_pins(layout, side)
+    for number in SIDES:
+        transform = side_transform(number)
+        for inner, outer in (("R", f"R{number}"), ("Q", f"Q{number}"), ("VSS", "VSS")):
+            for box in pins[inner]:
+                label_pin(top, layout, outer, "Metal1", transform * box)
+    for box in pins["VDD"]:
+        label_pin(top, layout, "VDD", "Metal1", side_transform(1) * box)
+
+    # Write without a timestamp, so that two builds give the same bytes
+    options = kdb.SaveLayoutOptions()
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+
+
+def write_arbiter_lef(gds: Path, path: Path) -> None:
+    """Write the pair's abstract from its own labels, with the sides' pins taken as plain metal."""
+    layout = kdb.Layout()
+    top = read_cell(layout, gds, ARBITER_PAIR)
+    for child in (layout.cell(relay_arb.NAME), layout.cell(relay_tap.NAME)):
+        for number in (*PIN_LAYERS.values(), *LABEL_LAYERS.values()):
+            child.shapes(layout.layer(*number)).clear()
+    top.flatten(True)
+    circuit = views.Circuit(ARBITER_PAIR, arbiter_ports())
+    with tempfile.TemporaryDirectory() as folder:
+        flat = Path(folder) / f"{ARBITER_PAIR}.gds"
+        layout.write(str(flat))
+        views.write_lef(flat, circuit, path, f"{ARBITER_GENERATOR} (relay/tile/pair.py, drawn with klayout.db)", "BLOCK")
+
+
+def arbiter(out: Path) -> dict[str, Path]:
+    """Write the layout, schematic and abstract of the arbiter pair to out/relay_arb_pair/."""
+    paths = views.output_paths(out, ARBITER_PAIR, ARBITER_OUTPUTS)
+
+    # Draw the layout, then write the schematic from the circuit and the abstract from the layout
+    draw_arbiter(paths["gds"])
+    write_arbiter_cdl(paths["cdl"])
+    write_arbiter_lef(paths["gds"], paths["lef"])
+
+    # Refuse a step that left any view out or empty
+    missing = [str(path) for path in paths.values() if not path.is_file() or path.stat().st_size == 0]
+    if missing:
+        raise RuntimeError(f"{ARBITER_PAIR}: wrote no {', '.join(missing)}")
+    return paths
