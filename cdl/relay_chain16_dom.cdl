@@ -101,6 +101,6 @@ Xtap14 VDD VSS relay_tap
 Xadder15 A15 B15 stage14_y CLK CLKS CO stage15_co_n S15 VDD VSS relay_fa_dom
 Xswap15 CO CO VSS Y VDD VSS relay_swap2
 Xtap15 VDD VSS relay_tap
-Xend Y VDD VSS relay_end
+Xend_cap Y VDD VSS relay_end
 Xtap_right VDD VSS relay_tap
 .ENDS

@@ -177,6 +177,6 @@ Xfill15_4 VDD VSS relay_tap
 Xfill15_5 VDD VSS relay_tap
 Xswap15 CO CO VSS Y VDD VSS relay_swap2
 Xtap15 VDD VSS relay_tap
-Xend Y VDD VSS relay_end
+Xend_cap Y VDD VSS relay_end
 Xtap_right VDD VSS relay_tap
 .ENDS

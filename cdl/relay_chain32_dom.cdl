@@ -149,6 +149,6 @@ Xtap30 VDD VSS relay_tap
 Xadder31 A31 B31 stage30_y CLK CLKS CO stage31_co_n S31 VDD VSS relay_fa_dom
 Xswap31 CO CO VSS Y VDD VSS relay_swap2
 Xtap31 VDD VSS relay_tap
-Xend Y VDD VSS relay_end
+Xend_cap Y VDD VSS relay_end
 Xtap_right VDD VSS relay_tap
 .ENDS

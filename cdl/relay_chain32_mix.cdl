@@ -273,6 +273,6 @@ Xfill31_4 VDD VSS relay_tap
 Xfill31_5 VDD VSS relay_tap
 Xswap31 CO CO VSS Y VDD VSS relay_swap2
 Xtap31 VDD VSS relay_tap
-Xend Y VDD VSS relay_end
+Xend_cap Y VDD VSS relay_end
 Xtap_right VDD VSS relay_tap
 .ENDS

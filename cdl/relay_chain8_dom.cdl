@@ -77,6 +77,6 @@ Xtap6 VDD VSS relay_tap
 Xadder7 A7 B7 stage6_y CLK CLKS CO stage7_co_n S7 VDD VSS relay_fa_dom
 Xswap7 CO CO VSS Y VDD VSS relay_swap2
 Xtap7 VDD VSS relay_tap
-Xend Y VDD VSS relay_end
+Xend_cap Y VDD VSS relay_end
 Xtap_right VDD VSS relay_tap
 .ENDS

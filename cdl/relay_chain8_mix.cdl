@@ -129,6 +129,6 @@ Xfill7_4 VDD VSS relay_tap
 Xfill7_5 VDD VSS relay_tap
 Xswap7 CO CO VSS Y VDD VSS relay_swap2
 Xtap7 VDD VSS relay_tap
-Xend Y VDD VSS relay_end
+Xend_cap Y VDD VSS relay_end
 Xtap_right VDD VSS relay_tap
 .ENDS

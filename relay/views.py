@@ -135,13 +135,11 @@ def write_verilog(circuit: Circuit, path: Path, generator: str,
     for port in signals:
         keyword = {"input": "input", "output": "output", "inout": "inout"}[port.direction]
         lines.append(f"  {keyword} {port.name};")
-    senses = {}
     if sequential:
         state, inverted = sequential["state"]
         lines += [f"  reg {state};", f"  always @(posedge {sequential['clock']}) {state} <= {sequential['data']};"]
         for output, held in sequential["outputs"].items():
             lines.append(f"  assign {output} = {state if held == state else '~' + state};")
-            senses[output] = "+" if held == state else "-"
     else:
         for output, expression in circuit.function.items():
             lines.append(f"  assign {output} = {expression};")
@@ -150,8 +148,9 @@ def write_verilog(circuit: Circuit, path: Path, generator: str,
         for (related, pin), (rise, fall) in sorted(delays.items()):
             # Give an arc that moves its output one way only that edge's delay in both places
             rise, fall = (rise if rise is not None else fall), (fall if fall is not None else rise)
+            # Leave out the data path's polarity (+: or -:), which Yosys's parser refuses
             if sequential and related == sequential["clock"]:
-                path_text = f"posedge {related} => ({pin} {senses[pin]}: {sequential['data']})"
+                path_text = f"posedge {related} => ({pin} : {sequential['data']})"
             else:
                 path_text = f"{related} => {pin}"
             lines.append(f"    ({path_text}) = ({rise:.4f}, {fall:.4f});")

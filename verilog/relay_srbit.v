@@ -11,8 +11,8 @@ module relay_srbit (D, CLK, Q, Q_N);
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.4423, 0.3894);
-    (posedge CLK => (Q_N -: D)) = (0.3717, 0.4245);
+    (posedge CLK => (Q : D)) = (0.4423, 0.3894);
+    (posedge CLK => (Q_N : D)) = (0.3717, 0.4245);
   endspecify
 endmodule
 `endcelldefine

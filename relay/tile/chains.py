@@ -159,7 +159,7 @@ def chain_instances(bits: int, mix: str) -> list[Instance]:
                                 round(origin + ADDERS[kind].WIDTH + number * relay_tap.WIDTH, 3), supplies))
         row.append(Instance(f"swap{bit}", relay_swap2, swap_origin(bit), nets["swap"]))
         row.append(Instance(f"tap{bit}", relay_tap, round(swap_origin(bit) + relay_swap2.WIDTH, 3), supplies))
-    row.append(Instance("end", relay_end, slice_origin(bits), {"A": "Y", **supplies}))
+    row.append(Instance("end_cap", relay_end, slice_origin(bits), {"A": "Y", **supplies}))
     row.append(Instance("tap_right", relay_tap, round(slice_origin(bits) + relay_end.WIDTH, 3), supplies))
     return row
 
