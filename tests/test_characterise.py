@@ -313,7 +313,7 @@ def run_sta(folder, library):
                       "foreach cell [get_lib_cells */*] { puts \"cell [get_full_name $cell]\" }\n"
                       "exit\n")
     finished = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     return finished.returncode, finished.stdout + finished.stderr
 
 

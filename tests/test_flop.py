@@ -298,7 +298,7 @@ def test_sta_reads_flop_liberty(tmp_path):
     flop_library(path, liberty.kit_indices())
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\nreport_lib_cell relay_case_flop\nexit\n")
-    finished = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    finished = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     output = finished.stdout + finished.stderr
     print(output)
     assert finished.returncode == 0

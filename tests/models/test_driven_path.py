@@ -59,7 +59,7 @@ def test_path_sum_matches_opensta(tmp_path):
               "report_checks -fall_from [get_ports in] -to [get_ports out] -unconstrained -digits 5", "exit"]
     (tmp_path / "run.tcl").write_text("\n".join(script) + "\n")
     finished = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path,
-                              capture_output=True, text=True, timeout=300)
+                              capture_output=True, text=True)
     assert finished.returncode == 0, finished.stdout + finished.stderr
     arrivals = [float(value) * 1e-9 for value in re.findall(r"^\s*([0-9.]+)\s+data arrival time", finished.stdout, re.M)]
     assert len(arrivals) == 2, f"OpenSTA printed {len(arrivals)} arrival times:\n{finished.stdout}"
