@@ -5,8 +5,8 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
 from relay.tile import chains
+from tests.conftest import ROOT
 
 CHAINS = [(bits, mix) for bits in (2, 3, 8, 16, 32) for mix in ("mix", "dom")]
 MODELS = sorted((ROOT / "verilog").glob("relay_*.v"))

@@ -5,9 +5,9 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
 from relay import cli, spice
 from relay.benches import carry
+from tests.conftest import CASES, ROOT
 
 FIGURES = {"carry_co_ps": 2208.4, "carry_y_ps": 2248.8, "delay_per_bit_ps": 276.0, "delay_per_bit_y_ps": 281.1,
            "sum_clock_margin_ps": 3751.2}

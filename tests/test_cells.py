@@ -7,8 +7,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES, ROOT
 from relay import build, cells, template, views
+from tests.conftest import CASES, ROOT
 
 
 def outline(gds):

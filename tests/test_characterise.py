@@ -8,11 +8,11 @@ import pytest
 from liberty.parser import LibertyParserError, parse_liberty
 
 import relay.characterise as characterise
-from conftest import CASES, ROOT
 from relay import cells, spice, views
 from relay.characterise import deck, liberty, setup
 from relay.characterise.arcs import Arc, Case, find_arcs, late_cases, sequenced_arcs
 from relay.cells import relay_fa_dom, relay_swap2
+from tests.conftest import CASES, ROOT
 
 STAGES = CASES / "characterise_rc.spice"
 

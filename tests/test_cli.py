@@ -6,8 +6,8 @@ import sys
 
 import pytest
 
-from conftest import ROOT
 from relay import cli
+from tests.conftest import ROOT
 
 
 def run(*arguments):

@@ -4,7 +4,7 @@ import importlib.util
 
 import pytest
 
-from conftest import CASES, ROOT
+from tests.conftest import CASES, ROOT
 
 spec = importlib.util.spec_from_file_location("density_area", ROOT / "flow" / "block" / "density_area.py")
 density_area = importlib.util.module_from_spec(spec)

@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from tests.conftest import ROOT
 
 CONFIGURATION = ROOT / "signoff" / "relay.toml"
 

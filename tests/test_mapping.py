@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from tests.conftest import CASES, ROOT
 
 DESIGN = CASES / "mapping_mux_adder.v"
 RELAY_LIBERTY = ROOT / "lib" / "relay_typ_1p20V_25C.lib"

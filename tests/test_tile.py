@@ -3,10 +3,10 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
 from relay import template, views
 from relay.tile import chains, pair, writers
 from relay.cells import relay_arb, relay_end, relay_fa_tg, relay_swap2, relay_tap
+from tests.conftest import ROOT
 
 
 @pytest.fixture(scope="module")

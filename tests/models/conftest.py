@@ -1,7 +1,8 @@
-"""Fixtures of the tests that read built views."""
+"""Paths of the tests that read built views."""
 
-import sys
-from pathlib import Path
+from relay import spice
+from tests.conftest import ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "tests"))
+# Written by make extract and make liberty
+EXTRACTED = ROOT / "build" / "extracted"
+LIBRARIES = {corner: ROOT / "lib" / f"{spice.corner(corner).library}.lib" for corner in spice.CORNERS}

@@ -6,13 +6,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
 from relay.tile import pair, writers
 from relay.cells import relay_arb
+from tests.conftest import CASES, ROOT
+from tests.models.conftest import EXTRACTED
 
-CASES = ROOT / "tests" / "cases"
 GDS = ROOT / "build" / pair.ARBITER_PAIR / f"{pair.ARBITER_PAIR}.gds"
-NETLIST = ROOT / "build" / "extracted" / f"{pair.ARBITER_PAIR}.spice"
+NETLIST = EXTRACTED / f"{pair.ARBITER_PAIR}.spice"
 CROSSING = ("G1", "G2")
 # The budget's match of the two crossing wires of a pair
 LOAD_TOLERANCE = 0.05e-15

@@ -4,11 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT
 from relay import spice
 from relay.benches import carry
+from tests.models.conftest import EXTRACTED
 
-EXTRACTED = ROOT / "build" / "extracted"
 CORNER = "tt"
 
 # The chain's extraction holds the carry wires between the cells, which the joined deck leaves out

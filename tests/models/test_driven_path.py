@@ -6,11 +6,10 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
 from relay import spice
 from relay.characterise import driven
-
-LIBRARIES = {corner: ROOT / "lib" / f"{spice.corner(corner).library}.lib" for corner in spice.CORNERS}
+from tests.conftest import ROOT
+from tests.models.conftest import EXTRACTED, LIBRARIES
 
 # Agreement of a fresh run with the committed table
 NGSPICE_TOLERANCE_PS = 0.5
@@ -24,7 +23,7 @@ DRIVER_TOLERANCE = 0.10
 @pytest.fixture(scope="module")
 def fresh(tmp_path_factory):
     os.chdir(ROOT)
-    assert (ROOT / "build" / "extracted" / "relay_swap2.spice").is_file(), "run make extract first"
+    assert (EXTRACTED / "relay_swap2.spice").is_file(), "run make extract first"
     names = [name for name in driven.SEARCHED if driven.driven_arcs(name)]
     done = driven.measure(names, list(spice.CORNERS), 3)
     return driven.compare(done, LIBRARIES)

@@ -3,9 +3,9 @@
 import pytest
 
 from relay import sizing, spice
-from test_fa_dom_benches import (FAST_HOT, LONE_KEEPER_TOLERANCE, LONE_LEAKAGE_TOLERANCE, extracted, has_net,
-                                 hold_faults, keeper_shares, lone_devices_deck, meets_keeper_rule,
-                                 precharge_faults, run_bench, share_faults, within)
+from tests.test_fa_dom_benches import (FAST_HOT, LONE_KEEPER_TOLERANCE, LONE_LEAKAGE_TOLERANCE, extracted,
+                                       has_net, hold_faults, keeper_shares, lone_devices_deck, meets_keeper_rule,
+                                       precharge_faults, run_bench, share_faults, within)
 
 CORNERS = {"tt": spice.corner("tt"), "ss": spice.corner("ss"), "ff": FAST_HOT}
 

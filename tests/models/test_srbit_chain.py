@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from relay import spice, template
-from test_fa_dom_benches import extracted
+from tests.test_fa_dom_benches import extracted
 
 BITS = 3
 PERIOD = 4e-9

@@ -5,8 +5,8 @@ import os
 import pytest
 
 import relay.characterise as characterise
-from conftest import ROOT
 from relay.characterise import deck
+from tests.conftest import ROOT
 
 # relay_arb's R to Q at the slowest slew: the input ramps for 4.2 ns while Q switches in about
 # 20 ps into the lightest load, the case that a step taken from the input's slew misses
