@@ -3,6 +3,9 @@
 from pathlib import Path
 
 from relay import cells, views
+from relay.benches import arbiter
+from relay.characterise import driven as driven_path
+from relay.characterise import liberty
 
 GENERATOR = "relay slice"
 OUTPUTS = ("gds", "cdl", "lef", "v", "rst")
@@ -12,12 +15,12 @@ LIBERTY = {"tt": LIBRARY / "relay_typ_1p20V_25C.lib", "ss": LIBRARY / "relay_slo
 DRIVEN = LIBRARY.parent / "doc" / "driven_path.csv"
 FIGURE_SOURCE = ("the committed Liberty, lib/relay_typ_1p20V_25C.lib and lib/relay_slow_1p08V_125C.lib, "
                  "which relay characterise (make liberty) wrote from ngspice runs on the netlists of signoff extract")
+# Committed bench tables that a cell's datasheet quotes after its own sections
+MEASURED = {"relay_arb": arbiter.resolution_section}
 
 
 def driven(cell: str) -> list[dict]:
     """Rows of the committed driven-path table for a cell."""
-    from relay.characterise import driven as driven_path
-
     if not DRIVEN.is_file():
         raise FileNotFoundError(f"no committed driven-path table {DRIVEN}; relay slice reads it from a "
                                 "checkout of relay-carry")
@@ -26,8 +29,6 @@ def driven(cell: str) -> list[dict]:
 
 def characterised(cell: str) -> dict[str, dict] | None:
     """Figures of a cell from the committed Liberty of each corner, or None before it has any."""
-    from relay.characterise import liberty
-
     figures = {}
     for corner, path in LIBERTY.items():
         if not path.is_file():
@@ -57,8 +58,10 @@ def build(name: str, out: Path) -> dict[str, Path]:
     delays = figures["tt"]["delays"] if figures and circuit.function else None
     source = f"{GENERATOR} {circuit.name}" + (f", delays from lib/{LIBERTY['tt'].name}" if delays else "")
     views.write_verilog(circuit, paths["v"], source, delays, getattr(module, "SEQUENTIAL", None))
+    measured = MEASURED[circuit.name]() if circuit.name in MEASURED else None
     views.write_datasheet(module, circuit, paths["rst"], figures, FIGURE_SOURCE,
-                          views.pin_layers(paths["gds"], circuit), driven(circuit.name), paths["gds"])
+                          views.pin_layers(paths["gds"], circuit), driven(circuit.name), paths["gds"],
+                          driven_path.pass_inputs(circuit), measured)
 
     # Refuse a generator that left any view out or empty
     missing = [str(path) for path in paths.values() if not path.is_file() or path.stat().st_size == 0]

@@ -538,13 +538,10 @@ def placement_notes(module, circuit: Circuit) -> list[str]:
     return notes
 
 
-def driven_section(circuit: Circuit, rows: list[dict] | None) -> list[str]:
+def driven_section(name: str, inputs: list[str], rows: list[dict] | None) -> list[str]:
     """Tabulate the error of each arc whose input is a pass-gate terminal, behind a kit inverter;
-    rows is None for a cell with no Liberty yet."""
-    from relay.characterise.driven import pass_inputs
-
+    inputs are the cell's pass-gate inputs, and rows is None for a cell with no Liberty yet."""
     lines = ["", "Behind a real driver", "--------------------", ""]
-    inputs = pass_inputs(circuit)
     if not inputs:
         return lines + ["No input reaches a pass gate's source or drain, so a driver sees the whole "
                         "load that the Liberty gives and the cell has no driven-path error."]
@@ -552,7 +549,7 @@ def driven_section(circuit: Circuit, rows: list[dict] | None) -> list[str]:
         return lines + [f"Inputs {', '.join(inputs)} reach a pass gate's source or drain. The cell has no "
                         "Liberty yet, so the error of its arcs behind a real driver is not measured."]
     if not rows:
-        raise ValueError(f"{circuit.name}: inputs {', '.join(inputs)} reach pass gates, and the driven-path "
+        raise ValueError(f"{name}: inputs {', '.join(inputs)} reach pass gates, and the driven-path "
                          "table has no rows for them")
     errors = {}
     for row in rows:
@@ -574,8 +571,13 @@ def driven_section(circuit: Circuit, rows: list[dict] | None) -> list[str]:
 
 def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dict] | None = None,
                     source: str = "", layers: dict[str, str] | None = None,
-                    driven: list[dict] | None = None, gds: Path | None = None) -> None:
-    """Write a cell's datasheet in reStructuredText."""
+                    driven: list[dict] | None = None, gds: Path | None = None,
+                    pass_inputs: list[str] | None = None, measured: list[str] | None = None) -> None:
+    """Write a cell's datasheet in reStructuredText.
+
+    The caller gives the cell's pass-gate inputs with their driven-path rows, and the sections of
+    bench runs (measured) that follow the cell's own sections.
+    """
     title = circuit.name
     width = module.WIDTH
     lines = [
@@ -631,10 +633,15 @@ def write_datasheet(module, circuit: Circuit, path: Path, figures: dict[str, dic
         f"Drawn with {module.LAYOUT_PATH} on the slice template. {getattr(module, 'LAYOUT_NOTE', '')}".rstrip(),
         "",
     ]
-    if hasattr(module, "datasheet_sections"):
-        lines += module.datasheet_sections() + [""]
+    sections = module.datasheet_sections() if hasattr(module, "datasheet_sections") else []
+    if measured:
+        sections += ([""] if sections else []) + measured
+    if sections:
+        lines += sections + [""]
     if figures:
         lines += figures_section(figures, source) + [""]
     if circuit.function and driven is not None:
-        lines += driven_section(circuit, driven if figures else None) + [""]
+        if pass_inputs is None:
+            raise ValueError(f"{circuit.name}: driven-path rows given without the cell's pass-gate inputs")
+        lines += driven_section(circuit.name, pass_inputs, driven if figures else None) + [""]
     path.write_text("\n".join(lines))

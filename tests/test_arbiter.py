@@ -112,11 +112,13 @@ def test_datasheet_section_gives_both_corners_and_names_the_run():
     assert f"written by {arbiter.GENERATOR}" in text
 
 
-def test_relay_arb_datasheet_ends_with_the_resolution_section():
+def test_relay_arb_datasheet_gives_the_resolution_after_the_latch(built):
     from relay.cells import relay_arb
 
-    sections = relay_arb.datasheet_sections()
+    own = relay_arb.datasheet_sections()
     resolution = arbiter.resolution_section()
+    lines = built["relay_arb"]["rst"].read_text().split("\n")
     print("\n".join(resolution))
-    assert "Making the latch" in sections
-    assert sections[-len(resolution):] == resolution
+    assert "Making the latch" in own and resolution[0] not in own
+    start = lines.index(own[0])
+    assert lines[start:start + len(own) + 1 + len(resolution)] == own + [""] + resolution

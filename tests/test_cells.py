@@ -500,10 +500,15 @@ def test_swap2_datasheet_gives_the_driven_path_table(built):
 
 
 def test_driven_section_refuses_a_pass_gate_cell_without_rows():
-    module = cells.generator("relay_swap2")
     with pytest.raises(ValueError, match="no rows"):
-        views.driven_section(module.circuit(), [])
-    assert "no driven-path error" in " ".join(views.driven_section(cells.generator("relay_fa_dom").circuit(), []))
+        views.driven_section("relay_swap2", ["A", "X"], [])
+    assert "no driven-path error" in " ".join(views.driven_section("relay_fa_dom", [], []))
+
+
+def test_datasheet_refuses_driven_rows_without_pass_inputs(tmp_path):
+    module = cells.generator("relay_swap2")
+    with pytest.raises(ValueError, match="pass-gate inputs"):
+        views.write_datasheet(module, module.circuit(), tmp_path / "relay_swap2.rst", driven=[])
 
 
 # Pin access on the router's tracks

@@ -208,9 +208,7 @@ def contact_on_bar(canvas: Canvas, net: str, x: float, y: float):
 
 
 def datasheet_sections() -> list[str]:
-    """How two cells make the latch and how fast the pair resolves, for the datasheet."""
-    from relay.benches.arbiter import resolution_section
-
+    """How two cells make the latch, for the datasheet."""
     first, second = CROSS_TRACKS
     rows = [["G", f"{TAB_Y['G']:.2f}", f"{first:.2f}"], ["GX", f"{TAB_Y['GX']:.2f}", f"{second:.2f}"]]
     return [
@@ -232,6 +230,4 @@ def datasheet_sections() -> list[str]:
         "",
         "GX also feeds the source of the filter's PMOS, so f, and with it Q, rises only once G lies a "
         "PMOS threshold below GX. While both nodes of the latch sit near mid-rail, Q stays low.",
-        "",
-        *resolution_section(),
     ]
