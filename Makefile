@@ -61,14 +61,19 @@ extract: cells
 characterise: extract
 	$(TIMED) characterise $(RELAY) characterise
 
-# Copy the rebuilt Liberty over the committed one, after characterisation
-liberty: characterise
-	cp build/lib/*.lib lib/
-
 # Measure the driven-path error of every pass-gate input against the committed Liberty,
 # into the table that the datasheets read
+DRIVEN_PATH = $(TIMED) driven-path env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.characterise.driven \
+  --out doc/driven_path.csv
+
+# Copy the rebuilt Liberty over the committed one, after characterisation, and measure the
+# driven-path rows against it, so that a new pass-gate cell has its rows before make views
+liberty: characterise
+	cp build/lib/*.lib lib/
+	$(DRIVEN_PATH)
+
 driven-path: extract
-	$(TIMED) driven-path env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.characterise.driven --out doc/driven_path.csv
+	$(DRIVEN_PATH)
 
 # Run the arbiter resolution bench on the extracted pair at tt and ss, into the table that
 # relay_arb's datasheet reads
