@@ -22,7 +22,7 @@ relay-carry is a cell library for IHP SG13G2. It draws a ripple-carry chain that
 
 Every row cell is characterised at tt and ss, and every one with an output passes sign-off's arcs check. The Liberty passes the liberty check, but for the completeness rule on relay_fa_dom's sum, which `signoff/pending` lists with its reason. relay_swap2, relay_fa_tg, relay_fa_dom, relay_arb and relay_end are `dont_use`, since only the tiler places them.
 
-The other three cells of the specification, the twins and the die are still open. `signoff/pending` lists every open item with its reason.
+The other three cells of the specification, the twins and the die are still open. `relay race`, `relay sweep`, `relay study` and `relay die` are not built yet, and `relay tile` takes no `--twin` yet. `signoff/pending` lists every open item with its reason.
 
 ## Setting up and running
 
@@ -32,8 +32,10 @@ Two commands do everything on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make` | the main job on its defaults: `relay slice` of every built cell into `build/` |
+| `make` | the main job on its defaults: `relay slice` of every built cell and `relay tile` of the arbiter pair and the chains, into `build/` |
 | `make test` | the unit tests and the pin access check, then the cells, their extraction and characterisation, the routed block, `signoff run signoff/relay.toml`, the block's density run and the route on the kit's tracks |
+
+`make` writes every layout as GDS into `build/`. GDS is never committed, so after a fresh clone or `make clean` you run `make` before anything reads a layout, be it sign-off, the routed block or a block of your own.
 
 `make test` is what CI runs. It runs up to four stages side by side (`TEST_JOBS=4`), marks each line of output with its stage, and prints the wall time of each stage. The characteriser takes one worker a core that it may run on, or `RELAY_WORKERS`.
 
@@ -43,7 +45,8 @@ Two commands do everything on a fresh machine.
 | `make views` | copies the rebuilt CDL, LEF, Verilog and datasheets over the committed ones |
 | `make extract` | extracts every built cell with `signoff extract` into `build/extracted/` |
 | `make characterise` | writes Liberty at tt and ss into `build/lib/` from the extracted netlists |
-| `make liberty` | copies the rebuilt Liberty over the committed one in `lib/` |
+| `make liberty` | copies the rebuilt Liberty over the committed one in `lib/`, then measures the driven-path rows against it into `doc/driven_path.csv` |
+| `make unit` | the tests that need no build |
 | `make models` | the tests that read the extracted netlists and the committed Liberty |
 | `make block` | places and routes the block in `flow/block/` on the platform's tracks into `build/block/` |
 | `make block-kit` | routes the same block on the kit tech LEF's tracks into `build/block_kit/` |
@@ -67,7 +70,25 @@ Two commands do everything on a fresh machine.
 
 After you change a generator, `make views` copies the rebuilt CDL, LEF, Verilog and datasheets over the committed ones in `cdl/`, `lef/`, `verilog/` and `doc/cells/`. Sign-off compares the committed LEF, CDL and Verilog with the rebuilt ones, so a generator change that is not copied fails.
 
-A datasheet gives the driven-path error of every input that reaches a pass gate, so `relay slice` stops on a characterised cell that has no rows in `doc/driven_path.csv`. For such a new cell, commit its Liberty, run `env PYTHONPATH=. .venv/bin/python -m relay.characterise.driven` once (it reads the extracted netlists and `lib/`, as `make driven-path` does without first rebuilding the cells), and then `make views`.
+A datasheet gives the driven-path error of every input that reaches a pass gate, so `relay slice` stops on a characterised cell that has no rows in `doc/driven_path.csv`. `make liberty` writes those rows from the Liberty that it has just copied, so for a new cell you run `make liberty` and then `make views`. The driven-path bench measures the cells named in `SEARCHED` in `relay/characterise/driven.py`, so add a new pass-gate cell there first.
+
+The bench runners in `relay/benches/` run as modules. `env PYTHONPATH=. .venv/bin/python -m relay.benches.arbiter` runs the arbiter resolution bench on the extracted pair, as `make arbiter` does. `env PYTHONPATH=. .venv/bin/python -m relay.benches.carry --decks benches` writes the two 8-bit carry decks that sign-off runs, which you do after a change to the chains.
+
+## Using the cells in a block
+
+The routed block in `flow/block/` is a worked example on the ihp-sg13g2 platform of OpenROAD-flow-scripts, and the routed block guide in `doc/routed_block.rst` describes it. A block of your own takes the relay cells through the flow variables below, set in its `config.mk`.
+
+| variable | value |
+|---|---|
+| `ADDITIONAL_LEFS` | `lef/NAME.lef` of every relay cell that the block uses |
+| `ADDITIONAL_GDS` | `build/NAME/NAME.gds` of the same cells, which `make` writes |
+| `ADDITIONAL_LIBS` | `lib/relay_typ_1p20V_25C.lib`, so that synthesis keeps each relay cell as a black box |
+| `ADDITIONAL_TYP_LIBS` | `lib/relay_typ_1p20V_25C.lib` as well |
+| `ADDITIONAL_SLOW_LIBS` | `lib/relay_slow_1p08V_125C.lib` |
+| `ADDITIONAL_FAST_LIBS` | `lib/relay_typ_1p20V_25C.lib`, since the library has no fast corner |
+| `DONT_USE_CELLS` | the relay cells, so that synthesis and repair never use them for glue logic |
+
+Set `ADDITIONAL_TYP_LIBS` beside `ADDITIONAL_LIBS`. On this platform Yosys and OpenROAD read the typical Liberty list, which takes `ADDITIONAL_TYP_LIBS` and not `ADDITIONAL_LIBS`, so with `ADDITIONAL_LIBS` alone the flow never reads the relay cells' timing.
 
 ## Sign-off
 
@@ -79,12 +100,18 @@ The specification's corners and rows are in `signoff/relay.limits.toml`, a locke
 
 | path | contents |
 |---|---|
-| relay/ | the Python package: command line, slice template, drawing, views and one generator module a cell |
-| cdl/, lef/, verilog/ | committed views, generated by `relay slice` |
+| relay/ | the Python package: command line, slice template, sizing rules, drawing, views, the builder of one cell and the ngspice runner |
+| relay/cells/ | one generator module a cell, holding its circuit and its layout |
+| relay/tile/ | the tiler: `pair.py` draws the arbiter pair, `chains.py` the chains, and `writers.py` holds the writers they share |
+| relay/characterise/ | the characteriser and the driven-path bench |
+| relay/benches/ | the bench runners, `carry.py` for the carry decks and the carry bench and `arbiter.py` for the arbiter resolution bench |
+| cdl/, lef/, verilog/ | committed views, generated by `relay slice` and, for the array cells, `relay tile` |
 | lib/ | committed Liberty at tt and ss, generated by `relay characterise` |
 | benches/ | ngspice decks that the sign-off configuration names |
-| flow/block/ | the OpenROAD block that uses every row cell |
-| doc/ | the slice template, the design review and one datasheet a cell |
+| flow/block/ | the OpenROAD block that uses every row cell, its pin access check and its density run |
+| doc/ | the guides, the design review, one datasheet a cell and the tables of the benches |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | unit tests; `tests/cases/` holds inputs written here and `tests/faults/` the planted faults |
+| tests/ | unit tests; `tests/models/` holds the tests that read built views, `tests/cases/` inputs written here and `tests/faults/` the planted faults |
 | tools/ | the stage timer that CI's stages print through |
+
+The package's layers import one way. The slice template, drawing, views and cell generators never import the tiler, the characteriser, the benches or the command line, which `tests/test_layers.py` checks.
