@@ -271,7 +271,8 @@ horizontal Metal2 wire cannot cross relay_swap2. Its shields, challenge track
 and wire tracks fill the Metal2 between 1.46 um and 3.34 um of the cell from
 the VSS rail nearly to the VDD rail, and relay_swap2's Y is closed in by A's
 and X's straps in Metal1. The next section gives the runs. Since the jogs are
-no longer needed, nothing else claims Metal3 in a row.
+no longer needed, the only other Metal3 in a row is the landing bars of the
+array cells' pin pads, which the section on array pins describes.
 
 Chains
 ------
@@ -306,6 +307,56 @@ M1.b). A short Metal2 bridge at the foot of the challenge track ties C to the
 left shield, and so to VSS. Each Via1 on a tab has a Metal1 pad as wide as the
 via's end enclosure and as tall as the tab's bar and end, which already lie at
 spacing from the rails.
+
+Array pins
+----------
+
+An array cell, a chain or relay_arb_pair, offers every signal port as one
+square pad on Metal4, a layer that no row cell draws. A router reaches a pad
+on Metal4 or through a Via4 from Metal5, far above the cell's own wiring. The
+platform's power grid uses only the Metal1 followpins and the TopMetal1 and
+TopMetal2 stripes, so Metal4 and Metal5 are free over an array cell. VDD and
+VSS stay the Metal1 rails, which span the array cell, so that the followpins
+meet them. ``relay.tile.writers`` holds the numbers.
+
+==================  ==========  ============================================
+name                value (um)  meaning
+==================  ==========  ============================================
+``PAD``             1.16        side of every pad, two of the widest track
+                                pitches (0.48 um) and a 0.20 um wire
+``PAD_MARGIN``      0.12        least distance from a pad to the outline,
+                                half of Metal4's wide spacing
+``LANDING``         0.75        length of the Metal2 or Metal3 bar under and
+                                over each via of a stack, 0.20 um wide
+==================  ==========  ============================================
+
+Metal4 runs vertical and Metal5 horizontal. Their tracks lie every 0.42 um and
+0.48 um on the platform's ``make_tracks`` and every 0.48 um and 0.42 um in the
+kit tech LEF, all from 0. A wire on a track crosses a pad when the whole
+0.20 um of it lies over the pad, so a pad as wide as two pitches and a wire
+holds two wires wherever the tracks fall. The tiler checks every pad with
+``relay.tile.writers.least_tracks``, which counts the tracks that cross it
+with the cell at every site of one track period, on every row of one period
+and in either flip, on both track sets, and refuses a pad that fewer than two
+Metal4 or two Metal5 tracks cross.
+
+A via stack joins each pad to its port's net: Via1, Via2 and Via3 from a
+Metal1 pin, Via2 and Via3 from a Metal2 pin, or Via3 alone from a Metal3 bus
+or link, with a landing bar on each metal between. In a chain, CO's and Y's
+pads lie right over their Metal3 links, and CI's over its own pin, so that
+the carry nets stay short. The other pads lie clear of the carry links, which
+keeps their coupling off the carry nodes. relay_fa_tg's B lies under the
+carry-in link and each S under or beside a carry-out link, so each first goes
+down a Metal2 stub to ``STRIP_TRACKS[2]``, at 1.46 um, and rises from there.
+In relay_arb_pair the pads of R2 and Q2 are the images of R1's and Q1's
+under the pair's turn, so that both racing inputs and both outputs carry equal
+loads.
+
+The abstract of an array cell holds only the pads and the rails as pins. Each
+of Metal1, Metal2 and Metal3 is one obstruction, the box around all the cell's
+metal on that layer less the rails, so that a router meets no inner net and
+no wire of its own runs between the cell's wires. ``views.write_lef`` writes
+it so when the array writers pass ``as_labelled``.
 
 Boundary
 --------

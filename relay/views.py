@@ -214,7 +214,7 @@ def lef_pin_rects(path: Path, cell: str, pin: str) -> list[tuple[float, float, f
 
 # LEF abstract
 
-LEF_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0)}
+LEF_LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0)}
 PIN_DATATYPE = 2
 LABEL_DATATYPE = 25
 
@@ -235,7 +235,7 @@ def _number(value: float) -> str:
 
 # Layers that carry a net from diffusion and poly up to the pins
 CONNECTED_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-                    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0)}
+                    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0)}
 
 
 def antenna_areas(gds: Path, name: str) -> dict[str, tuple[float, float]]:
@@ -260,12 +260,13 @@ def antenna_areas(gds: Path, name: str) -> dict[str, tuple[float, float]]:
     extractor.register(diffusion, "diffusion")
 
     # Join the layers from the gates and diffusions up to the labelled metal
-    for layer in (gate, diffusion, layers["GatPoly"], layers["Metal1"], layers["Metal2"], layers["Metal3"]):
+    for layer in (gate, diffusion, layers["GatPoly"], *(layers[metal] for metal in LEF_LAYERS)):
         extractor.connect(layer)
     for lower, upper in ((gate, layers["GatPoly"]), (layers["GatPoly"], layers["Cont"]),
                          (diffusion, layers["Cont"]), (layers["Cont"], layers["Metal1"]),
                          (layers["Metal1"], layers["Via1"]), (layers["Via1"], layers["Metal2"]),
                          (layers["Metal2"], layers["Via2"]), (layers["Via2"], layers["Metal3"]),
+                         (layers["Metal3"], layers["Via3"]), (layers["Via3"], layers["Metal4"]),
                          *((layers[metal], labels[metal]) for metal in LEF_LAYERS)):
         extractor.connect(lower, upper)
     extractor.extract_netlist()
@@ -279,11 +280,13 @@ def antenna_areas(gds: Path, name: str) -> dict[str, tuple[float, float]]:
     return areas
 
 
-def drawn_pins(layout: kdb.Layout, cell: kdb.Cell, gds: Path) -> tuple[dict[str, dict[str, kdb.Region]], dict[str, kdb.Region]]:
+def drawn_pins(layout: kdb.Layout, cell: kdb.Cell, gds: Path,
+               as_labelled: bool = False) -> tuple[dict[str, dict[str, kdb.Region]], dict[str, kdb.Region]]:
     """Group the pin shapes by the label that sits on them.
 
     A pin takes all the metal of its layer that touches its pin shape, so that a router may
-    reach it anywhere on its net. Return the pins by name and layer, and all the metal they cover.
+    reach it anywhere on its net, or with as_labelled its pin shapes alone, which must lie on
+    drawn metal. Return the pins by name and layer, and all the metal they cover.
     """
     pins: dict[str, dict[str, kdb.Region]] = {}
     covered: dict[str, kdb.Region] = {}
@@ -298,7 +301,9 @@ def drawn_pins(layout: kdb.Layout, cell: kdb.Cell, gds: Path) -> tuple[dict[str,
             if len(names) != 1:
                 raise ValueError(f"{gds}: a {metal} pin shape carries labels {sorted(names) or 'none'}")
             name = names.pop()
-            joined = drawn.interacting(piece) + piece
+            if as_labelled and not (piece - drawn).is_empty():
+                raise ValueError(f"{gds}: {name}'s {metal} pin shape lies off the drawn metal")
+            joined = piece if as_labelled else drawn.interacting(piece) + piece
             pins.setdefault(name, {}).setdefault(metal, kdb.Region())
             pins[name][metal] += joined
             covered[metal] += joined
@@ -319,8 +324,13 @@ def pin_layers(gds: Path, circuit: Circuit) -> dict[str, str]:
     return {name: ", ".join(metal for metal in LEF_LAYERS if metal in layers) for name, layers in pins.items()}
 
 
-def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str, lef_class: str = "CORE") -> None:
-    """Write the LEF abstract of a cell from its layout's pins, metal and devices."""
+def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str, lef_class: str = "CORE",
+              as_labelled: bool = False) -> None:
+    """Write the LEF abstract of a cell from its layout's pins, metal and devices.
+
+    With as_labelled, each pin holds its drawn pin shapes alone and all other metal, its own
+    net's included, lies under obstruction, so that a router meets the pin only where it was drawn.
+    """
     layout = kdb.Layout()
     layout.read(str(gds))
     cell = layout.cell(circuit.name)
@@ -332,7 +342,7 @@ def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str, lef_class
         raise ValueError(f"{gds}: {circuit.name} has no boundary on {template.BOUNDARY_LAYER}")
     width = boundary.bbox().width() * dbu
     height = boundary.bbox().height() * dbu
-    pins, covered = drawn_pins(layout, cell, gds)
+    pins, covered = drawn_pins(layout, cell, gds, as_labelled)
     antennas = antenna_areas(gds, circuit.name)
 
     missing = [port.name for port in circuit.ports if port.name not in pins]
@@ -379,11 +389,16 @@ def write_lef(gds: Path, circuit: Circuit, path: Path, generator: str, lef_class
                 lines.append(f"        RECT {_number(left)} {_number(bottom)} {_number(right)} {_number(top)} ;")
         lines += ["    END", f"  END {port.name}"]
 
-    # Cover every other piece of metal with an obstruction
+    # Cover every other piece of metal with an obstruction. Labelled pins take the box around
+    # each layer's other metal, less the pins: a router then leaves the gaps between inner nets
+    # alone, and OpenROAD's pin access checks a few boxes where it took seconds a pin over
+    # thousands of shapes
     obstruction = []
     for metal, (number, datatype) in LEF_LAYERS.items():
         drawn = kdb.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
         rest = drawn - covered[metal]
+        if as_labelled and not rest.is_empty():
+            rest = kdb.Region(rest.bbox()) - covered[metal]
         if not rest.is_empty():
             obstruction.append(f"    LAYER {metal} ;")
             for left, bottom, right, top in _rects(rest, dbu):

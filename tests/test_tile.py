@@ -95,11 +95,43 @@ def test_ports_are_labelled_in_the_top_cell(pair_views):
     labels = {}
     for metal, number in writers.LABEL_LAYERS.items():
         for shape in cell.shapes(layout.layer(*number)).each():
-            labels.setdefault(shape.text_string, []).append(shape.dtext.position())
-    print({name: [str(point) for point in points] for name, points in labels.items()})
+            labels.setdefault(shape.text_string, []).append((metal, shape.dtext.position()))
+    print({name: [(metal, str(point)) for metal, point in places] for name, places in labels.items()})
     assert set(labels) == {port.name for port in pair.arbiter_ports()}
-    assert sorted(point.y for point in labels["VSS"]) == pytest.approx([0.0, pair.PAIR_HEIGHT])
-    assert [point.y for point in labels["VDD"]] == pytest.approx([pair.CENTRE[1]])
+    assert sorted(point.y for _, point in labels["VSS"]) == pytest.approx([0.0, pair.PAIR_HEIGHT])
+    assert [point.y for _, point in labels["VDD"]] == pytest.approx([pair.CENTRE[1]])
+    assert {metal for name in ("R1", "R2", "Q1", "Q2") for metal, _ in labels[name]} == {"Metal4"}
+    assert {metal for name in views.SUPPLIES for metal, _ in labels[name]} == {"Metal1"}
+
+
+def test_pads_of_the_two_sides_are_images_under_the_turn(pair_views):
+    """R2's pad is R1's turned by 180 degrees about the centre, and Q2's is Q1's."""
+    turn = kdb.DTrans(kdb.DTrans.R180, 2 * pair.CENTRE[0], 2 * pair.CENTRE[1])
+    rects = {name: views.lef_pin_rects(pair_views["lef"], pair.ARBITER_PAIR, name) for name in ("R1", "R2", "Q1", "Q2")}
+    print(rects)
+    for first, second in (("R1", "R2"), ("Q1", "Q2")):
+        assert len(rects[first]) == len(rects[second]) == 1
+        image = turn * kdb.DBox(*rects[first][0])
+        assert image == kdb.DBox(*rects[second][0]), f"{first}'s pad turned is not {second}'s"
+    pads = pair.side_pads(writers.cell_pins(*cell_of(relay_arb)))
+    for pad in pads:
+        print(pad)
+    for first, second in (("R1", "R2"), ("Q1", "Q2")):
+        one, two = (next(pad for pad in pads if pad.port == name) for name in (first, second))
+        assert turn * one.via == two.via and turn * one.box == two.box
+
+
+def cell_of(module) -> tuple[kdb.Layout, kdb.Cell]:
+    """Return a row cell's layout as its generator draws it."""
+    import tempfile
+    from pathlib import Path
+
+    layout = kdb.Layout()
+    with tempfile.TemporaryDirectory() as folder:
+        gds = Path(folder) / f"{module.NAME}.gds"
+        module.layout().write_gds(gds)
+        cell = writers.read_cell(layout, gds, module.NAME)
+    return layout, cell
 
 
 def test_abstract_is_a_block_with_the_pair_ports(pair_views):
@@ -254,7 +286,8 @@ def test_chain_ports_are_labelled_once_in_the_top_cell(short_chain):
     print(labels)
     assert set(labels) == {port.name for port in chains.chain_ports(3)}
     assert all(len(metals) == 1 for metals in labels.values())
-    assert labels["CLK"] == labels["CLKS"] == ["Metal3"]
+    for name, metals in labels.items():
+        assert metals == (["Metal1"] if name in views.SUPPLIES else ["Metal4"]), name
 
 
 def test_chain_carry_wires_match_a_hand_sum(short_chain):
@@ -331,3 +364,153 @@ def test_array_layouts_are_the_recorded_ones(tmp_path):
         digest = hashlib.sha256(gds.read_bytes()).hexdigest()
         print(f"{name}: {digest}")
         assert digest == recorded[name], f"{name}'s layout differs from the recorded one; run make views"
+
+
+# Pin pads of the array cells
+
+def abstract_layers(path, cell):
+    """Read each pin's layers and rectangles, and the obstruction's, from a LEF file."""
+    pins, obstruction, pin, layer, inside = {}, {}, None, None, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif not inside:
+            continue
+        elif words[:1] == ["PIN"]:
+            pin = words[1]
+        elif words[:1] == ["OBS"]:
+            pin = "OBS"
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            target = obstruction if pin == "OBS" else pins.setdefault(pin, {})
+            target.setdefault(layer, []).append(tuple(float(value) for value in words[1:5]))
+    return pins, obstruction
+
+
+@pytest.mark.parametrize("views_of", ["pair", "chain"])
+def test_signal_pins_hold_their_pad_alone(views_of, pair_views, short_chain):
+    """Every signal pin is one pad square on Metal4, the rails span the cell on Metal1, and
+    every other layer's metal is obstruction."""
+    paths, name, width = ((pair_views, pair.ARBITER_PAIR, pair.PAIR_WIDTH) if views_of == "pair"
+                          else (short_chain, chains.chain_name(3, "mix"), chains.chain_width(3)))
+    pins, obstruction = abstract_layers(paths["lef"], name)
+    print({pin: layers for pin, layers in pins.items() if pin in views.SUPPLIES}, obstruction)
+    for pin, layers in pins.items():
+        if pin in views.SUPPLIES:
+            assert list(layers) == ["Metal1"]
+            assert all(rect[0] == 0 and rect[2] == pytest.approx(width) for rect in layers["Metal1"])
+            continue
+        assert list(layers) == ["Metal4"] and len(layers["Metal4"]) == 1, pin
+        left, bottom, right, top = layers["Metal4"][0]
+        assert (right - left, top - bottom) == (pytest.approx(writers.PAD), pytest.approx(writers.PAD)), pin
+    assert set(obstruction) == {"Metal1", "Metal2", "Metal3"}
+
+    # Check that the obstruction covers all the metal of those layers, the port nets' included
+    layout = kdb.Layout()
+    layout.read(str(paths["gds"]))
+    cell = layout.cell(name)
+    for metal, rects in obstruction.items():
+        drawn = kdb.Region(cell.begin_shapes_rec(layout.layer(*views.LEF_LAYERS[metal])))
+        covered = kdb.Region()
+        for rect in rects + pins.get("VDD", {}).get(metal, []) + pins.get("VSS", {}).get(metal, []):
+            covered.insert(kdb.DBox(*rect).to_itype(layout.dbu))
+        assert (drawn - covered).is_empty(), f"{metal} outside the obstruction"
+
+
+def test_pads_cross_two_tracks_on_both_track_sets_at_every_placement(pair_views, short_chain):
+    for paths, name in ((pair_views, pair.ARBITER_PAIR), (short_chain, chains.chain_name(3, "mix"))):
+        pins, _ = abstract_layers(paths["lef"], name)
+        text = paths["lef"].read_text()
+        width, height = (float(value) for value in text.split(" SIZE ")[1].split(" ;")[0].split(" BY "))
+        for pin, layers in pins.items():
+            for left, bottom, right, top in layers.get("Metal4", []):
+                counts = {tracks: (writers.least_tracks(left, right, width, pitches["Metal4"], template.SITE_WIDTH),
+                                   writers.least_tracks(bottom, top, height, pitches["Metal5"], template.ROW_HEIGHT))
+                          for tracks, pitches in writers.PAD_TRACKS.items()}
+                print(name, pin, counts)
+                assert min(min(pair_counts) for pair_counts in counts.values()) >= writers.LEAST_TRACKS
+
+
+def test_pad_side_is_two_of_the_widest_pitches_and_a_wire():
+    assert writers.PAD == pytest.approx(2 * 0.48 + 0.20)
+
+
+def test_least_tracks_at_the_limit_and_just_past_it():
+    """On the kit tech LEF's Metal4, every 0.48 um, a pad from x = 0.385 um holds wires on the
+    tracks at 0.96 and 1.44 um when it is 1.155 um wide, and only the first when 0.005 um
+    narrower. On the platform's, every 0.42 um, the tracks fall on every 0.06 um step over seven
+    sites, and a pad from x = 0.32 um needs 0.98 um."""
+    assert writers.least_tracks(0.385, 1.54, 4.8, 0.48, 0.48) == 2
+    assert writers.least_tracks(0.385, 1.535, 4.8, 0.48, 0.48) == 1
+    assert writers.least_tracks(0.32, 1.30, 4.8, 0.42, 0.48) == 2
+    assert writers.least_tracks(0.32, 1.295, 4.8, 0.42, 0.48) == 1
+
+
+def test_least_tracks_takes_the_fewer_of_either_flip():
+    """In a cell 5 um wide, off the site grid, the pad from 0.385 to 1.535 um holds one kit
+    track unflipped and two flipped; its mirror image holds two unflipped and one flipped."""
+    assert writers.least_tracks(0.385, 1.535, 5.0, 0.48, 0.48) == 1
+    assert writers.least_tracks(3.465, 4.615, 5.0, 0.48, 0.48) == 1
+    assert writers.least_tracks(0.385, 1.545, 5.0, 0.48, 0.48) == 2
+
+
+@pytest.mark.parametrize("low, high, extent, pitch, grid", [
+    (1.0, 1.0, 4.8, 0.48, 0.48), (1.2, 1.0, 4.8, 0.48, 0.48), (-0.1, 1.0, 4.8, 0.48, 0.48),
+    (1.0, 5.0, 4.8, 0.48, 0.48), (1.0, 2.0, 4.8, 0.0, 0.48), (1.0, 2.0, 4.8, 0.48, 0.0),
+])
+def test_least_tracks_refuses_a_span_that_is_no_span(low, high, extent, pitch, grid):
+    with pytest.raises(ValueError):
+        writers.least_tracks(low, high, extent, pitch, grid)
+
+
+def test_check_pads_refuses_a_narrow_pad_and_one_in_the_margin():
+    via = kdb.DPoint(1.0, 1.89)
+    good = writers.Pad("P", "Metal3", via, kdb.DBox(0.385, 1.31, 1.545, 2.47))
+    writers.check_pads("case", [good], 4.8, template.ROW_HEIGHT)
+    narrow = writers.Pad("P", "Metal3", via, kdb.DBox(0.385, 1.31, 1.535, 2.47))
+    with pytest.raises(ValueError, match="only 1 Metal4") as error:
+        writers.check_pads("case", [narrow], 4.8, template.ROW_HEIGHT)
+    print(error.value)
+    low = writers.Pad("P", "Metal3", via, kdb.DBox(0.385, 0.1, 1.545, 1.26))
+    with pytest.raises(ValueError, match="within 0.12 um of the outline"):
+        writers.check_pads("case", [low], 4.8, template.ROW_HEIGHT)
+
+
+def test_pad_box_refuses_a_pad_off_its_via():
+    via = kdb.DPoint(1.0, 1.0)
+    assert writers.pad_box(via, kdb.DPoint(1.435, 1.0)).left == pytest.approx(0.855)
+    with pytest.raises(ValueError, match="does not cover"):
+        writers.pad_box(via, kdb.DPoint(1.44, 1.0))
+
+
+def test_check_stacks_refuses_a_via_off_its_metal():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    writers.shape(cell, layout, writers.METAL3, 0.0, 0.9, 2.0, 1.1)
+    on = writers.Pad("P", "Metal3", kdb.DPoint(1.0, 1.0), kdb.DBox())
+    writers.check_stacks(layout, cell, [on])
+    for point in (kdb.DPoint(1.0, 1.01), kdb.DPoint(1.905, 1.0)):
+        with pytest.raises(ValueError, match="does not sit on Metal3"):
+            writers.check_stacks(layout, cell, [writers.Pad("P", "Metal3", point, kdb.DBox())])
+
+
+def test_chain_pads_leave_the_carry_links_to_the_carry_ports(short_chain):
+    """No pad but CI's, CO's and Y's lies over the Metal3 of a carry link."""
+    layout = kdb.Layout()
+    layout.read(str(short_chain["gds"]))
+    cell = layout.cell(chains.chain_name(3, "mix"))
+    metal3 = kdb.Region(cell.shapes(layout.layer(*writers.METAL3))).merged()
+    links = kdb.Region()
+    for polygon in metal3.each():
+        box = polygon.bbox().to_dtype(layout.dbu)
+        if box.width() > chains.BIT_PITCH / 8 and box.center().y > template.STRIP_TRACKS[2]:
+            links.insert(polygon)
+    pins, _ = abstract_layers(short_chain["lef"], chains.chain_name(3, "mix"))
+    for pin, layers in pins.items():
+        for rect in layers.get("Metal4", []):
+            over = not (links & kdb.Region(kdb.DBox(*rect).to_itype(layout.dbu))).is_empty()
+            print(pin, rect, "over a carry link" if over else "clear")
+            assert over == (pin in ("CO", "Y")), pin

@@ -8,8 +8,10 @@ import klayout.db as kdb
 
 from relay import template, views
 from relay.cells import relay_end, relay_fa_dom, relay_fa_tg, relay_swap2, relay_tap
-from relay.tile.writers import (LABEL_LAYERS, METAL1, METAL2, PIN_LAYERS, VIA, VIA1, VIA_METAL, label_pin,
-                                labelled_pins, read_cell, shape, via_square)
+from relay.tile import writers
+from relay.tile.writers import (LABEL_LAYERS, METAL1, METAL2, METAL3, PIN_LAYERS, VIA, VIA1, VIA2, VIA_METAL, Pad,
+                                check_pads, check_stacks, draw_pad, label_pin, labelled_pins, pad_box, read_cell, shape,
+                                via_square)
 
 # Chains: the mixes that relay tile --mix takes, by the suffix of the array cell's name. Stages
 # cycle through a mix's adders from bit 0, so a mixed chain runs dom, tg, dom, tg
@@ -55,10 +57,8 @@ CHAIN_OUTPUTS = ("gds", "cdl", "lef", "v", "rst")
 CLOCKS = ("CLK", "CLKS")
 
 
-# Via2 and Metal3 of the carry links and clock buses, with the vias' enclosures (rules V1.c,
-# V1.c1, V2.c1, M3.c1). The Metal2 of Y's stack is long enough for the least area (rule M2.d)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
+# Enclosures of the vias on the carry links and clock buses (rules V1.c, V1.c1, V2.c1, M3.c1).
+# The Metal2 of Y's stack is long enough for the least area (rule M2.d)
 VIA_SIDE = 0.01
 WIRE = template.TRACK_WIDTH
 ENDCAP = VIA / 2 + VIA_METAL
@@ -76,6 +76,25 @@ A_PAD = (template.BAR_TOP - template.BAR_WIDTH / 2, TAB_TOP)
 X_PAD = (TAB_BOTTOM, template.BAR_BOTTOM + template.BAR_WIDTH / 2)
 A_VIA_Y = round(sum(A_PAD) / 2, 3)
 X_VIA_Y = round(sum(X_PAD) / 2, 3)
+
+
+# Pin pads. Each port rises through a via stack at the first x, in its adder's frame, to a pad
+# centred at the second x and at the height of its level. A port marked for a stub first goes down
+# a Metal2 stub to the strip track below its pin. A pad lies over no carry link but its own
+# port's: those on the under level lie below the carry-in link and the carry-out links, and those
+# on the middle and over levels lie beside the ends of the links that they would cover
+PAD_LEVELS = {"low": 0.70, "under": 1.03, "middle": 1.87, "over": 3.08}
+PAD_PLACES = {
+    "dom": {"B": (7.20, 7.20, "under", False), "A": (9.40, 9.40, "middle", False),
+            "S": (16.20, 16.20, "under", True)},
+    "tg": {"B": (1.60, 1.60, "under", True), "A": (3.04, 3.04, "over", False), "S": (12.60, 12.60, "under", True)},
+}
+STUB_TRACK = template.STRIP_TRACKS[2]
+
+# Bit 0 also takes CI on its Metal2 pin and CLK and CLKS on their Metal3 buses, and the last bit
+# takes CO and Y right over their Metal3 links
+FIRST_PLACES = {"CI": (11.60, "middle"), "CLK": (13.40, "low"), "CLKS": (18.20, "low")}
+LAST_PLACES = {"CO": (18.50, "over"), "Y": (23.40, "middle")}
 
 
 @dataclass(frozen=True)
@@ -216,7 +235,7 @@ def segment(pins: dict[str, list[tuple[str, kdb.DBox]]], name: str, origin: floa
     """Return a carry pin in the chain, which must be one horizontal Metal2 segment."""
     shapes = pins.get(name, [])
     if len(shapes) != 1 or shapes[0][0] != "Metal2" or shapes[0][1].height() > shapes[0][1].width():
-        raise ValueError(f"carry pin {name} is not one horizontal Metal2 segment")
+        raise ValueError(f"pin {name} is not one horizontal Metal2 segment")
     return shapes[0][1].moved(origin, 0)
 
 
@@ -291,7 +310,8 @@ def carry_links(cell: kdb.Cell, layout: kdb.Layout, pins: dict[str, dict], stage
 def clock_buses(cell: kdb.Cell, layout: kdb.Layout, pins: dict[str, list[tuple[str, kdb.DBox]]],
                 stages: list[str]) -> dict[str, kdb.DBox]:
     """Join CLK and CLKS of every Domino stage on a Metal3 bus along each pin's own track, and
-    return the buses."""
+    return the buses. A bus reaches at least its pad's via in bit 0, which lies beyond the last
+    Domino stage only in a mixed chain of two bits."""
     buses = {}
     for name in CLOCKS:
         centre = segment(pins, name, 0.0).center()
@@ -299,20 +319,66 @@ def clock_buses(cell: kdb.Cell, layout: kdb.Layout, pins: dict[str, list[tuple[s
         columns = [round(slice_origin(bit) + x, 3) for bit, kind in enumerate(stages) if kind == "dom"]
         for column in columns:
             via_square(cell, layout, VIA2, column, y)
-        buses[name] = kdb.DBox(columns[0] - ENDCAP, y - WIRE / 2, columns[-1] + ENDCAP, y + WIRE / 2)
+        end = max(columns[-1], round(slice_origin(0) + FIRST_PLACES[name][0], 3))
+        buses[name] = kdb.DBox(columns[0] - ENDCAP, y - WIRE / 2, end + ENDCAP, y + WIRE / 2)
         cell.shapes(layout.layer(*METAL3)).insert(buses[name])
     return buses
 
 
-def port_pins(row: list[Instance], bits: int) -> list[tuple[Instance, str, str]]:
-    """Return where each signal port but the clocks is labelled: on the first row cell pin on its net."""
-    ports = [port.name for port in chain_ports(bits) if port.name not in (*views.SUPPLIES, *CLOCKS)]
-    places = {}
-    for instance in row:
-        for pin, net in instance.nets.items():
-            if net in ports and net not in places:
-                places[net] = (instance, pin, net)
-    return [places[port] for port in ports]
+def on_segment(box: kdb.DBox, x: float, name: str) -> float:
+    """Return x, or refuse a via there whose end enclosure would leave the pin segment."""
+    if not box.left + ENDCAP - 1e-9 <= x <= box.right - ENDCAP + 1e-9:
+        raise ValueError(f"a via at x = {x} um leaves {name}'s segment from {box.left} to {box.right} um")
+    return x
+
+
+def chain_pads(cell: kdb.Cell, layout: kdb.Layout, pins: dict[str, dict], stages: list[str],
+               buses: dict[str, kdb.DBox]) -> list[Pad]:
+    """Return the pin pad of every signal port, and draw the Metal2 stubs that some need."""
+    pads = []
+
+    def place(port: str, bottom: str, x: float, y: float, centre: float, level: str) -> None:
+        via = kdb.DPoint(round(x, 3), round(y, 3))
+        pads.append(Pad(port, bottom, via, pad_box(via, kdb.DPoint(round(centre, 3), PAD_LEVELS[level]))))
+
+    # Take A, B and S of every adder from its own pin
+    for bit, kind in enumerate(stages):
+        origin = slice_origin(bit)
+        for pin, (x, centre, level, stub) in PAD_PLACES[kind].items():
+            box = segment(pins[ADDERS[kind].NAME], pin, origin)
+            x = on_segment(box, round(origin + x, 3), f"{ADDERS[kind].NAME}'s {pin}")
+            y = box.center().y
+            if stub:
+                shape(cell, layout, METAL2, x - WIRE / 2, STUB_TRACK - ENDCAP, x + WIRE / 2, y)
+                y = STUB_TRACK
+            place(f"{pin}{bit}", "Metal2", x, y, origin + centre, level)
+
+    # Take CI from bit 0's carry-in pin, and the clocks from their buses
+    origin = slice_origin(0)
+    carry_in = segment(pins[ADDERS[stages[0]].NAME], CARRY_IN[stages[0]], origin)
+    x, level = FIRST_PLACES["CI"]
+    x = on_segment(carry_in, round(origin + x, 3), "CI")
+    place("CI", "Metal2", x, carry_in.center().y, x, level)
+    for clock in CLOCKS:
+        x, level = FIRST_PLACES[clock]
+        x = on_segment(buses[clock], round(origin + x, 3), f"the {clock} bus")
+        place(clock, "Metal3", x, buses[clock].center().y, x, level)
+
+    # Take CO from the last carry-out link and Y from its link to relay_end
+    last = len(stages) - 1
+    origin = slice_origin(last)
+    carry = segment(pins[ADDERS[stages[last]].NAME], carry_out(stages, last), origin)
+    for port, y in (("CO", carry.center().y), ("Y", template.CARRY_IN_TRACK)):
+        x, level = LAST_PLACES[port]
+        place(port, "Metal3", origin + x, y, origin + x, level)
+    return pads
+
+
+def rails(width: float) -> dict[str, kdb.DBox]:
+    """Return the whole rails along the bottom (VSS) and top (VDD) edges."""
+    half = template.RAIL_WIDTH / 2
+    return {"VDD": kdb.DBox(0, template.ROW_HEIGHT - half, width, template.ROW_HEIGHT + half),
+            "VSS": kdb.DBox(0, -half, width, half)}
 
 
 def draw_chain(bits: int, mix: str, path: Path) -> dict[str, float]:
@@ -343,16 +409,14 @@ def draw_chain(bits: int, mix: str, path: Path) -> dict[str, float]:
     lengths = [carry_links(top, layout, pins, stages, bit, end_pin) for bit in range(bits)]
     buses = clock_buses(top, layout, pins[relay_fa_dom.NAME], stages)
 
-    # Label the clocks on their buses, the other ports on the row cells' own pins, and the rails
-    # on the left tap's
-    for clock, box in buses.items():
-        label_pin(top, layout, clock, "Metal3", box)
-    for instance, pin, port in port_pins(row, bits):
-        for metal, box in pins[instance.module.NAME][pin]:
-            label_pin(top, layout, port, metal, box.moved(instance.x, 0))
-    for rail in views.SUPPLIES:
-        for metal, box in pins[relay_tap.NAME][rail]:
-            label_pin(top, layout, rail, metal, box)
+    # Bring every signal port up to its pad, and label the rails whole
+    pads = chain_pads(top, layout, pins, stages, buses)
+    check_pads(name, pads, width, template.ROW_HEIGHT)
+    check_stacks(layout, top, pads)
+    for pad in pads:
+        draw_pad(top, layout, pad)
+    for rail, box in rails(width).items():
+        label_pin(top, layout, rail, "Metal1", box)
 
     # Write without a timestamp, so that two builds give the same bytes
     options = kdb.SaveLayoutOptions()
@@ -363,7 +427,8 @@ def draw_chain(bits: int, mix: str, path: Path) -> dict[str, float]:
 
 
 def write_chain_lef(bits: int, mix: str, gds: Path, path: Path) -> None:
-    """Write the chain's abstract from its own labels, with the row cells' pins taken as plain metal."""
+    """Write the chain's abstract from its own labels: the pads and the rails are the pins, and
+    all other metal, the row cells' pins included, is obstruction."""
     name = chain_name(bits, mix)
     layout = kdb.Layout()
     top = read_cell(layout, gds, name)
@@ -377,7 +442,7 @@ def write_chain_lef(bits: int, mix: str, gds: Path, path: Path) -> None:
         flat = Path(folder) / f"{name}.gds"
         layout.write(str(flat))
         views.write_lef(flat, circuit, path, f"{chain_generator(bits, mix)} (relay/tile/chains.py, drawn with klayout.db)",
-                        "BLOCK")
+                        "BLOCK", as_labelled=True)
 
 
 def describe_stages(stages: list[str]) -> str:
@@ -386,6 +451,24 @@ def describe_stages(stages: list[str]) -> str:
         return f"Every bit is a {ADDERS[stages[0]].NAME}."
     return ("The stages alternate from bit 0. Even bits are relay_fa_dom and odd bits relay_fa_tg, so "
             f"the last bit, {len(stages) - 1}, is {ADDERS[stages[-1]].NAME}.")
+
+
+def pad_rows(stages: list[str]) -> list[list[str]]:
+    """Tabulate where each port's pad lies and how it reaches its net, from the pad places."""
+    rows = []
+    for kind in dict.fromkeys(stages):
+        for pin, (_, centre, level, stub) in sorted(PAD_PLACES[kind].items()):
+            joined = "a Metal2 stub, Via2 and Via3" if stub else "Via2 and Via3"
+            rows.append([f"{pin}k, {ADDERS[kind].NAME}", f"slice + {centre:.2f}", f"{PAD_LEVELS[level]:.2f}",
+                         f"its Metal2 pin, by {joined}"])
+    origin, last = slice_origin(0), slice_origin(len(stages) - 1)
+    places = {"CI": (origin, "bit 0's carry-in pin, by Via2 and Via3"),
+              "CLK": (origin, "the CLK bus, by Via3"), "CLKS": (origin, "the CLKS bus, by Via3"),
+              "CO": (last, "the last carry-out link, by Via3"), "Y": (last, "Y's link to relay_end, by Via3")}
+    for port, (start, joined) in places.items():
+        x, level = {**FIRST_PLACES, **LAST_PLACES}[port]
+        rows.append([port, f"{start + x:.2f}", f"{PAD_LEVELS[level]:.2f}", joined])
+    return rows
 
 
 def write_chain_datasheet(bits: int, mix: str, lengths: dict[str, float], path: Path) -> None:
@@ -461,6 +544,28 @@ def write_chain_datasheet(bits: int, mix: str, lengths: dict[str, float], path: 
         "A's tab, Y leaves through a Via1 and Via2 stack on wire1 below it, and wire2 joins X's tab to A's. "
         "A Metal2 bridge ties C to the shield beside it. CLK and CLKS reach every Domino stage on Metal3 "
         "buses along their own tracks.",
+        "",
+        "Pins",
+        "----",
+        "",
+        f"Every signal port is a square pad on Metal4, {writers.PAD:.2f} um on a side, and VDD and VSS are "
+        "the Metal1 rails along the whole row, which the platform's Metal1 followpins meet. Reach a pad on "
+        "Metal4 or through a Via4 from Metal5. At any site, on any row and in any flip, at least "
+        f"{writers.LEAST_TRACKS} Metal4 tracks and {writers.LEAST_TRACKS} Metal5 tracks cross every pad, both "
+        "on the platform's make_tracks and on the kit tech LEF's. Pads keep "
+        f"{writers.PAD_MARGIN:.2f} um inside the outline. The table gives the centre of each pad, where "
+        f"slice is the left edge of bit k's slice, {slice_origin(0):.2f} + {BIT_PITCH:.2f} k um.",
+        "",
+        *views.rst_table(["port", "x (um)", "y (um)", "joined to"], pad_rows(stages)),
+        "",
+        "Only CI's, CO's and Y's pads lie over their own carry metal, so that the carry nets stay short. "
+        "The other pads lie clear of the carry links. relay_fa_tg's B, which lies under the carry-in "
+        "link, and each S, which lies under a carry-out link or beside it, first go down a Metal2 stub to "
+        "the strip track below.",
+        "",
+        "The abstract gives only the pads and the rails as pins. On Metal1, Metal2 and Metal3 one "
+        "obstruction covers all the chain's metal, the port nets' own included, so a router reaches no "
+        "inner net. Route across the chain on Metal4 between the pads and on Metal5.",
         "",
     ]
     path.write_text("\n".join(lines))

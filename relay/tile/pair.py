@@ -7,7 +7,8 @@ import klayout.db as kdb
 
 from relay import template, views
 from relay.cells import relay_arb, relay_tap
-from relay.tile.writers import LABEL_LAYERS, METAL2, PIN_LAYERS, VIA, VIA1, VIA_METAL, cell_pins, label_pin, read_cell
+from relay.tile.writers import (LABEL_LAYERS, METAL2, PIN_LAYERS, VIA, VIA1, VIA_METAL, Pad, cell_pins,
+                                check_pads, check_stacks, draw_pad, label_pin, pad_box, read_cell)
 
 ARBITER_PAIR = "relay_arb_pair"
 ARBITER_GENERATOR = "relay tile --arbiter"
@@ -20,6 +21,10 @@ TAPS = (1, 2, 3, 4)
 PAIR_WIDTH = round(relay_arb.WIDTH + 2 * relay_tap.WIDTH, 3)
 PAIR_HEIGHT = 2 * template.ROW_HEIGHT
 CENTRE = (PAIR_WIDTH / 2, template.ROW_HEIGHT)
+
+# Via stacks of side 1's pads, in the side's own frame, on its R and Q bars. Side 2's pads are
+# their images under the pair's turn, so that both racing inputs and both outputs carry one load
+PAD_VIAS = {"R": (0.70, 1.38), "Q": (3.90, 1.38)}
 
 
 def arbiter_ports() -> list[views.Port]:
@@ -62,6 +67,28 @@ def tap_transform(tap: int) -> kdb.DTrans:
     """Place taps 1 and 2 at the lower row's ends, and 3 and 4 as their images."""
     lower = kdb.DTrans(kdb.DTrans.R0, 0.0 if tap in (1, 3) else relay_tap.WIDTH + relay_arb.WIDTH, 0.0)
     return lower if tap in (1, 2) else turned(lower)
+
+
+def side_pads(pins: dict[str, list[kdb.DBox]]) -> list[Pad]:
+    """Return the pads of R and Q on both sides: side 1's on its own bars, and side 2's as
+    their images under the pair's turn."""
+    first, turn = side_transform(1), turned(kdb.DTrans())
+    pads = []
+    for inner, (x, y) in PAD_VIAS.items():
+        point = kdb.DPoint(x, y)
+        if not any(box.contains(point) for box in pins[inner]):
+            raise ValueError(f"{relay_arb.NAME} has no {inner} pin under the via at {point}")
+        via = first * point
+        box = pad_box(via, via)
+        pads += [Pad(f"{inner}1", "Metal1", via, box), Pad(f"{inner}2", "Metal1", turn * via, turn * box)]
+    return pads
+
+
+def rails() -> dict[str, list[kdb.DBox]]:
+    """Return the whole rails: VSS along both outer edges and VDD along the middle."""
+    half = template.RAIL_WIDTH / 2
+    along = lambda y: kdb.DBox(0, y - half, PAIR_WIDTH, y + half)
+    return {"VDD": [along(CENTRE[1])], "VSS": [along(0.0), along(PAIR_HEIGHT)]}
 
 
 def cross_tracks() -> tuple[float, float]:
@@ -107,15 +134,15 @@ def draw_arbiter(path: Path) -> None:
     cross_wire(top, layout, x_a, g_tab, PAIR_HEIGHT - gx_tab)
     cross_wire(top, layout, x_b, gx_tab, PAIR_HEIGHT - g_tab)
 
-    # Label the ports on the sides' own pins, and VSS on both outer rails
-    pins = cell_pins(layout, side)
-    for number in SIDES:
-        transform = side_transform(number)
-        for inner, outer in (("R", f"R{number}"), ("Q", f"Q{number}"), ("VSS", "VSS")):
-            for box in pins[inner]:
-                label_pin(top, layout, outer, "Metal1", transform * box)
-    for box in pins["VDD"]:
-        label_pin(top, layout, "VDD", "Metal1", side_transform(1) * box)
+    # Bring R and Q up to their pads, and label the rails whole
+    pads = side_pads(cell_pins(layout, side))
+    check_pads(ARBITER_PAIR, pads, PAIR_WIDTH, PAIR_HEIGHT)
+    check_stacks(layout, top, pads)
+    for pad in pads:
+        draw_pad(top, layout, pad)
+    for rail, boxes in rails().items():
+        for box in boxes:
+            label_pin(top, layout, rail, "Metal1", box)
 
     # Write without a timestamp, so that two builds give the same bytes
     options = kdb.SaveLayoutOptions()
@@ -125,7 +152,8 @@ def draw_arbiter(path: Path) -> None:
 
 
 def write_arbiter_lef(gds: Path, path: Path) -> None:
-    """Write the pair's abstract from its own labels, with the sides' pins taken as plain metal."""
+    """Write the pair's abstract from its own labels: the pads and the rails are the pins, and
+    all other metal, the sides' pins included, is obstruction."""
     layout = kdb.Layout()
     top = read_cell(layout, gds, ARBITER_PAIR)
     for child in (layout.cell(relay_arb.NAME), layout.cell(relay_tap.NAME)):
@@ -136,7 +164,8 @@ def write_arbiter_lef(gds: Path, path: Path) -> None:
     with tempfile.TemporaryDirectory() as folder:
         flat = Path(folder) / f"{ARBITER_PAIR}.gds"
         layout.write(str(flat))
-        views.write_lef(flat, circuit, path, f"{ARBITER_GENERATOR} (relay/tile/pair.py, drawn with klayout.db)", "BLOCK")
+        views.write_lef(flat, circuit, path, f"{ARBITER_GENERATOR} (relay/tile/pair.py, drawn with klayout.db)", "BLOCK",
+                        as_labelled=True)
 
 
 def arbiter(out: Path) -> dict[str, Path]:

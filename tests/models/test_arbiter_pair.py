@@ -1,4 +1,4 @@
-"""Mirror test of the arbiter pair's crossing wires."""
+"""Mirror tests of the arbiter pair's crossing wires and pin pads."""
 
 import re
 from pathlib import Path
@@ -103,12 +103,14 @@ def test_crossing_wires_span_both_rows():
         assert layers["Via1"].count() == 2
 
 
-def test_crossing_loads_match():
-    loads = {net: capacitance(NETLIST, net) for net in CROSSING}
-    difference = abs(loads["G1"] - loads["G2"])
-    print(f"extracted loads: G1 {loads['G1'] * 1e15:.5f} fF, G2 {loads['G2'] * 1e15:.5f} fF, "
+@pytest.mark.parametrize("first, second", [CROSSING, ("R1", "R2"), ("Q1", "Q2")])
+def test_mirrored_loads_match(first, second):
+    """The crossing nets, the racing inputs with their pads and the outputs with theirs."""
+    loads = {net: capacitance(NETLIST, net) for net in (first, second)}
+    difference = abs(loads[first] - loads[second])
+    print(f"extracted loads: {first} {loads[first] * 1e15:.5f} fF, {second} {loads[second] * 1e15:.5f} fF, "
           f"difference {difference * 1e15:.5f} fF")
-    check_loads(loads["G1"], loads["G2"])
+    check_loads(loads[first], loads[second])
 
 
 # Tests of the parsing
