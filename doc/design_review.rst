@@ -363,7 +363,7 @@ Repairs for library users
 The landed cells were also tried as a new user meets them: in an OpenROAD
 block on the kit platform's own tracks, beside the kit's library in Yosys,
 behind a kit gate in ngspice, and sliced from another folder. U1 to U7 are
-what that showed. U1 and U5 are findings L4 and L5 of the architecture's
+what that showed, and U8 what an array cell showed as a macro in the block. U1 and U5 are findings L4 and L5 of the architecture's
 design review.
 
 .. list-table::
@@ -459,6 +459,29 @@ design review.
        definitions, and each datasheet says how far its tap may be.
      - Unit tests, one of which checks relay_swap2's C gate area and A
        diffusion area against a count from the device sizes and offsets.
+   * - U8
+     - In a routed block the router reached relay_chain8_mix's Y, a Metal1
+       pin boxed in by the chain's own Metal2, with a Via1 whose Metal2 pad
+       overlapped the CO wire, and the routed GDS merged Y and CO. Every
+       port of an array cell was labelled on a row cell's inner pin, and
+       the LEF made all metal touching it part of the pin.
+     - high
+     - Fixed. Every signal port of relay_arb_pair and the chains is a
+       1.16 um pad on Metal4, joined to its net by a via stack, and the
+       abstract gives only the pads and the Metal1 rails as pins, with one
+       obstruction over each of Metal1 to Metal3. CO's and Y's pads lie
+       right over their carry links, and R2's and Q2's are the images of
+       R1's and Q1's under the pair's turn. The slice template document
+       describes the pads.
+     - The tiler refuses a pad that fewer than two Metal4 or Metal5 tracks
+       of either track set cross at some placement, with a unit test just
+       past that limit. ``make pin-access`` places every array cell as a
+       macro at every site and row offset of a track period in all four
+       orientations on both track sets and requires an access point on the
+       tracks for every pad. Unit tests hold each signal pin to its pad
+       alone and all other metal under obstruction, and
+       ``tests/models/test_arbiter_pair.py`` holds R1 against R2 and Q1
+       against Q2 within 0.05 fF in the extracted pair.
 
 Changes to the plan
 -------------------

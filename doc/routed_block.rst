@@ -81,9 +81,10 @@ Routing on either track set
 ---------------------------
 
 A user's block may route on the platform's tracks or on the kit tech LEF's,
-so every pin of every row cell must take a via on both, at any site and in
-any flip. The two track sets differ on the lower layers. Each lays its
-pitch both ways on a layer, and the direction is the one the tech LEF prefers.
+so every pin of every row cell and every pad of every array cell must take a
+via on both, at any site and in any flip. The two track sets differ on the
+lower layers. Each lays its pitch both ways on a layer, and the direction is
+the one the tech LEF prefers.
 
 ======  ==========  ===========================  ================
 layer   direction   platform's ``make_tracks``   kit tech LEF
@@ -92,6 +93,7 @@ Metal1  horizontal  0.48 um                      0.42 um
 Metal2  vertical    0.42 um                      0.48 um
 Metal3  horizontal  0.48 um                      0.42 um
 Metal4  vertical    0.42 um                      0.48 um
+Metal5  horizontal  0.48 um                      0.42 um
 ======  ==========  ===========================  ================
 
 Every track set starts at 0. The platform's Metal2 tracks meet the 0.48 um
@@ -121,6 +123,14 @@ pins found so far left out, until every pin is either reached or listed. It
 exits with 1 when a pin is missed and with 2 when the check cannot run.
 relay_tap has only its rails, so the table has no line for it.
 
+The script places the array cells, relay_arb_pair and the chains, the same
+way, as macros in the four orientations. Their signal pins are Metal4 pads.
+The router keeps one set of access points for all the placements of an array
+cell that share an offset, so for each placement the script reports a pad as
+reached only when one of those points lies there on a Metal4 track and on a
+Metal5 track. A pad that the router reaches only off the tracks is listed as
+missed. The slice template document describes the pads.
+
 .. code-block:: console
 
    $ python3 flow/block/pin_access.py --tracks platform
@@ -143,6 +153,14 @@ These times come from one run of each on a shared machine with eight cores,
 and yours will differ. relay_fa_dom takes most of the pin access time, about
 13 CPU seconds a placement, against about 7 for relay_swap2 and 4 for
 relay_fa_tg.
+
+With the seven array cells added, one run of each with ``NUM_CORES=2`` on the
+same shared machine took 485 s of wall time and 928 s of CPU time on the
+platform's tracks, where it placed 12,736 pins, and 51 s and 101 s on the kit
+tech LEF's, where it placed 1,592. Every pin was reached. The array cells'
+obstructions are whole boxes for this reason too: with one rectangle for each
+piece of metal, OpenROAD took about 5 CPU seconds for one placement of
+relay_chain8_mix, and with the boxes about half a second.
 
 Before relay_swap2 had its Via1 tabs, the check found its A and X pins reached
 on one placement in eight on the platform's tracks, the one where a Metal2

@@ -1,6 +1,7 @@
 """Cell generator tests."""
 
 import importlib.util
+import re
 import subprocess
 from pathlib import Path
 
@@ -616,6 +617,69 @@ def test_pin_access_misses_the_untabbed_swap2_on_the_platform_tracks(tmp_path, c
 
 def test_pin_access_reaches_the_swap2_on_the_kit_tracks(tmp_path, built):
     assert run_pin_access(tmp_path, "kit", built["relay_swap2"]["lef"], "--flips", "N", "FS") == 0
+
+
+# Pin access of the array cells, placed as macros
+
+def test_pin_access_log_with_every_macro_pin_reached_passes():
+    reached, missed, placed = pin_access.parse((CASES / "pin_access_macro_reached.txt").read_text())
+    print(reached)
+    assert placed == 6 and len(reached) == 6 and not missed
+    assert reached[("relay_arb_pair", "R0", 0, 0, "R1")] == (1.44, 1.26, "Metal4")
+
+
+def test_pin_access_log_with_a_pad_off_the_tracks_names_it_as_missed():
+    reached, missed, placed = pin_access.parse((CASES / "pin_access_off_tracks.txt").read_text())
+    print(missed)
+    assert placed == 6 and len(reached) == 5
+    assert missed == [("relay_arb_pair", "R0", 0, 0, "Q1")]
+
+
+def test_pin_access_log_that_leaves_a_macro_pin_out_fails():
+    with pytest.raises(ValueError, match="placed 6 pins and reported 5"):
+        pin_access.parse((CASES / "pin_access_macro_short.txt").read_text())
+
+
+def table_row(report, cell, pin, counts):
+    """Tell whether the report's table gives the pin those counts in the four flips."""
+    pattern = rf"^{cell} +{pin} +" + " +".join(re.escape(count) for count in counts) + " *$"
+    return re.search(pattern, report, re.MULTILINE) is not None
+
+
+def run_macro_access(tmp_path, lef, cell, *extra):
+    arguments = ["--tracks", "kit", "--cells", cell, "--lef", str(lef), "--out", str(tmp_path), *extra]
+    print("pin_access.py", *arguments)
+    return pin_access.main(arguments)
+
+
+def test_pin_access_reaches_every_pad_of_the_arbiter_pair(tmp_path, capsys):
+    from relay.tile import pair
+
+    paths = pair.arbiter(tmp_path / "views")
+    assert run_macro_access(tmp_path, paths["lef"], pair.ARBITER_PAIR) == 0
+    report = capsys.readouterr().out
+    print(report)
+    for pin in ("R1", "R2", "Q1", "Q2"):
+        assert table_row(report, "relay_arb_pair", pin, ["1 of 1"] * 4), pin
+
+
+def test_pin_access_misses_a_walled_pad_in_every_flip(tmp_path, capsys):
+    """P is walled in on Metal4 and roofed on Metal5, so the router stops on it; Q is free."""
+    assert run_macro_access(tmp_path, CASES / "relay_pad_walled.lef", "relay_pad_walled") == 1
+    report = capsys.readouterr().out
+    print(report)
+    assert table_row(report, "relay_pad_walled", "P", ["0 of 1"] * 4)
+    assert table_row(report, "relay_pad_walled", "Q", ["1 of 1"] * 4)
+
+
+def test_pin_access_misses_a_pad_between_tracks(tmp_path, capsys):
+    """P, 0.3 um wide, lies between two kit Metal4 tracks at every placement, so any access
+    point that the router finds on it is off the tracks."""
+    assert run_macro_access(tmp_path, CASES / "relay_pad_narrow.lef", "relay_pad_narrow") == 1
+    report = capsys.readouterr().out
+    print(report)
+    assert table_row(report, "relay_pad_narrow", "P", ["0 of 1"] * 4)
+    assert table_row(report, "relay_pad_narrow", "Q", ["1 of 1"] * 4)
 
 
 def test_route_check_takes_the_platform_tracks():
