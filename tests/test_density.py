@@ -16,7 +16,7 @@ CONFIG = ROOT / "flow" / "block" / "config.mk"
 def test_die_area_comes_from_the_flow_configuration():
     area = density_area.die_area(CONFIG)
     print(f"die area {area} um2")
-    assert area == pytest.approx(140 * 140)
+    assert area == pytest.approx(280 * 110)
 
 
 def test_deck_that_takes_the_die_passes():

@@ -4,18 +4,20 @@
 BLOCK_HOME := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RELAY_HOME := $(abspath $(BLOCK_HOME)/../..)
 RELAY_CELLS := relay_fa_dom relay_fa_tg relay_swap2 relay_arb relay_srbit relay_tap relay_end
+RELAY_ARRAYS := relay_chain8_mix relay_arb_pair
 
 # Design
 export DESIGN_NAME = relay_block
 export PLATFORM = ihp-sg13g2
-export VERILOG_FILES = $(BLOCK_HOME)/relay_block.v
+# array_cells.v declares the array cells as black boxes, since they have no Liberty
+export VERILOG_FILES = $(BLOCK_HOME)/relay_block.v $(BLOCK_HOME)/array_cells.v
 export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 # run.sh sets its own folder for a run on the kit tech LEF's tracks
 export WORK_HOME ?= $(RELAY_HOME)/build/block
 
-# Relay cell views
-export ADDITIONAL_LEFS = $(foreach cell,$(RELAY_CELLS),$(RELAY_HOME)/lef/$(cell).lef)
-export ADDITIONAL_GDS = $(foreach cell,$(RELAY_CELLS),$(RELAY_HOME)/build/$(cell)/$(cell).gds)
+# Relay cell and array cell views
+export ADDITIONAL_LEFS = $(foreach cell,$(RELAY_CELLS) $(RELAY_ARRAYS),$(RELAY_HOME)/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(RELAY_CELLS) $(RELAY_ARRAYS),$(RELAY_HOME)/build/$(cell)/$(cell).gds)
 
 # Relay Liberty
 # Yosys and OpenROAD read the typical list through LIB_FILES. The slow and fast
@@ -36,12 +38,22 @@ export DONT_USE_CELLS = $(RELAY_CELLS)
 export SYNTH_HIERARCHICAL = 0
 
 # Floorplan
-# Leave 20 um around the 100 um core for the kit's power ring
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+# Leave 20 um around the core for the kit's power ring. The core is wide enough for the
+# 210.72 um chain and tall enough for the platform's TopMetal2 stripes, which need 53.6 um
+export DIE_AREA = 0 0 280 110
+export CORE_AREA = 20 20 260 90
 # Keep relay_end, which drives nothing, from the floorplan's dead-logic removal
 export PRE_FLOORPLAN_TCL = $(BLOCK_HOME)/keep_end.tcl
 export TAPCELL_TCL = $(BLOCK_HOME)/tapcell.tcl
+
+# Array cells
+# Place them on the rows in the rows' flips, so that their Metal1 rails lie on the rows'
+# rails, then join the followpins that pdngen stops at their edges and check the grid
+export MACRO_PLACEMENT_TCL = $(BLOCK_HOME)/place_arrays.tcl
+# The macro placer still runs after the script and finds every array cell fixed, but the
+# platform's 40 um halo would not fit around the chain in the core
+export MACRO_PLACE_HALO = 0 0
+export POST_PDN_TCL = $(BLOCK_HOME)/array_power.tcl
 
 # Place
 export PLACE_DENSITY = 0.50

@@ -8,11 +8,15 @@
 // ports, and a relay_arb pair decides whether the chain's carry or the Domino
 // stage's carry rose first. A relay_end loads the last carry as a chain's end
 // cap does. OpenROAD's tapcell adds relay_tap.
+//
+// The array cells sit beside them as macros. A relay_chain8_mix adds the 8-bit
+// operands with the same carry in and clocks, and a relay_arb_pair decides
+// whether the array chain's Y or the row cells' last carry rose first.
 module relay_block (
   input  wire       clk,
   input  wire       rst_n,
-  input  wire [3:0] a,
-  input  wire [3:0] b,
+  input  wire [7:0] a,
+  input  wire [7:0] b,
   input  wire       challenge_in,
   input  wire       carry_in,
   input  wire       evaluate,
@@ -20,11 +24,14 @@ module relay_block (
   output reg  [3:0] sum,
   output reg        carry_out,
   output reg  [2:0] domino,
-  output reg  [1:0] winner
+  output reg  [1:0] winner,
+  output reg  [7:0] chain_sum,
+  output reg  [1:0] chain_carry,
+  output reg  [1:0] array_winner
 );
 
-  reg  [3:0] a_q;
-  reg  [3:0] b_q;
+  reg  [7:0] a_q;
+  reg  [7:0] b_q;
   wire [3:0] challenge_q;
   reg        carry_in_q;
   reg        evaluate_q;
@@ -39,12 +46,16 @@ module relay_block (
   wire       domino_sum;
   wire [1:0] latch;
   wire [1:0] decided;
+  wire [7:0] array_sum;
+  wire       array_carry;
+  wire       array_carry_y;
+  wire [1:0] array_decided;
 
   // Input registers
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      a_q         <= 4'b0;
-      b_q         <= 4'b0;
+      a_q            <= 8'b0;
+      b_q            <= 8'b0;
       carry_in_q     <= 1'b0;
       evaluate_q     <= 1'b0;
       evaluate_sum_q <= 1'b0;
@@ -114,18 +125,39 @@ module relay_block (
   relay_arb arbiter0 (.R(carry[4]), .GX(latch[1]), .G(latch[0]), .Q(decided[0]));
   relay_arb arbiter1 (.R(domino_carry), .GX(latch[0]), .G(latch[1]), .Q(decided[1]));
 
+  // Array chain on the 8-bit operands, clocked as the Domino stage
+  relay_chain8_mix chain (
+    .A0(a_q[0]), .A1(a_q[1]), .A2(a_q[2]), .A3(a_q[3]),
+    .A4(a_q[4]), .A5(a_q[5]), .A6(a_q[6]), .A7(a_q[7]),
+    .B0(b_q[0]), .B1(b_q[1]), .B2(b_q[2]), .B3(b_q[3]),
+    .B4(b_q[4]), .B5(b_q[5]), .B6(b_q[6]), .B7(b_q[7]),
+    .CI(carry_in_q), .CLK(evaluate_q), .CLKS(evaluate_sum_q),
+    .S0(array_sum[0]), .S1(array_sum[1]), .S2(array_sum[2]), .S3(array_sum[3]),
+    .S4(array_sum[4]), .S5(array_sum[5]), .S6(array_sum[6]), .S7(array_sum[7]),
+    .CO(array_carry), .Y(array_carry_y)
+  );
+
+  // Array arbiter pair: the array chain's Y against the row cells' last carry
+  relay_arb_pair race (.R1(array_carry_y), .R2(carry[4]), .Q1(array_decided[0]), .Q2(array_decided[1]));
+
   // Output registers
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sum       <= 4'b0;
-      carry_out <= 1'b0;
-      domino    <= 3'b0;
-      winner    <= 2'b0;
+      sum          <= 4'b0;
+      carry_out    <= 1'b0;
+      domino       <= 3'b0;
+      winner       <= 2'b0;
+      chain_sum    <= 8'b0;
+      chain_carry  <= 2'b0;
+      array_winner <= 2'b0;
     end else begin
-      sum       <= adder_sum;
-      carry_out <= carry[4];
-      domino    <= {domino_sum, domino_carry_n, domino_carry};
-      winner    <= decided;
+      sum          <= adder_sum;
+      carry_out    <= carry[4];
+      domino       <= {domino_sum, domino_carry_n, domino_carry};
+      winner       <= decided;
+      chain_sum    <= array_sum;
+      chain_carry  <= {array_carry_y, array_carry};
+      array_winner <= array_decided;
     end
   end
 

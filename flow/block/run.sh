@@ -30,10 +30,14 @@ results=$block/results/ihp-sg13g2/relay_block/base
 logs=$block/logs/ihp-sg13g2/relay_block/base
 
 # Check the views the flow reads
-for view in "${RELAY_TYP_LIB:-lib/relay_typ_1p20V_25C.lib}" "${RELAY_SLOW_LIB:-lib/relay_slow_1p08V_125C.lib}" \
-    build/relay_fa_dom/relay_fa_dom.gds build/relay_fa_tg/relay_fa_tg.gds build/relay_swap2/relay_swap2.gds \
-    build/relay_tap/relay_tap.gds; do
+for view in "${RELAY_TYP_LIB:-lib/relay_typ_1p20V_25C.lib}" "${RELAY_SLOW_LIB:-lib/relay_slow_1p08V_125C.lib}"; do
   [ -f "$view" ] || { echo "relay_block: missing $view"; exit 1; }
+done
+for cell in relay_fa_dom relay_fa_tg relay_swap2 relay_arb relay_srbit relay_tap relay_end \
+    relay_chain8_mix relay_arb_pair; do
+  for view in "build/$cell/$cell.gds" "lef/$cell.lef"; do
+    [ -f "$view" ] || { echo "relay_block: missing $view"; exit 1; }
+  done
 done
 
 # Drop the last results, so that a failed run leaves nothing for signoff to judge
@@ -49,7 +53,9 @@ export TMPDIR=/tmp
 # Run the flow. Drop the job server of a make test that runs stages side by side, since the
 # flow's own Makefile loses its floorplan SDC when it runs its steps in parallel
 echo "relay_block: flow from $FLOW_HOME into $block on ${NUM_CORES:-2} cores, $tracks tracks, to $target"
+started=$SECONDS
 env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/block/config.mk" "$target"
+echo "relay_block: the flow took $((SECONDS - started)) s of wall time on ${NUM_CORES:-2} cores"
 
 # Check that the floorplan made the tracks asked for, and for the kit run the router's verdict
 check=(python3 flow/block/route_check.py --floorplan "$logs/2_1_floorplan.log" --tracks "$script")

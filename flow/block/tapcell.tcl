@@ -7,8 +7,15 @@
 # share has a tap every 10 um.
 set tap_distance 10
 
-puts "relay_block: relay_tap at distance $tap_distance um, no end caps"
-tapcell -tapcell_master relay_tap -distance $tap_distance
+# Cut the rows at the array cells' edges and no further. Each array cell holds its own
+# relay_tap at both ends and its rails lie on the rows' rails, so the rows above and below
+# it stay whole, with their followpins along its rails, and the rows beside it run up to
+# it. tapcell's default halo of 2 um would take the rows above and below out over the
+# cell's whole width, and with them the followpins that array_power.tcl joins.
+set halo 0
+
+puts "relay_block: relay_tap at distance $tap_distance um, no end caps, halo $halo um around array cells"
+tapcell -tapcell_master relay_tap -distance $tap_distance -halo_width_x $halo -halo_width_y $halo
 
 # Release the relay_end cells that keep_end.tcl protected from dead-logic removal. That step
 # is over by now, and the power grid's global connections skip a dont_touch instance, which
