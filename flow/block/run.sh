@@ -57,12 +57,8 @@ started=$SECONDS
 env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/block/config.mk" "$target"
 echo "relay_block: the flow took $((SECONDS - started)) s of wall time on ${NUM_CORES:-2} cores"
 
-# Check that the floorplan made the tracks asked for, and for the kit run the router's verdict
-check=(python3 flow/block/route_check.py --floorplan "$logs/2_1_floorplan.log" --tracks "$script")
-if [ "$tracks" = kit ]; then
-  check+=(--route "$logs/5_2_route.json")
-fi
-"${check[@]}"
+# Check that the floorplan made the tracks asked for, and that detailed route left no violation
+python3 flow/block/route_check.py --floorplan "$logs/2_1_floorplan.log" --tracks "$script" --route "$logs/5_2_route.json"
 
 # Gather the results that signoff reads
 if [ "$tracks" = platform ]; then
