@@ -21,12 +21,12 @@ into the complemented carry of the next adder. A relay_fa_dom stage then adds
 bit 0 of A and B to the last carry, with its carry and sum clocks taken from
 two registered ports. A pair of relay_arb, each G wired to the other's GX by
 the router, decides whether the last carry of the chain or the Domino stage's
-CO rose first, so that the block holds every drawn row cell. A relay_end loads
-the last carry as it ends a chain. It drives nothing, so the Verilog marks it
-``keep`` for synthesis and ``flow/block/keep_end.tcl`` marks it dont_touch
-before the floorplan's dead-logic removal, and the flow stops if the netlist
-holds none. The router draws this pair as it likes. OpenROAD's tapcell places
-relay_tap.
+CO rose first, so that the block holds every drawn row cell. The router draws
+this pair as it likes. A relay_end loads the last carry as it ends a chain. It
+drives nothing, so the Verilog marks it ``keep`` for synthesis and
+``flow/block/keep_end.tcl`` marks it dont_touch before the floorplan's
+dead-logic removal, and the flow stops if the netlist holds none. OpenROAD's
+tapcell places relay_tap.
 
 Beside them sit two array cells as macros. A relay_chain8_mix adds all eight
 bits of A and B to the same carry in, on the same two clocks as the Domino
@@ -99,6 +99,20 @@ platform sets no ``CORNERS``, so the slow list, though set, is read by no
 stage, and the library has no fast corner, so the typical file stands in
 there.
 
+These runs of the block, one of each at commit 257d602 with ``NUM_CORES=2``
+on a shared machine with eight cores, each into an empty folder, took the
+times below. The CPU time is the user time of the run and all it started.
+Yours will differ.
+
+=================================================  ==========  ==========
+run                                                wall time   CPU time
+=================================================  ==========  ==========
+``flow/block/run.sh platform``                     213 s       334 s
+``flow/block/run.sh kit``                          114 s       155 s
+``signoff run signoff/relay.toml --only routed``   39 s        72 s
+``flow/block/density.sh``                          6 s         6 s
+=================================================  ==========  ==========
+
 Array cells as macros
 ---------------------
 
@@ -144,7 +158,7 @@ tapcell cuts the rows under every block. With its default halo of 2 um it
 also takes the rows above and below the cell out over the cell's whole width,
 and with them the followpins along the cell's rails. With no halo the rows
 above and below stay whole, the rows beside the cell run up to its edges, and
-each piece of row keeps a tap every 20 um at most.
+tapcell puts taps in each piece of row beside the cell as in any other row.
 
 Power grid
 ~~~~~~~~~~
@@ -174,6 +188,25 @@ and VSS, which stops the run with PSM-0069 when any supply pin, an array
 cell's included, does not reach the grid. The platform's own IR drop analysis
 at the end of the flow sees no current in the array cells, since they have no
 Liberty.
+
+The unit tests in ``tests/test_block_arrays.py`` take the two array cells
+alone through the same placement, taps and power steps on the block's
+floorplan. They require the recipe to pass the check, and the run to stop
+when the chain is flipped against its row, when the pair stands on an MX row,
+and when tapcell keeps its default halo and nothing joins the followpins, the
+case where ``check_power_grid`` reports PSM-0069 for both array cells.
+
+Routing
+~~~~~~~
+
+Each signal pin of an array cell is a Metal4 pad on a via stack, and the
+abstract covers the cell's inner Metal1 to Metal3 with obstructions, so the
+router reaches every pad from above and crosses the cell on Metal4 and higher
+only.
+In the block, detailed route ends with no violation on both track sets, and
+sign-off's ``routed`` check finds no DRC violation and matches every device of
+the block, the chain's and the pair's included, against the block's netlist
+over the cells' schematics.
 
 Settings
 ~~~~~~~~
@@ -266,16 +299,14 @@ fewer flips. OpenROAD takes ``NUM_CORES`` threads, three unless you set it.
 =======================================  ==========  ==========
 run, with ``NUM_CORES=3``                wall time   CPU time
 =======================================  ==========  ==========
-``flow/block/run.sh platform``           157 s       281 s
-``flow/block/run.sh kit``                108 s       155 s
 ``pin_access.py --tracks platform``      261 s       763 s
 ``pin_access.py --tracks kit``           36 s        95 s
 =======================================  ==========  ==========
 
 These times come from one run of each on a shared machine with eight cores,
-and yours will differ. relay_fa_dom takes most of the pin access time, about
-13 CPU seconds a placement, against about 7 for relay_swap2 and 4 for
-relay_fa_tg.
+before the array cells were added, and yours will differ. relay_fa_dom takes
+most of the pin access time, about 13 CPU seconds a placement, against about 7
+for relay_swap2 and 4 for relay_fa_tg.
 
 With the seven array cells added, one run of each with ``NUM_CORES=2`` on the
 same shared machine took 485 s of wall time and 928 s of CPU time on the
