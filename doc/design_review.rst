@@ -50,9 +50,11 @@ arcs        delays, slews, capacitance, leakage and energy of both libraries
             against fresh ngspice runs
 spec        the mobility ratio, the keeper shares and the arbiter pair's
             tau, recorded
-routed      the block in ``flow/block/``, placed and routed by OpenROAD on
-            the platform's tracks, and again to detailed route on the kit
-            tech LEF's tracks
+routed      the block in ``flow/block/``, every row cell with
+            relay_chain8_mix and relay_arb_pair as macros, placed and routed
+            by OpenROAD on the platform's tracks with no detailed route
+            violation and its power grid checked, and again to detailed
+            route on the kit tech LEF's tracks
 density     the kit's density deck on the routed block, which must take the
             die's area for the chip
 rebuilt     the committed views and libraries against the rebuilt ones
@@ -363,7 +365,7 @@ Repairs for library users
 The landed cells were also tried as a new user meets them: in an OpenROAD
 block on the kit platform's own tracks, beside the kit's library in Yosys,
 behind a kit gate in ngspice, and sliced from another folder. U1 to U7 are
-what that showed, and U8 what an array cell showed as a macro in the block. U1 and U5 are findings L4 and L5 of the architecture's
+what that showed, and U8 and U9 what the array cells showed as macros in the block. U1 and U5 are findings L4 and L5 of the architecture's
 design review.
 
 .. list-table::
@@ -482,6 +484,26 @@ design review.
        alone and all other metal under obstruction, and
        ``tests/models/test_arbiter_pair.py`` holds R1 against R2 and Q1
        against Q2 within 0.05 fF in the extracted pair.
+   * - U9
+     - With relay_chain8_mix placed as a macro, the platform's power grid
+       stopped its Metal1 followpins short of the chain and left its rails
+       unconnected (PSM-0069 on VDD), and tapcell's default 2 um halo took
+       the rows above and below the chain out over its whole width.
+     - high
+     - Fixed in the routed block, which places relay_chain8_mix and
+       relay_arb_pair on the rows in the rows' flips, runs tapcell with no
+       halo, and after ``pdngen`` joins the followpin pieces on either side
+       of each rail with Metal1 of the rail's net. ``pdngen`` itself cannot
+       do it, since it takes a fixed block's rails as an obstruction and
+       refuses a block that is not fixed. The routed block guide gives the
+       recipe and the settings of a ``config.mk``.
+     - ``make block`` runs OpenROAD's ``check_power_grid`` on VDD and VSS
+       after the power grid and stops the run on a supply pin that does not
+       reach it, and stops earlier on a rail with no followpin of its own
+       net on its line. ``tests/test_block_arrays.py`` runs the recipe on
+       the two array cells alone, and requires PSM-0069 for both on the
+       platform's grid with the default halo, and a stop for the chain
+       flipped against its row and for the pair on an MX row.
 
 Changes to the plan
 -------------------
