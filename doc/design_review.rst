@@ -501,9 +501,9 @@ design review.
        after the power grid and stops the run on a supply pin that does not
        reach it, and stops earlier on a rail with no followpin of its own
        net on its line. ``tests/test_block_arrays.py`` runs the recipe on
-       the two array cells alone, and requires PSM-0069 for both on the
-       platform's grid with the default halo, and a stop for the chain
-       flipped against its row and for the pair on an MX row.
+       the two array cells alone, requires PSM-0069 for both without the
+       join, with the block's taps and with the default halo, and a stop for
+       the chain flipped against its row and for the pair on an MX row.
 
 Changes to the plan
 -------------------

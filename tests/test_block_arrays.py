@@ -95,6 +95,15 @@ def test_platform_grid_with_the_default_halo_leaves_the_array_cells_unconnected(
         assert f"Unconnected instance {pin}" in log
 
 
+def test_block_taps_without_the_join_leave_the_array_cells_unconnected():
+    """No relay_tap abuts either cell here, so nothing but the join reaches their rails."""
+    code, log = run_floorplan("without_join")
+    assert code != 0
+    assert "[ERROR PSM-0069] Check connectivity failed on VDD." in log
+    for pin in ("chain/VDD", "race/VDD"):
+        assert f"Unconnected instance {pin}" in log
+
+
 def test_chain_flipped_against_its_row_stops_the_run():
     code, log = run_floorplan("chain_flipped")
     assert code != 0

@@ -48,7 +48,7 @@ if {$case eq "halo_without_join"} {
 # Build the platform's grid, then join and check as the flow does
 source $platform/pdn.tcl
 pdngen
-if {$case eq "halo_without_join"} {
+if {$case eq "halo_without_join" || $case eq "without_join"} {
   foreach net {VDD VSS} {
     check_power_grid -net $net
   }
