@@ -194,10 +194,7 @@ alone through the same placement, taps and power steps on the block's
 floorplan. They require the recipe to pass the check, and the run to stop
 when the chain is flipped against its row and when the pair stands on an MX
 row. Without the join, with the block's taps or with tapcell's default halo,
-``check_power_grid`` must report PSM-0069 for both array cells. A tap or cell
-that abutted an array cell's end would carry its rail's supply across the gap
-that ``pdngen`` leaves, so the check alone passes there, and the join is what
-holds the rails in every placement.
+``check_power_grid`` must report PSM-0069 for both array cells.
 
 Routing
 ~~~~~~~
