@@ -44,6 +44,17 @@ COLUMNS = ("chain", "mix", "bits", "corner", "carry_co_ps", "carry_y_ps", "delay
 # stages either way, about twice what a ramp unlike a stage's own edge can make
 DOUBLING_BOUND = 0.15
 
+# Edges are ideal straight ramps whose 20% to 80% time is the kit's 96.6 ps slew index
+RAMP = ".param ramp = {96.6p / 0.6}"
+
+# Rails of every chain deck
+RAILS = (
+    "* Keep the rails off the name VDD. From the 100th net of an instance line on, ngspice 45 takes a",
+    "* net named like a parameter for that parameter, and cuts the supply of a 32-bit chain",
+    "Vsupply supply 0 {vdd}",
+    "Vground ground 0 0",
+)
+
 
 @dataclass(frozen=True)
 class Edges:
@@ -110,6 +121,14 @@ def timeline(edges: Edges) -> list[tuple[float, str]]:
             (second["sum_clock"], "CLKS rises, end of the timed window"), (edges.stop, "end of the run")]
 
 
+def instance(bits: int, mix: str, inputs: dict[str, str]) -> str:
+    """Return the chain's instance line, with A and B on the given nets and every other port on its own."""
+    nets = {"CI": "ci", "CLK": "clk", "CLKS": "clks", "CO": "co", "Y": "y", "VDD": "supply", "VSS": "ground"}
+    nets.update({f"S{bit}": f"s{bit}" for bit in range(bits)})
+    nets.update(inputs)
+    return f"Xchain {' '.join(nets[port.name] for port in chains.chain_ports(bits))} {chain(bits, mix)}"
+
+
 def deck(bits: int, mix: str) -> str:
     """Return the carry bench of one chain, as the committed decks hold it."""
     name = chain(bits, mix)
@@ -118,11 +137,7 @@ def deck(bits: int, mix: str) -> str:
     clock = ramp([(first["clock"], True), (first["precharge"], False), (second["clock"], True)])
     sum_clock = ramp([(first["sum_clock"], True), (first["precharge"], False), (second["sum_clock"], True)])
     carry = ramp([(first["carry"], True), (first["carry_fall"], False), (second["carry"], True)])
-    nets = {"CI": "ci", "CLK": "clk", "CLKS": "clks", "CO": "co", "Y": "y", "VDD": "supply", "VSS": "ground"}
-    nets.update({f"A{bit}": "high" for bit in range(bits)})
-    nets.update({f"B{bit}": "low" for bit in range(bits)})
-    nets.update({f"S{bit}": f"s{bit}" for bit in range(bits)})
-    ports = [port.name for port in chains.chain_ports(bits)]
+    nets = {f"A{bit}": "high" for bit in range(bits)} | {f"B{bit}": "low" for bit in range(bits)}
     window = f"from={ns(second['carry'])} to={ns(second['sum_clock'])}"
     lines = [
         f"carry delay of {name}, first CI to the last adder's CO and to the last relay_swap2's Y",
@@ -141,19 +156,16 @@ def deck(bits: int, mix: str) -> str:
         "* Edges, in ns from the start",
         *[f"*   {time:>6g}  {event}" for time, event in timeline(edges)],
         "",
-        ".param ramp = {96.6p / 0.6}",
+        RAMP,
         "",
-        "* Keep the rails off the name VDD. From the 100th net of an instance line on, ngspice 45 takes a",
-        "* net named like a parameter for that parameter, and cuts the supply of a 32-bit chain",
-        "Vsupply supply 0 {vdd}",
-        "Vground ground 0 0",
+        *RAILS,
         "Vhigh high 0 {vdd}",
         "Vlow low 0 0",
         f"Vclock clk 0 {clock}",
         f"Vsum_clock clks 0 {sum_clock}",
         f"Vcarry ci 0 {carry}",
         "",
-        f"Xchain {' '.join(nets[port] for port in ports)} {name}",
+        instance(bits, mix, nets),
         "",
         ".control",
         f"tran 5p {ns(edges.stop)}",
@@ -197,13 +209,16 @@ def netlist(bits: int, mix: str, folder: Path = EXTRACTED) -> Path:
     return folder / f"{chain(bits, mix)}.spice"
 
 
-def simulated(bits: int, mix: str, corner: spice.Corner, extracted: Path) -> str:
-    """Put the corner's models and the extracted chain in front of the bench, as signoff does."""
+def with_models(text: str, name: str, corner: spice.Corner, extracted: Path) -> str:
+    """Put the corner's models and an extracted array cell in front of a bench, as signoff does."""
     if not extracted.is_file():
-        raise FileNotFoundError(f"no extracted netlist {extracted}; run signoff extract signoff/relay.toml "
-                                f"{chain(bits, mix)}")
-    title, body = deck(bits, mix).split("\n", 1)
+        raise FileNotFoundError(f"no extracted netlist {extracted}; run signoff extract signoff/relay.toml {name}")
+    title, body = text.split("\n", 1)
     return "\n".join([title, spice.header(corner).rstrip(), f".include {extracted.resolve()}", body])
+
+
+def simulated(bits: int, mix: str, corner: spice.Corner, extracted: Path) -> str:
+    return with_models(deck(bits, mix), chain(bits, mix), corner, extracted)
 
 
 def figures(name: str, corner: str, values: dict[str, float]) -> dict[str, float]:
