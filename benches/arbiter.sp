@@ -70,6 +70,17 @@ meas tran resolution_10p trig v(r2_10p) val=$&half rise=1 targ v(q1_10p) val=$&h
 meas tran resolution_100p trig v(r2_100p) val=$&half rise=1 targ v(q1_100p) val=$&half rise=1
 meas tran resolution_sense trig v(r1_sense) val=$&half rise=1 targ v(q2_sense) val=$&half rise=1
 
+* Read both outputs of the two 1 ps races 1.5 ns after the later input. R1 first must leave Q1
+* within 10% of the supply and Q2 within 10% of ground, and R2 first the reverse
+meas tran q1_r1_first find v(q1_1p) at=2.5n
+meas tran q2_r1_first find v(q2_1p) at=2.5n
+meas tran q1_r2_first find v(q1_sense) at=2.5n
+meas tran q2_r2_first find v(q2_sense) at=2.5n
+let sense_r1_first = (q1_r1_first gt 0.9 * v(VDD)[0]) & (q2_r1_first lt 0.1 * v(VDD)[0])
+let sense_r2_first = (q2_r2_first gt 0.9 * v(VDD)[0]) & (q1_r2_first lt 0.1 * v(VDD)[0])
+echo "sense_r1_first = $&sense_r1_first"
+echo "sense_r2_first = $&sense_r2_first"
+
 * Time the tie to whichever side wins; the loser's measure, or both, fail to trigger
 meas tran tie_q1 trig v(r2_tie) val=$&half rise=1 targ v(q1_tie) val=$&half rise=1
 meas tran tie_q2 trig v(r2_tie) val=$&half rise=1 targ v(q2_tie) val=$&half rise=1

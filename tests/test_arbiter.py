@@ -120,3 +120,33 @@ def test_relay_arb_datasheet_ends_with_the_resolution_section():
     print("\n".join(resolution))
     assert "Making the latch" in sections
     assert sections[-len(resolution):] == resolution
+
+
+def test_the_bench_reads_the_sense_of_both_1_ps_races():
+    """The copy led by R1 must end with Q1 high and Q2 low, and the copy led by R2 the reverse."""
+    leading = {key: side for key, side, lead in arbiter.LEADS if lead == 1e3}
+    text = arbiter.BENCH.read_text()
+    print(leading)
+    assert leading == {"1p": "R1", "sense": "R2"}
+    for output in ("q1", "q2"):
+        assert f"meas tran {output}_r1_first find v({output}_1p) at=2.5n\n" in text
+        assert f"meas tran {output}_r2_first find v({output}_sense) at=2.5n\n" in text
+    assert "let sense_r1_first = (q1_r1_first gt 0.9 * v(VDD)[0]) & (q2_r1_first lt 0.1 * v(VDD)[0])\n" in text
+    assert "let sense_r2_first = (q2_r2_first gt 0.9 * v(VDD)[0]) & (q1_r2_first lt 0.1 * v(VDD)[0])\n" in text
+    assert ".param later = 1n\n" in text
+
+
+def test_the_pair_names_the_bench_and_its_binding_rows():
+    import tomllib
+
+    configuration = tomllib.loads((ROOT / "signoff" / "relay.toml").read_text())
+    cell = next(entry for entry in configuration["cell"] if entry["name"] == "relay_arb_pair")
+    rows = {row["figure"]: row for row in configuration["spec"]
+            if row["figure"].startswith("arbiter.") and not row.get("stretch")}
+    print(cell, rows, sep="\n")
+    assert cell["bench"] == "arbiter" and cell["verilog"] == "" and len(cell["reason"].split()) >= 3
+    assert {figure: row.get("min") for figure, row in rows.items() if figure.startswith("arbiter.sense_")} == {
+        "arbiter.sense_r1_first": 1, "arbiter.sense_r2_first": 1}
+    assert {figure: row.get("max") for figure, row in rows.items() if figure.startswith("arbiter.resolution_")} == {
+        "arbiter.resolution_1p_ps": 1500, "arbiter.resolution_sense_ps": 1500}
+    assert all(row["cell"] == "relay_arb_pair" for row in rows.values())
