@@ -14,7 +14,6 @@ from relay.tile import chains
 BENCHES = carry.BENCHES
 WORK = carry.ROOT / "build" / "sums"
 DECK_GENERATOR = "python -m relay.benches.sums --decks benches"
-RUN_GENERATOR = "python -m relay.benches.sums --run"
 
 # Chains that sign-off judges with this bench
 SIGNED_BITS = (8, 16, 32)
@@ -35,8 +34,8 @@ STOP_AFTER_SAMPLE = 0.05
 # supply about 0.8 ns after CLKS at ss
 SAMPLE_AFTER_SUM_CLOCK = 1.0
 
-# CLKS rises this long after CLK where every carry comes from its own slice: a stage's carry, a
-# crossover and the next stage's carry node take about 0.5 ns at ss
+# CLKS rises this long after CLK where every carry comes from its own slice, about two stages of
+# the ripple at ss
 SHORT_WAIT = 1.0
 
 # In the ripple operation CLKS rises this long a bit after CI, the clock pair's planned window of
@@ -47,8 +46,8 @@ RIPPLE_PER_BIT = 0.7
 HIGH = 0.9
 LOW = 0.1
 
-# Largest time step, which ngspice takes between edges. The levels read agree with those of 5 ps
-# steps, at a quarter of the time
+# Largest time step, which ngspice takes between edges. On the 8-bit mixed chain at ss the levels
+# read agreed within 2 uV with those of 5 ps steps, in under a third of the time
 STEP = "20p"
 
 FIGURES = ("wrong_bits", "late_carries")
