@@ -13,7 +13,7 @@ ARRAYS = relay_arb_pair $(CHAINS)
 CONFIG := signoff/relay.toml
 TIMED := tools/timed
 
-.PHONY: all setup cells views extract characterise liberty driven-path arbiter carry-growth models block block-kit pin-access density test unit signoff pending clean
+.PHONY: all setup cells views extract characterise liberty driven-path arbiter spec-table carry-growth models block block-kit pin-access density test unit signoff pending clean
 
 # Main job: every built cell's layout and views
 all: cells
@@ -41,7 +41,8 @@ cells: setup
 	done
 	for cell in $(ARRAYS); do \
 	  cp build/$$cell/$$cell.cdl build/cdl/ && \
-	  cp build/$$cell/$$cell.lef build/lef/ || exit 1; \
+	  cp build/$$cell/$$cell.lef build/lef/ && \
+	  cp build/$$cell/$$cell.rst build/doc/ || exit 1; \
 	done
 
 # Copy the rebuilt views over the committed ones, after a change to a generator
@@ -79,6 +80,13 @@ driven-path: extract
 # relay_arb's datasheet reads
 arbiter: extract
 	$(TIMED) arbiter env PYTHONPATH=$(CURDIR) $(BIN)/python -m relay.benches.arbiter --out doc/arbiter_resolution.csv
+
+# Copy sign-off's table of specification rows, after a sign-off run, into the table that the
+# array cells' datasheets quote; make views then writes them again
+spec-table:
+	test -f build/signoff/relay/spec/values.csv
+	{ echo "# Copied by make spec-table from build/signoff/relay/spec/values.csv; run: signoff run signoff/relay.toml on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes')"; \
+	  cat build/signoff/relay/spec/values.csv; } > doc/signoff_spec.csv
 
 # Run the carry bench on the extracted 8, 16 and 32-bit chains at tt and ss, into the growth table.
 # It runs outside CI, since the 32-bit runs at ss take minutes each

@@ -11,8 +11,10 @@ Running it
 
 ``make characterise`` extracts every built cell and runs the characteriser on
 all cores into ``build/lib/``. ``make liberty`` then copies the two libraries
-over the committed ones in ``lib/``. Sign-off compares the committed libraries
-with the rebuilt ones, figure by figure, within 1% or 0.5 ps.
+over the committed ones in ``lib/`` and measures the driven-path rows of every
+pass-gate input against them into ``doc/driven_path.csv``, which the
+datasheets read. Sign-off compares the committed libraries with the rebuilt
+ones, figure by figure, within 1% or 0.5 ps.
 
 ================================  ==============================================
 option                            meaning

@@ -10,9 +10,11 @@ of work in which that test or run arrives.
 What runs now
 -------------
 
-relay_tap, relay_swap2, relay_fa_tg, relay_fa_dom, relay_arb and relay_srbit
-are drawn and characterised at tt and ss, and the array cell relay_arb_pair
-holds two relay_arb as the arbiter latch. CI runs the unit tests, builds the cells, extracts
+relay_tap, relay_swap2, relay_fa_tg, relay_fa_dom, relay_arb, relay_srbit and
+relay_end are drawn and characterised at tt and ss. The array cell
+relay_arb_pair holds two relay_arb as the arbiter latch, and the chains
+relay_chain8, 16 and 32 of both mixes tile the adders, crossovers and taps
+into single race tracks. CI runs the unit tests, builds the cells, extracts
 and characterises them, runs the benches that read the extracted netlists,
 places and routes the block, and then runs ``signoff run``. It prints the wall
 time of each stage.
@@ -22,51 +24,57 @@ run         what it covers now
 ==========  ==================================================================
 unit tests  the template's numbers, the outline, boundary, tracks, pin bars,
             carry pins and port lists of the cells, each Verilog model
-            against the cell's function table in Icarus, the sizing rules,
-            the characteriser's parsing, limits, arcs, tables and setup
-            search, its measures against an RC hand calculation, the
-            mobility bench against a hand calculation and a second
-            simulation, the relay_fa_dom benches on its schematic, the
-            views' pin layers and antenna areas, the command's errors, and a
-            Yosys run beside the kit's library that must pick no relay cell
-pin access  every row cell at every site and flip on the platform's and the
-            kit tech LEF's tracks, each pin reached by OpenROAD
+            against the cell's function table in Icarus, every model and
+            chain netlist in Icarus and Yosys, the sizing rules, the
+            characteriser's parsing, limits, arcs, tables and setup search,
+            its measures against an RC hand calculation, the mobility bench
+            against a hand calculation and a second simulation, the
+            relay_fa_dom benches on its schematic, the views' pin layers and
+            antenna areas, the array cells' pads, tracks and recorded
+            layouts, the sums and carry decks, the command's errors, the
+            layers' imports, the array cells' power recipe in OpenROAD, and
+            a Yosys run beside the kit's library that must pick no relay cell
+pin access  every row cell and array cell at every site and row offset and
+            flip on the platform's and the kit tech LEF's tracks, each pin
+            reached by OpenROAD
 models      the CI_N to CO rise of relay_fa_tg and the CI to CO rise of
             relay_fa_dom in the typical Liberty against decks written apart
             from the characteriser, the keeper fight, keeper hold,
             precharge and charge-sharing benches on the extracted netlists,
-            and the driven-path errors behind a kit inverter
-drc         the six row cells and relay_arb_pair
-abutment    the six row cells side by side in rows, and with the kit's cells
-lvs         the six row cells and relay_arb_pair, devices and ports
-pex         the wiring of the six row cells and relay_arb_pair
+            the driven-path errors behind a kit inverter, the carry and sums
+            benches of the chains and the arbiter pair's loads
+drc         every row cell and array cell
+abutment    the row cells side by side in rows, and with the kit's cells
+lvs         every row cell and array cell, devices and ports
+pex         the wiring of every row cell and array cell
 lef         pins, size and metal cover of the LEF abstracts
 original    every cell with devices against the kit's cells
 logic       relay_swap2, relay_fa_tg, relay_arb and relay_srbit against their
-            Verilog models and Liberty at tt and ss, and relay_fa_dom
-            through its own vectors
+            Verilog models and Liberty at tt and ss, relay_fa_dom through its
+            own vectors, and each array cell through its bench's binding rows
 liberty     both libraries read by OpenSTA and Yosys, against the other views
 arcs        delays, slews, capacitance, leakage and energy of both libraries
             against fresh ngspice runs
-spec        the mobility ratio, the keeper shares and the arbiter pair's
-            tau, recorded
-routed      the block in ``flow/block/``, every row cell with
-            relay_chain8_mix and relay_arb_pair as macros, placed and routed
-            by OpenROAD on the platform's tracks with no detailed route
-            violation and its power grid checked, and again to detailed
-            route on the kit tech LEF's tracks
+spec        the sums of each chain and the sense of the arbiter pair,
+            binding, and the mobility ratio, the keeper shares, the pair's
+            tau and the 8-bit chains' carry delay, recorded
+routed      the block in ``flow/block/`` with relay_chain8_mix and
+            relay_arb_pair as macros, placed and routed by OpenROAD on the
+            platform's tracks, and again to detailed route on the kit tech
+            LEF's tracks
 density     the kit's density deck on the routed block, which must take the
             die's area for the chip
-rebuilt     the committed views and libraries against the rebuilt ones
+rebuilt     the committed views, datasheets and libraries against the
+            rebuilt ones
 faults      select and data of relay_swap2 swapped in the layout only, which
             lvs catches, and in schematic and layout alike, which logic
             catches; the sum clock of relay_fa_dom tied to its carry clock,
             which logic catches, and its keeper's drain contact removed,
-            which lvs catches
+            which lvs catches; a wrong carry link in the mixed chains, which
+            the sums row catches
 ==========  ==================================================================
 
-There is no chain, no twin and no skew bench yet, and no ``relay race``
-command.
+There is no twin and no skew bench yet, and no ``relay race`` command.
 
 Findings
 --------
@@ -504,6 +512,93 @@ design review.
        the two array cells alone, requires PSM-0069 for both without the
        join, with the block's taps and with the default halo, and a stop for
        the chain flipped against its row and for the pair on an MX row.
+   * - U10
+     - Every generated chain netlist named its end cap ``end``, a Verilog
+       keyword, so Icarus, Yosys and Verilator stopped at that line.
+       relay_srbit's model gave its clock paths a polarity (``+:`` and
+       ``-:``), which Yosys's parser refuses.
+     - medium
+     - Fixed. The end cap is ``end_cap``, and the flip-flop's clock paths
+       carry no polarity, which the function already gives.
+     - ``tests/test_array_verilog.py`` reads every cell model in Icarus and
+       in Yosys with and without ``-specify``, reads every chain netlist of
+       2, 3, 8, 16 and 32 bits of both mixes with the models in both tools,
+       and adds fixed operands through four of them in Icarus. A netlist
+       with one link moved must give a wrong sum there.
+   * - U11
+     - The array cells' logic, liberty and arcs rows stood on the pending
+       list with no way to close, since a chain or the latch has no
+       function that a Liberty holds.
+     - medium
+     - Fixed. Each array cell names a bench with sign-off's ``bench`` and
+       ``reason`` keys and no Verilog model. Each chain has a sums bench of
+       fixed operations, read by level after CLKS, with binding rows on
+       the wrong outputs and on carries later than CLKS, and the pair's
+       arbiter bench has binding rows on the sense and the time of both
+       1 ps races. The array bench guide gives the operations, rows and
+       costs.
+     - Sign-off's logic check runs every bench at tt and ss in CI. The
+       fault ``tests/faults/chain_link_wrong_net.patch`` hands bit 2's CO
+       in place of CO_N to the crossover of every mixed chain, which lvs
+       passes, and must fail the 8-bit sums row, and
+       ``tests/models/test_sums_chain.py`` moves one carry-in on the
+       extracted all-Domino chain and requires a wrong sum.
+   * - U12
+     - The array cells had no committed datasheets, and the chains' said
+       "A 8-bit".
+     - low
+     - Fixed. ``relay tile`` writes a datasheet of each array cell with
+       its ports and their pin layers, the inputs tied inside, its pads,
+       the rule for routing over it, the carry delay or resolution that a
+       run measured with that run named, its sign-off rows, and the recipe
+       for placing and powering it in a block. The 8-bit chains quote
+       sign-off's own rows, copied by ``make spec-table`` into
+       ``doc/signoff_spec.csv``, and the longer chains quote
+       ``relay report carry``.
+     - Sign-off's ``rebuilt`` check compares the committed datasheets in
+       ``doc/cells/`` with the rebuilt ones. ``tests/test_figures.py``
+       holds the tables' readers to a garbled, short and missing table,
+       and the article to 8, 11, 18 and 80 bits against 2, 7, 16 and 32.
+   * - U13
+     - House rules: OpenSTA runs in three tests had time-outs in seconds,
+       ``tests/models`` could not share a pytest session with
+       ``tests``, ``views.py`` and ``relay_arb.py`` imported higher layers,
+       a new pass-gate cell's driven-path rows needed a command run apart,
+       and the pending list's step numbers predated the order of work.
+     - low
+     - Fixed. No test has a time-out, ``tests`` and ``tests/models`` are
+       packages, ``relay slice`` hands the pass-gate inputs and the
+       resolution table down to the datasheet writer, ``make liberty``
+       writes the driven-path rows, and every pending reason names the
+       step of the order of work as numbered now.
+     - ``tests/test_layers.py`` reads every import of the drawing modules
+       and cell generators and fails on one of a higher layer.
+       ``pytest tests --collect-only`` collects both folders. A test
+       requires every built cell with a pass-gate input to be among those
+       that the driven-path bench measures.
+   * - U14
+     - ``relay/tile.py`` held the pair, the chains and their writers in
+       684 lines, and the twins would double it.
+     - low
+     - Fixed by moving code only. The tiler is the package ``relay/tile/``
+       with ``pair.py``, ``chains.py`` and ``writers.py``, and the bench
+       runners are together in ``relay/benches/``. Every array GDS stayed
+       byte for byte the same, and the text views changed only in the
+       generator path that they name.
+     - ``make views`` records the SHA-256 of every array GDS in
+       ``tests/cases/array_layouts.sha256``, and a unit test rebuilds every
+       array cell and compares. The digests written before the split
+       matched the GDS built from the code before it.
+   * - U15
+     - The README did not tell a block designer to set
+       ``ADDITIONAL_TYP_LIBS`` beside ``ADDITIONAL_LIBS``, that GDS is
+       built by ``make`` and never committed, or which commands are not
+       built yet.
+     - low
+     - Fixed. The README has a section on using the cells in a block, row
+       cells through the flow variables and array cells as macros, and
+       lists the commands that are not built yet.
+     - None beyond reading it. The routed block in CI sets both variables.
 
 Changes to the plan
 -------------------

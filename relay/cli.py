@@ -33,13 +33,14 @@ def slice_command(arguments) -> int:
 
 
 def tile_command(arguments) -> int:
+    from relay.benches import figures
     from relay.tile import chains, pair
 
     chain = arguments.bits is not None or arguments.mix is not None
     if arguments.arbiter == chain:
         return fail("tile: give --arbiter, or --bits N and --mix for a chain")
     if arguments.arbiter:
-        paths = pair.arbiter(Path(arguments.out))
+        paths = pair.arbiter(Path(arguments.out), figures.pair_section())
         print(f"relay tile: {pair.ARBITER_PAIR} -> {paths['gds'].parent}/")
         return 0
 
@@ -52,7 +53,8 @@ def tile_command(arguments) -> int:
         return fail(f"tile: --bits takes a whole number from {chains.LEAST_BITS}, not {arguments.bits}")
     if arguments.mix not in chains.MIX_ARGUMENTS:
         return fail(f"tile: unknown mix {arguments.mix}; give --mix {mixes}")
-    paths = chains.chain(int(bits), chains.MIX_ARGUMENTS[arguments.mix], Path(arguments.out))
+    mix = chains.MIX_ARGUMENTS[arguments.mix]
+    paths = chains.chain(int(bits), mix, Path(arguments.out), figures.chain_section(int(bits), mix))
     print(f"relay tile: {paths['gds'].stem} -> {paths['gds'].parent}/")
     return 0
 

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from tests.conftest import CASES, ROOT
 
 BLOCK = ROOT / "flow" / "block"
 ARRAYS = ("relay_chain8_mix", "relay_arb_pair")

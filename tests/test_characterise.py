@@ -1202,3 +1202,13 @@ def test_set_levels_skips_the_raised_inputs():
     lines = deck.set_levels((("A", 1), ("CLK", 1), ("B", 0)), 1.08, ("CLK",))
     print(lines)
     assert lines == ["alter VA dc = 1.08", "alter VB dc = 0"]
+
+
+def test_driven_path_bench_searches_every_cell_with_a_pass_gate_input():
+    """make liberty writes driven-path rows only for the cells in SEARCHED, and relay slice stops on
+    a characterised pass-gate cell without them, so every such built cell must be listed."""
+    from relay.characterise import driven
+
+    passing = {name for name in cells.BUILT if driven.pass_inputs(cells.generator(name).circuit())}
+    print(f"cells with pass-gate inputs: {sorted(passing)}; searched: {driven.SEARCHED}")
+    assert passing <= set(driven.SEARCHED)

@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
+from tests.conftest import CASES, ROOT
 from relay import spice
 from relay.benches import carry, sums
 

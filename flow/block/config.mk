@@ -61,6 +61,10 @@ export PLACE_DENSITY = 0.50
 # Route
 # Fill with fill cells alone, because the kit's decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+# Stop detailed route after 16 iterations rather than the flow's 64. The block routes clean in
+# three, and a pin that the router cannot reach otherwise costs minutes an iteration before
+# run.sh fails the run on its violations
+export DETAILED_ROUTE_END_ITERATION = 16
 
 # Run
 export NUM_CORES ?= 2

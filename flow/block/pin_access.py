@@ -170,7 +170,7 @@ def main(argv: list[str] | None = None) -> int:
     start = time.monotonic()
     try:
         reached, missed = check(args.tracks, lefs, [CONTROL] + args.cells, args.flips, args.out)
-    except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
+    except (OSError, ValueError, RuntimeError) as error:
         print(f"pin access: check failed: {error}", file=sys.stderr)
         return 2
     print("\n".join(summary(reached, missed)))

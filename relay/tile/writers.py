@@ -53,6 +53,18 @@ def label_pin(cell: kdb.Cell, layout: kdb.Layout, name: str, metal: str, box: kd
     cell.shapes(layout.layer(*LABEL_LAYERS[metal])).insert(kdb.DText(name, kdb.DTrans(box.center() - kdb.DPoint())))
 
 
+def port_layers(gds: Path, name: str, ports: list[views.Port]) -> dict[str, str]:
+    """Return the metal of each port's pin shapes in an array cell's own top cell, as its datasheet
+    lists them; refuse a port with none."""
+    layout = kdb.Layout()
+    top = read_cell(layout, gds, name)
+    found = labelled_pins(layout, top)
+    missing = [port.name for port in ports if port.name not in found]
+    if missing:
+        raise ValueError(f"{gds}: ports without a pin shape in {name}: {', '.join(missing)}")
+    return {port.name: ", ".join(dict.fromkeys(metal for metal, _ in found[port.name])) for port in ports}
+
+
 def read_cell(layout: kdb.Layout, gds: Path, name: str) -> kdb.Cell:
     layout.read(str(gds))
     cell = layout.cell(name)
@@ -179,3 +191,42 @@ def draw_pad(cell: kdb.Cell, layout: kdb.Layout, pad: Pad) -> None:
         via_square(cell, layout, via, pad.via.x, pad.via.y)
     cell.shapes(layout.layer(*METAL4)).insert(pad.box)
     label_pin(cell, layout, pad.port, "Metal4", pad.box)
+
+
+# Datasheets of the array cells
+
+def article(bits: int) -> str:
+    """Return the article that a spoken bit count takes: an 8-bit chain, a 16-bit chain."""
+    return "An" if str(bits).startswith("8") or bits in (11, 18) else "A"
+
+
+def block_sections(rows: int) -> list[str]:
+    """Say how to place, power and wire an array cell in a block, as the routed block does."""
+    fits = ("It fits any row in that row's own flip, R0 on an R0 row and MX on an MX row."
+            if rows == 1 else
+            "Its rails run VSS, VDD, VSS from the foot, so it fits only on an R0 row, whose foot is VSS.")
+    return [
+        "Using it in a block",
+        "-------------------",
+        "",
+        "The routed block in ``flow/block/`` places the cell as a macro on the kit platform's rows, and "
+        "``doc/routed_block.rst`` gives the settings of its ``config.mk``. Follow the same four steps in "
+        "your block.",
+        "",
+        *views.rst_table(["step", "what to do"], [
+            ["synthesis", "Declare the cell as an empty module marked ``(* blackbox *)`` with the ports of its "
+                          "LEF, as ``flow/block/array_cells.v`` does. It has no Liberty, so paths into it end "
+                          "and paths out of it start unconstrained."],
+            ["placement", "Place it with ``place_macro -exact`` on a row and a site, so that its rails lie on "
+                          f"the rows' rails. {fits} Set ``MACRO_PLACE_HALO`` to ``0 0``."],
+            ["taps", "Run ``tapcell`` with ``-halo_width_x 0 -halo_width_y 0``. The cell holds a relay_tap at "
+                     "each end of each of its rows, and with no halo the rows beside, above and below it "
+                     "keep their taps."],
+            ["power", "After ``pdngen``, join the platform's Metal1 followpins across each of the cell's rails, "
+                      "as ``flow/block/array_power.tcl`` does, and run ``check_power_grid`` on VDD and VSS. "
+                      "pdngen alone stops every followpin short of a fixed block."],
+        ]),
+        "",
+        "The supply reaches the cell's rails only through the followpins at its two ends, along Metal1. "
+        "No run has judged the IR drop along its rails.",
+    ]
