@@ -234,6 +234,15 @@ def test_run_refuses_a_bad_argument(arguments, message, capsys, tmp_path, monkey
     assert message in error
 
 
+@pytest.mark.parametrize("stated", ["abc", "-1"])
+def test_run_refuses_a_garbled_worker_count(stated, capsys, monkeypatch):
+    monkeypatch.setenv("RELAY_WORKERS", stated)
+    assert sums.main(["--run"]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert f"RELAY_WORKERS={stated}" in error
+
+
 def test_the_cost_table_adds_every_run():
     costs = [sums.Cost("relay_chain8_mix", "tt", 19.4, 26.6), sums.Cost("relay_chain32_dom", "ss", 120.3, 50.6)]
     table = sums.printed(costs)

@@ -386,13 +386,18 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--bits", nargs="*", type=int, default=list(SIGNED_BITS), help="chain lengths (default 8 16 32)")
     parser.add_argument("--mixes", nargs="*", default=list(MIXES), help="mixes (default mix dom)")
     parser.add_argument("--corners", nargs="*", default=["tt", "ss"], help="corners (default tt ss)")
-    parser.add_argument("--workers", type=int, default=int(os.environ.get("RELAY_WORKERS", 1)),
+    parser.add_argument("--workers", type=int, default=None,
                         help="parallel ngspice runs (default RELAY_WORKERS, else 1)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.decks:
             write_decks(Path(arguments.decks))
             return 0
+        if arguments.workers is None:
+            stated = os.environ.get("RELAY_WORKERS", "1")
+            if not stated.isdigit():
+                raise ValueError(f"RELAY_WORKERS={stated} is not a whole number")
+            arguments.workers = int(stated)
         if arguments.workers < 1:
             raise ValueError(f"--workers takes 1 or more, not {arguments.workers}")
         for bits in arguments.bits:
