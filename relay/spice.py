@@ -55,6 +55,14 @@ def header(chosen: Corner) -> str:
     ]) + "\n"
 
 
+def with_models(text: str, name: str, chosen: Corner, extracted: Path) -> str:
+    """Put the corner's models and an extracted cell in front of a bench, as signoff does."""
+    if not extracted.is_file():
+        raise FileNotFoundError(f"no extracted netlist {extracted}; run signoff extract signoff/relay.toml {name}")
+    title, body = text.split("\n", 1)
+    return "\n".join([title, header(chosen).rstrip(), f".include {extracted.resolve()}", body])
+
+
 def spiceinit() -> str:
     """Start-up lines: one thread and the kit's compiled device models."""
     osdi = sorted((pdk_root() / KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))

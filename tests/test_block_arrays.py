@@ -87,17 +87,11 @@ def test_recipe_joins_the_rails_and_passes_the_power_check():
     assert log.count("[INFO PSM-0040] All shapes on net VSS are connected.") == 1
 
 
-def test_platform_grid_with_the_default_halo_leaves_the_array_cells_unconnected():
-    code, log = run_floorplan("halo_without_join")
-    assert code != 0
-    assert "[ERROR PSM-0069] Check connectivity failed on VDD." in log
-    for pin in ("chain/VDD", "race/VDD"):
-        assert f"Unconnected instance {pin}" in log
-
-
-def test_block_taps_without_the_join_leave_the_array_cells_unconnected():
-    """No relay_tap abuts either cell here, so nothing but the join reaches their rails."""
-    code, log = run_floorplan("without_join")
+@pytest.mark.parametrize("case", ["halo_without_join", "without_join"])
+def test_platform_grid_without_the_join_leaves_the_array_cells_unconnected(case):
+    """With the default halo or with the block's taps, no relay_tap abuts either cell, so nothing
+    but the join reaches their rails."""
+    code, log = run_floorplan(case)
     assert code != 0
     assert "[ERROR PSM-0069] Check connectivity failed on VDD." in log
     for pin in ("chain/VDD", "race/VDD"):

@@ -32,10 +32,7 @@ UNRESOLVED = "unresolved"
 
 def deck(corner: spice.Corner, netlist: Path = NETLIST) -> str:
     """Put the corner's models and the extracted pair in front of the bench, as signoff does."""
-    if not netlist.is_file():
-        raise FileNotFoundError(f"no extracted netlist {netlist}; run signoff extract signoff/relay.toml relay_arb_pair")
-    title, body = BENCH.read_text().split("\n", 1)
-    return "\n".join([title, spice.header(corner).rstrip(), f".include {netlist.resolve()}", body])
+    return spice.with_models(BENCH.read_text(), "relay_arb_pair", corner, netlist)
 
 
 def run(corner_name: str, folder: Path, netlist: Path = NETLIST) -> dict[str, float]:

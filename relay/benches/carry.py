@@ -209,16 +209,8 @@ def netlist(bits: int, mix: str, folder: Path = EXTRACTED) -> Path:
     return folder / f"{chain(bits, mix)}.spice"
 
 
-def with_models(text: str, name: str, corner: spice.Corner, extracted: Path) -> str:
-    """Put the corner's models and an extracted array cell in front of a bench, as signoff does."""
-    if not extracted.is_file():
-        raise FileNotFoundError(f"no extracted netlist {extracted}; run signoff extract signoff/relay.toml {name}")
-    title, body = text.split("\n", 1)
-    return "\n".join([title, spice.header(corner).rstrip(), f".include {extracted.resolve()}", body])
-
-
 def simulated(bits: int, mix: str, corner: spice.Corner, extracted: Path) -> str:
-    return with_models(deck(bits, mix), chain(bits, mix), corner, extracted)
+    return spice.with_models(deck(bits, mix), chain(bits, mix), corner, extracted)
 
 
 def figures(name: str, corner: str, values: dict[str, float]) -> dict[str, float]:

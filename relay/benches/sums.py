@@ -342,7 +342,7 @@ def run(bits: int, mix: str, corner_name: str, folder: Path, extracted: Path | N
     name = carry.chain(bits, mix)
     extracted = extracted or carry.netlist(bits, mix)
     print(f"sums: running {name} at {corner.name} on {extracted}")
-    result = spice.run(carry.with_models(deck(bits, mix), name, corner, extracted), folder)
+    result = spice.run(spice.with_models(deck(bits, mix), name, corner, extracted), folder)
     figures(name, corner.name, result.values)
     simulated = stop(schedule(bits, operations(bits)))
     print(f"sums: {name} at {corner.name}: every sum right, carry before CLKS, {result.seconds:.0f} core-seconds "

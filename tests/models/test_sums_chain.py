@@ -50,7 +50,7 @@ def runs(tmp_path_factory):
 
     def one(netlist, folder):
         print(f"sums: running {name} at {CORNER} on {netlist}")
-        return spice.run(carry.with_models(sums.deck(BITS, MIX), name, corner, netlist), work / folder)
+        return spice.run(spice.with_models(sums.deck(BITS, MIX), name, corner, netlist), work / folder)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = {key: pool.submit(one, netlist, key) for key, netlist in (("clean", clean), ("planted", planted))}
