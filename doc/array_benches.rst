@@ -36,6 +36,9 @@ the operation's operands. CLK rises, CI rises 0.5 ns later where the operation
 has CI = 1, and CLKS rises last. The outputs are read 1 ns after CLKS starts to
 rise, and CLK and CLKS then fall together and stay low for 1.5 ns, the carry
 bench's precharge. Edges are straight ramps with the kit's 96.6 ps slew.
+The 1 ns read holds for that edge at the pads and at the nominal corners
+only. It fails at ss with CLKS from an sg13g2_buf_4 on the 16 and 32-bit
+chains, and a mismatch sample at ss has failed it.
 
 Both waits are set by the slow corner. On the 8-bit mixed chain at ss a
 carry node and its link came within 10% of the supply up to 1.25 ns after CLK

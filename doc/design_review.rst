@@ -599,6 +599,12 @@ design review.
        cells through the flow variables and array cells as macros, and
        lists the commands that are not built yet.
      - None beyond reading it. The routed block in CI sets both variables.
+   * - U16
+     - The chain datasheets gave the 1 ns sum read without the CLKS edge
+       at the pads that it needs.
+     - low
+     - Fixed. The datasheets and the array bench guide name the edge.
+     - None. The change is to documents alone.
 
 Changes to the plan
 -------------------

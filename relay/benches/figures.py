@@ -17,6 +17,11 @@ PAIR = "relay_arb_pair"
 
 # Chain lengths whose carry delay the growth table must hold
 REPORTED_BITS = (16, 32)
+CLOCK_EDGE_NOTE = (
+    "The rows hold with CLK and CLKS reaching their pads as 96.6 ps ramps (20 to 80%), as the sums "
+    "bench drives them. A slower CLKS edge delays the sums: with CLKS from an sg13g2_buf_4, the 16 and "
+    "32-bit chains fail the 1 ns read at ss."
+)
 
 
 def read_spec(path: Path = SPEC_TABLE) -> tuple[str, dict[tuple[str, str], float]]:
@@ -71,8 +76,8 @@ def bound(row: dict) -> str:
     return " and ".join(part for part in parts if part)
 
 
-def rows_section(cell: str, spec: Path, config: Path) -> list[str]:
-    """Tabulate the cell's binding rows with sign-off's value at each corner."""
+def rows_section(cell: str, spec: Path, config: Path, notes: tuple[str, ...] = ()) -> list[str]:
+    """Tabulate the cell's binding rows with sign-off's value at each corner, then any notes."""
     source, values = read_spec(spec)
     table = [[row["name"], row.get("about", ""), f"{bound(row)} {row.get('unit', '')}".strip()]
              + [f"{value(values, row['name'], corner, spec):g}" for corner in CORNERS]
@@ -85,6 +90,7 @@ def rows_section(cell: str, spec: Path, config: Path) -> list[str]:
         f"come from ``{spec_run(source)}``, which ``{SPEC_GENERATOR}`` copied into ``doc/signoff_spec.csv``.",
         "",
         *views.rst_table(["row", "what it holds", "bound", *CORNERS], table),
+        *(line for note in notes for line in ("", note)),
     ]
 
 
@@ -126,7 +132,7 @@ def chain_section(bits: int, mix: str, growth: Path = carry.TABLE, spec: Path = 
                                rows[corner]["delay_per_bit_ps"], rows[corner]["co_over_8_bits"]]
                               for corner in CORNERS]),
         ]
-    return lines + ["", *rows_section(name, spec, config)]
+    return lines + ["", *rows_section(name, spec, config, (CLOCK_EDGE_NOTE,))]
 
 
 def pair_section(resolution: Path = arbiter.TABLE, spec: Path = SPEC_TABLE, config: Path = CONFIG) -> list[str]:

@@ -524,7 +524,8 @@ def write_chain_datasheet(bits: int, mix: str, lengths: dict[str, float], path: 
         "to VSS, and its X is wired to A so that the carry sees both pass-gate terminals, as in a twin.",
         "",
         "Clock the chain as you clock relay_fa_dom. Hold CLK and CLKS low to precharge, raise CLK, then "
-        "CI, and raise CLKS only once the last carry has settled.",
+        "CI, and raise CLKS only once the last carry has settled. Give CLKS an edge at its pad no slower "
+        "than 96.6 ps (20 to 80%), or read the sums later than 1 ns after CLKS.",
         "",
         "Size",
         "----",
