@@ -76,8 +76,8 @@ def bound(row: dict) -> str:
     return " and ".join(part for part in parts if part)
 
 
-def rows_section(cell: str, spec: Path, config: Path, notes: tuple[str, ...] = ()) -> list[str]:
-    """Tabulate the cell's binding rows with sign-off's value at each corner, then any notes."""
+def rows_section(cell: str, spec: Path, config: Path) -> list[str]:
+    """Tabulate the cell's binding rows with sign-off's value at each corner."""
     source, values = read_spec(spec)
     table = [[row["name"], row.get("about", ""), f"{bound(row)} {row.get('unit', '')}".strip()]
              + [f"{value(values, row['name'], corner, spec):g}" for corner in CORNERS]
@@ -90,7 +90,6 @@ def rows_section(cell: str, spec: Path, config: Path, notes: tuple[str, ...] = (
         f"come from ``{spec_run(source)}``, which ``{SPEC_GENERATOR}`` copied into ``doc/signoff_spec.csv``.",
         "",
         *views.rst_table(["row", "what it holds", "bound", *CORNERS], table),
-        *(line for note in notes for line in ("", note)),
     ]
 
 
@@ -132,7 +131,7 @@ def chain_section(bits: int, mix: str, growth: Path = carry.TABLE, spec: Path = 
                                rows[corner]["delay_per_bit_ps"], rows[corner]["co_over_8_bits"]]
                               for corner in CORNERS]),
         ]
-    return lines + ["", *rows_section(name, spec, config, (CLOCK_EDGE_NOTE,))]
+    return lines + ["", *rows_section(name, spec, config), "", CLOCK_EDGE_NOTE]
 
 
 def pair_section(resolution: Path = arbiter.TABLE, spec: Path = SPEC_TABLE, config: Path = CONFIG) -> list[str]:
